@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# cell.tcl  dcvs::cell, one cell drawn and written
+# ----------------------------------------------------------------------------
+
+namespace eval dcvs {
+    variable drives {1 2 4}
+}
+
+# ============================================================================
+# Options
+# ============================================================================
+
+proc dcvs::parse_options {type arguments} {
+    set options [dict create -drive 1 -grid {0.24 0.37} -offset 0.05 -out build]
+    if {[llength $arguments] % 2 != 0} {
+        error "dcvs: option '[lindex $arguments end]' has no value"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            error "dcvs: unknown option '$name' (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $name $value
+    }
+    plan $type
+    set drive [dict get $options -drive]
+    if {$drive ni $dcvs::drives} {
+        error "dcvs: drive '$drive' is not one of $dcvs::drives"
+    }
+    set offset [dict get $options -offset]
+    if {![string is double -strict $offset]} {
+        error "dcvs: offset '$offset' is not a number"
+    }
+    set grid [dict get $options -grid]
+    if {$grid eq "auto"} {
+        error "dcvs: -grid auto needs the pitch study, which has not chosen a pair yet; give -grid {Px Py} or -grid off"
+    } elseif {$grid eq "off"} {
+        dcvs::grid::check 0.24 0.37 0.0 0.0 $offset
+    } else {
+        if {[llength $grid] != 2} {
+            error "dcvs: -grid '$grid' is neither auto, off nor a pair {Px Py}"
+        }
+        lassign $grid px py
+        dcvs::grid::check $px $py 0.0 0.0 $offset
+        if {![dict exists $dcvs::row_plan $py]} {
+            error "dcvs: no row plan is drawn for Py = $py um yet (drawn: [join [dict keys $dcvs::row_plan] {, }])"
+        }
+    }
+    return $options
+}
+
+proc dcvs::cell_name {type drive} {
+    if {$type in {conb tap}} {
+        return dcvs_${type}_1
+    }
+    return dcvs_${type}_${drive}
+}
+
+# ============================================================================
+# Levels
+# ============================================================================
+
+proc dcvs::level {name} {
+    variable levels
+    if {[string is double -strict $name]} {
+        return [dcvs::grid::y $name]
+    }
+    if {![dict exists $levels $name]} {
+        error "dcvs: unknown level '$name'"
+    }
+    return [dict get $levels $name]
+}
+
+proc dcvs::points_um {points} {
+    set result {}
+    foreach {column name} $points {
+        lappend result [dcvs::grid::x $column] [level $name]
+    }
+    return $result
+}
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+proc dcvs::draw_plan {type drive gridded} {
+    variable levels
+    set plan [plan $type]
+    set py $dcvs::grid::py
+    set rows [dict get $dcvs::row_plan $py]
+    set levels [dict create \
+        ncut    [dcvs::grid::y [dict get $rows ncut]] \
+        pad     [dcvs::grid::y [dict get $rows pad]] \
+        pcut    [dcvs::grid::y [dict get $rows pcut]] \
+        channel [dict get $rows channel]]
+    set width [expr {[dict get $plan sites] * $dcvs::site_width}]
+
+    # devices from the gencell
+    set devices {}
+    set strips {}
+    set index 0
+    foreach strip [dict get $plan strips] {
+        lassign $strip kind col0 role sequence
+        set w [width $type $drive $role]
+        set cut_y [dict get $levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
+        set made [draw_strip_devices $kind $col0 $w $sequence $cut_y [string toupper $kind]$index.]
+        lappend devices {*}$made
+        lappend strips [list $kind $col0 $sequence [lindex $made 0 7] [lindex $made 0 8] $cut_y]
+        incr index
+    }
+
+    unstage_devices
+
+    # gencell cuts, li1 and met1 go
+    box values 0 [internal -1.0] [internal $width] [internal [expr {$dcvs::row_height + 1.0}]]
+    foreach type_name {ndcontact pdcontact polycont mcon locali metal1} {
+        erase $type_name
+    }
+
+    set tap_rows {}
+    if {[dict exists $plan taps]} {
+        foreach {kind column name} [dict get $plan taps] {
+            lappend tap_rows $kind [level $name]
+        }
+    }
+    draw_wells $width $tap_rows
+    draw_frame $width
+    if {[dict exists $plan taps]} {
+        foreach {kind column name} [dict get $plan taps] {
+            draw_tap $kind [dcvs::grid::x $column] [level $name]
+        }
+    }
+
+    # node diffusion, cuts and their li1
+    foreach strip $strips {
+        lassign $strip kind col0 sequence lo hi cut_y
+        foreach node [draw_strip_nodes $kind $col0 $sequence $lo $hi $cut_y] {
+            lassign $node column net
+            set x [dcvs::grid::x $column]
+            li_contact $x $cut_y
+            set half [expr {$dcvs::li_width / 2.0}]
+            if {$net eq "VGND"} {
+                paint_um locali [expr {$x - $half}] 0 [expr {$x + $half}] $cut_y
+            } elseif {$net eq "VPWR"} {
+                paint_um locali [expr {$x - $half}] $cut_y [expr {$x + $half}] $dcvs::row_height
+            }
+        }
+    }
+
+    # gate columns: one pad each, shared by the n and p gates of one net
+    set columns [dict create]
+    foreach device $devices {
+        lassign $device name kind column gate left right w lo hi
+        if {[dict exists $columns $column]} {
+            set known [dict get $columns $column net]
+            if {$known ne $gate} {
+                error "dcvs: $type gate column $column carries both $known and $gate"
+            }
+        } else {
+            dict set columns $column net $gate
+            dict set columns $column ranges {}
+        }
+        set extension 0.13
+        dict with columns $column {
+            lappend ranges [list [expr {$lo - $extension}] [expr {$hi + $extension}]]
+        }
+    }
+    dict for {column info} $columns {
+        draw_gate_column $column [dict get $levels pad] [dict get $info ranges]
+    }
+
+    # wiring
+    foreach {net points} [dict get $plan li] {
+        path_um locali $dcvs::li_width [points_um $points] \
+            [list [dict get $levels ncut] [dict get $levels pcut]]
+    }
+    foreach {net points} [dict get $plan m1] {
+        path_um metal1 $dcvs::m1_width [points_um $points]
+    }
+    foreach {column name} [dict get $plan mcon] {
+        m1_contact [dcvs::grid::x $column] [level $name]
+    }
+
+    # ports in the schematic's order
+    set index 1
+    set half [expr {$dcvs::li_width / 2.0}]
+    set pad_h [expr {$dcvs::cut / 2.0 + $dcvs::li_end}]
+    foreach {name class} [dict get $plan ports] {
+        switch -- $class {
+            input {
+                set found 0
+                dict for {column info} $columns {
+                    if {[dict get $info net] ne $name} continue
+                    set x [dcvs::grid::x $column]
+                    set y [dict get $levels pad]
+                    port_label $name $index locali [expr {$x - $half}] [expr {$y - $pad_h}] \
+                        [expr {$x + $half}] [expr {$y + $pad_h}] input signal
+                    set found 1
+                }
+                if {!$found} { error "dcvs: $type input $name has no gate" }
+            }
+            output {
+                set points [points_um [dict get $plan pins $name]]
+                lassign $points x1 y1 x2 y2
+                port_label $name $index locali [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                    [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}] output signal
+            }
+            power - ground {
+                draw_supply_port $name $index $class $width
+            }
+        }
+        incr index
+    }
+    return [list $width $devices]
+}
+
+proc dcvs::draw_supply_port {name index class width} {
+    set half [expr {$dcvs::rail_width / 2.0}]
+    switch -- $name {
+        VPWR {
+            port_label VPWR $index metal1 0 [expr {$dcvs::row_height - $half}] $width \
+                [expr {$dcvs::row_height + $half}] bidirectional power
+        }
+        VGND {
+            port_label VGND $index metal1 0 [expr {-$half}] $width $half bidirectional ground
+        }
+        VPB {
+            port_label VPB $index nwell 0 [expr {$dcvs::row_height - 0.1}] 0.2 \
+                $dcvs::row_height bidirectional power
+        }
+        VNB {
+            port_label VNB $index pwell 0 0 0.2 0.1 bidirectional ground
+        }
+    }
+}
+
+# ============================================================================
+# dcvs::cell
+# ============================================================================
+
+proc dcvs::cell {type args} {
+    set options [parse_options $type $args]
+    set drive [dict get $options -drive]
+    set grid [dict get $options -grid]
+    set out [dict get $options -out]
+    set gridded [expr {$grid ne "off"}]
+    if {$gridded} {
+        dcvs::grid::set_grid {*}$grid [dict get $options -offset]
+    } else {
+        dcvs::grid::set_grid 0.24 0.37 [dict get $options -offset]
+    }
+    set name [cell_name $type $drive]
+
+    random seed 1
+    drc off
+    snap internal
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    # a fresh cell in memory, never a .mag of the same name on the search path
+    cellname create $name
+    load $name
+    set made [draw_plan $type $drive $gridded]
+    lassign $made width devices
+
+    property LEFclass CORE
+    property LEFsite $dcvs::site_name
+    property LEFsymmetry "X Y"
+    select top cell
+
+    # write to a scratch name, read back, then move into place
+    foreach folder {gds mag lef} { file mkdir [file join $out $folder] }
+    set gds [file join $out gds $name.gds]
+    set scratch [file join $out gds .$name.gds]
+    gds write $scratch
+    set findings [dcvs::gds::check_cell $scratch $devices $gridded]
+    if {[llength $findings] > 0} {
+        file delete -force $scratch
+        error "dcvs: $name failed its read-back check:\n  [join $findings "\n  "]"
+    }
+    file rename -force $scratch $gds
+    lef write [file join $out lef $name.lef]
+    # save with a path renames the cell, so save from inside the folder
+    set here [pwd]
+    cd [file join $out mag]
+    save $name
+    cd $here
+    return $name
+}

@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# device.tcl  gencell devices with their cuts on grid points
+# ----------------------------------------------------------------------------
+
+namespace eval dcvs {
+    variable staging 100.0
+}
+
+# ============================================================================
+# Paint helpers
+# ============================================================================
+
+proc dcvs::internal {um} {
+    return [expr {int(round($um * 200.0))}]
+}
+
+proc dcvs::snap5 {um} {
+    return [expr {round($um / 0.005) * 0.005}]
+}
+
+proc dcvs::box_um {x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc dcvs::paint_um {type x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $type
+}
+
+proc dcvs::erase_um {type x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    erase $type
+}
+
+# square cut of one contact type centred on a point
+proc dcvs::cut_um {type x y} {
+    set half [expr {$dcvs::cut / 2.0}]
+    paint_um $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# ============================================================================
+# Diffusion extent
+# ============================================================================
+
+# Vertical extent {bottom top} of a strip of width w, holding the cut row
+# with the directional enclosure, inside the limits of the row template.
+proc dcvs::diff_extent {kind w cut_y name} {
+    variable cut
+    if {$kind eq "n"} {
+        set lo_min $dcvs::ndiff_bottom_min
+        set hi_max $dcvs::ndiff_top_max
+        set wmin $dcvs::nfet_wmin
+    } else {
+        set lo_min $dcvs::pdiff_bottom_min
+        set hi_max $dcvs::pdiff_top_max
+        set wmin $dcvs::pfet_wmin
+    }
+    if {![string is double -strict $w] || $w < $wmin - 1e-9} {
+        error "dcvs: device $name: width $w um is under the minimum $wmin um"
+    }
+    if {![dcvs::grid::on_5nm $w]} {
+        error "dcvs: device $name: width $w um is off the 0.005 um grid"
+    }
+    set need [expr {$cut / 2.0 + 0.06}]
+    set lo [snap5 [expr {$cut_y - $w / 2.0}]]
+    set hi [expr {$lo + $w}]
+    if {$hi > $hi_max + 1e-9} {
+        set hi $hi_max
+        set lo [expr {$hi - $w}]
+    }
+    if {$lo < $lo_min - 1e-9} {
+        set lo $lo_min
+        set hi [expr {$lo + $w}]
+    }
+    if {$lo < $lo_min - 1e-9 || $hi > $hi_max + 1e-9 ||
+        $lo > $cut_y - $need + 1e-9 || $hi < $cut_y + $need - 1e-9} {
+        error "dcvs: device $name: width $w um cannot be drawn around the cut row at y = $cut_y um on this grid"
+    }
+    return [list [snap5 $lo] [snap5 $hi]]
+}
+
+# ============================================================================
+# Strip of series devices
+# ============================================================================
+
+# One diffusion strip: nets alternate node, gate, node, ... starting at the
+# node column col0. Gates sit on the odd offsets. Every device is made by the
+# kit's gencell (single finger, no gate contact), then its cuts, li1 and met1
+# are erased; draw_strip_cuts puts the diffusion cuts back on grid points.
+# Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi}.
+proc dcvs::draw_strip_devices {kind col0 w sequence cut_y prefix} {
+    if {[llength $sequence] % 2 != 1 || [llength $sequence] < 3} {
+        error "dcvs: strip $prefix needs node gate node ... , got '$sequence'"
+    }
+    set extent [diff_extent $kind $w $cut_y $prefix]
+    lassign $extent lo hi
+    set cy [expr {($lo + $hi) / 2.0}]
+    if {$kind eq "n"} {
+        set generator sky130::sky130_fd_pr__nfet_01v8
+        set extra {wmin 0.36}
+    } else {
+        set generator sky130::sky130_fd_pr__pfet_01v8
+        set extra {}
+    }
+    set devices {}
+    set count [expr {([llength $sequence] - 1) / 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set gate_col [expr {$col0 + 2 * $k + 1}]
+        set gx [dcvs::grid::x $gate_col]
+        set params [dict merge [${generator}_defaults] \
+            [list w $w l $dcvs::gate_length nf 1 m 1 topc 0 botc 0 guard 0 \
+                 full_metal 0 diffcov 20] $extra]
+        set params [${generator}_check $params]
+        if {abs([dict get $params w] - $w) > 1e-6} {
+            error "dcvs: device ${prefix}$k: gencell changed width $w to [dict get $params w]"
+        }
+        # The gencell always draws at the origin: draw there, then move the
+        # device out to the staging area far to the right. It moves north first,
+        # because a selection that passes over earlier paint takes part of it along.
+        box values 0 0 0 0
+        ${generator}_draw $params
+        box_um -2.0 -2.5 2.0 2.5
+        select area
+        if {$cy >= 0} { move n [internal $cy] } else { move s [internal [expr {-$cy}]] }
+        move e [internal [expr {$gx + $dcvs::staging}]]
+        select clear
+        lappend devices [list ${prefix}$k $kind $gate_col \
+            [lindex $sequence [expr {2 * $k + 1}]] \
+            [lindex $sequence [expr {2 * $k}]] \
+            [lindex $sequence [expr {2 * $k + 2}]] $w $lo $hi]
+    }
+    return $devices
+}
+
+# Devices come back from the staging area once all are drawn.
+proc dcvs::unstage_devices {} {
+    variable staging
+    box_um [expr {$staging - 1.0}] -3.0 [expr {$staging + 60.0}] 6.0
+    select area
+    move w [internal $staging]
+    select clear
+}
+
+# Diffusion of the node regions and their cuts, after the gencell cuts are gone.
+proc dcvs::draw_strip_nodes {kind col0 sequence lo hi cut_y} {
+    variable cut
+    set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
+    set contact [expr {$kind eq "n" ? "ndcontact" : "pdcontact"}]
+    set half_gate [expr {$dcvs::gate_length / 2.0}]
+    set step $dcvs::grid::px
+    set last [expr {[llength $sequence] - 1}]
+    set nodes {}
+    for {set k 0} {$k <= $last} {incr k 2} {
+        set col [expr {$col0 + $k}]
+        set x [dcvs::grid::x $col]
+        set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff : $x - $step + $half_gate}]
+        set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff : $x + $step - $half_gate}]
+        paint_um $diff $left $lo $right $hi
+        cut_um $contact $x $cut_y
+        lappend nodes [list $col [lindex $sequence $k]]
+    }
+    return $nodes
+}

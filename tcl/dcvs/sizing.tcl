@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# sizing.tcl  device widths per cell type and drive
+# ----------------------------------------------------------------------------
+# Widths in um. The CDL schematics in cells/ carry the same numbers, so a
+# change here goes together with the CDL of the cells it touches.
+
+namespace eval dcvs {
+    variable sizing {
+        and2 {
+            1 {tree_t 0.84 tree_f 0.42 load 0.42 inv_n 0.65 inv_p 1.00}
+        }
+        xor2 {
+            1 {tree 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
+        }
+        ao21 {
+            1 {tree_t 0.65 tree_f 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
+        }
+        s2d {
+            1 {in_n 0.42 in_p 0.65 tree 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
+        }
+        conb {
+            1 {tie_n 0.42 tie_p 0.42}
+        }
+        tap {
+            1 {}
+        }
+    }
+}
+
+proc dcvs::width {type drive role} {
+    variable sizing
+    if {![dict exists $sizing $type $drive $role]} {
+        error "dcvs: no width for role $role of $type at drive $drive"
+    }
+    return [dict get $sizing $type $drive $role]
+}
