@@ -61,8 +61,11 @@ proc dcvs::cell_name {type drive} {
 
 proc dcvs::level {name} {
     variable levels
-    if {[string is double -strict $name]} {
+    if {[string is integer -strict $name]} {
         return [dcvs::grid::y $name]
+    }
+    if {[regexp {^y(-?[0-9.]+)$} $name -> value]} {
+        return $value
     }
     if {![dict exists $levels $name]} {
         error "dcvs: unknown level '$name'"
@@ -99,10 +102,10 @@ proc dcvs::draw_plan {type drive gridded} {
     set strips {}
     set index 0
     foreach strip [dict get $plan strips] {
-        lassign $strip kind col0 role sequence
+        lassign $strip kind col0 role sequence bottom
         set w [width $type $drive $role]
         set cut_y [dict get $levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
-        set made [draw_strip_devices $kind $col0 $w $sequence $cut_y [string toupper $kind]$index.]
+        set made [draw_strip_devices $kind $col0 $w $sequence $cut_y [string toupper $kind]$index. $bottom]
         lappend devices {*}$made
         lappend strips [list $kind $col0 $sequence [lindex $made 0 7] [lindex $made 0 8] $cut_y]
         incr index
@@ -164,8 +167,28 @@ proc dcvs::draw_plan {type drive gridded} {
             lappend ranges [list [expr {$lo - $extension}] [expr {$hi + $extension}]]
         }
     }
-    dict for {column info} $columns {
-        draw_gate_column $column [dict get $levels pad] [dict get $info ranges]
+    if {[dict exists $plan pads]} {
+        set pads [dict create]
+        foreach {column net} [dict get $plan pads] {
+            if {[dict exists $columns $column] && [dict get $columns $column net] ne $net} {
+                error "dcvs: $type pad at column $column is $net over a [dict get $columns $column net] gate"
+            }
+            dict set pads $column $net
+        }
+    } else {
+        set pads [dict map {column info} $columns {dict get $info net}]
+    }
+    dict for {column net} $pads {
+        set ranges {}
+        if {[dict exists $columns $column]} {
+            set ranges [dict get $columns $column ranges]
+        }
+        draw_gate_column $column [dict get $levels pad] $ranges
+    }
+    if {[dict exists $plan poly]} {
+        foreach {net points} [dict get $plan poly] {
+            path_um poly $dcvs::gate_length [points_um $points]
+        }
     }
 
     # wiring
@@ -188,8 +211,8 @@ proc dcvs::draw_plan {type drive gridded} {
         switch -- $class {
             input {
                 set found 0
-                dict for {column info} $columns {
-                    if {[dict get $info net] ne $name} continue
+                dict for {column net} $pads {
+                    if {$net ne $name} continue
                     set x [dcvs::grid::x $column]
                     set y [dict get $levels pad]
                     port_label $name $index locali [expr {$x - $half}] [expr {$y - $pad_h}] \

@@ -44,7 +44,7 @@ proc dcvs::cut_um {type x y} {
 
 # Vertical extent {bottom top} of a strip of width w, holding the cut row
 # with the directional enclosure, inside the limits of the row template.
-proc dcvs::diff_extent {kind w cut_y name} {
+proc dcvs::diff_extent {kind w cut_y name {bottom ""}} {
     variable cut
     if {$kind eq "n"} {
         set lo_min $dcvs::ndiff_bottom_min
@@ -62,13 +62,17 @@ proc dcvs::diff_extent {kind w cut_y name} {
         error "dcvs: device $name: width $w um is off the 0.005 um grid"
     }
     set need [expr {$cut / 2.0 + 0.06}]
-    set lo [snap5 [expr {$cut_y - $w / 2.0}]]
+    if {$bottom ne ""} {
+        set lo $bottom
+    } else {
+        set lo [snap5 [expr {$cut_y - $w / 2.0}]]
+    }
     set hi [expr {$lo + $w}]
-    if {$hi > $hi_max + 1e-9} {
+    if {$bottom eq "" && $hi > $hi_max + 1e-9} {
         set hi $hi_max
         set lo [expr {$hi - $w}]
     }
-    if {$lo < $lo_min - 1e-9} {
+    if {$bottom eq "" && $lo < $lo_min - 1e-9} {
         set lo $lo_min
         set hi [expr {$lo + $w}]
     }
@@ -88,11 +92,11 @@ proc dcvs::diff_extent {kind w cut_y name} {
 # kit's gencell (single finger, no gate contact), then its cuts, li1 and met1
 # are erased; draw_strip_cuts puts the diffusion cuts back on grid points.
 # Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi}.
-proc dcvs::draw_strip_devices {kind col0 w sequence cut_y prefix} {
+proc dcvs::draw_strip_devices {kind col0 w sequence cut_y prefix {bottom ""}} {
     if {[llength $sequence] % 2 != 1 || [llength $sequence] < 3} {
         error "dcvs: strip $prefix needs node gate node ... , got '$sequence'"
     }
-    set extent [diff_extent $kind $w $cut_y $prefix]
+    set extent [diff_extent $kind $w $cut_y $prefix $bottom]
     lassign $extent lo hi
     set cy [expr {($lo + $hi) / 2.0}]
     if {$kind eq "n"} {

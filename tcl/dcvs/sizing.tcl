@@ -10,13 +10,13 @@ namespace eval dcvs {
             1 {tree_t 0.84 tree_f 0.42 load 0.42 inv_n 0.65 inv_p 1.00}
         }
         xor2 {
-            1 {tree 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
+            1 {tree 0.60 load 0.42 inv_n 0.65 inv_p 1.00}
         }
         ao21 {
             1 {tree_t 0.65 tree_f 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
         }
         s2d {
-            1 {in_n 0.42 in_p 0.65 tree 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
+            1 {in_tree 0.60 in_p 0.65 tree 0.60 load 0.42 inv_n 0.65 inv_p 1.00}
         }
         conb {
             1 {tie_n 0.42 tie_p 0.42}

@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# devices.tcl  single strip gate widths and cut positions
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] harness.tcl]
+
+set scratch [harness::start devices]
+
+# ============================================================================
+# Settings
+# ============================================================================
+
+set px         0.24
+set py         0.37
+set tolerance  0.05
+set widths     {0.36 0.42 0.65 1.0}
+set width_slop 0.001
+set column     2
+set frame      2.4
+
+# ============================================================================
+# Geometry
+# ============================================================================
+
+# Merged y intervals of the rectangles that the vertical line at x crosses
+proc crossing {rects x} {
+    set pieces {}
+    foreach {x1 y1 x2 y2} $rects {
+        if {$x1 < $x - 1e-9 && $x2 > $x + 1e-9} {
+            lappend pieces [list $y1 $y2]
+        }
+    }
+    set merged {}
+    foreach piece [lsort -real -index 0 $pieces] {
+        lassign $piece lo hi
+        if {[llength $merged] > 0 && $lo <= [lindex $merged end 1] + 1e-9} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $hi)}]
+        } else {
+            lappend merged $piece
+        }
+    }
+    return $merged
+}
+
+proc common_length {first second} {
+    set length 0.0
+    foreach a $first {
+        foreach b $second {
+            set lo [expr {max([lindex $a 0], [lindex $b 0])}]
+            set hi [expr {min([lindex $a 1], [lindex $b 1])}]
+            if {$hi > $lo} { set length [expr {$length + $hi - $lo}] }
+        }
+    }
+    return $length
+}
+
+proc layer {rects key} {
+    if {[dict exists $rects $key]} { return [dict get $rects $key] }
+    return {}
+}
+
+# ============================================================================
+# One strip
+# ============================================================================
+
+# Draws {a g b} the way draw_plan does and returns the GDS path, or raises
+# the generator's error.
+proc draw_strip {kind w prefix} {
+    global column frame scratch px py tolerance
+    set name strip_[string map {. _} $prefix]
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    drc off
+    snap internal
+    dcvs::grid::set_grid $px $py $tolerance
+
+    set rows [dict get $dcvs::row_plan $py]
+    set dcvs::levels [dict create \
+        ncut    [dcvs::grid::y [dict get $rows ncut]] \
+        pad     [dcvs::grid::y [dict get $rows pad]] \
+        pcut    [dcvs::grid::y [dict get $rows pcut]] \
+        channel [dict get $rows channel]]
+    set cut_y [dict get $dcvs::levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
+
+    set made [dcvs::draw_strip_devices $kind $column $w {a g b} $cut_y $prefix]
+    dcvs::unstage_devices
+
+    box values 0 [dcvs::internal -1.0] [dcvs::internal $frame] \
+        [dcvs::internal [expr {$dcvs::row_height + 1.0}]]
+    foreach type_name {ndcontact pdcontact polycont mcon locali metal1} {
+        erase $type_name
+    }
+
+    lassign [lindex $made 0] device_name device_kind gate_column gate left right width lo hi
+    dcvs::draw_strip_nodes $kind $column {a g b} $lo $hi $cut_y
+
+    set path [file join $scratch $name.gds]
+    gds write $path
+    return $path
+}
+
+# ============================================================================
+# Widths and cuts
+# ============================================================================
+
+set gate_x [expr {($column + 1) * $px}]
+
+foreach kind {n p} {
+    foreach w $widths {
+        set label "$kind W=$w"
+        set prefix [string toupper $kind]W$w.
+        set failed [catch {draw_strip $kind $w $prefix} result]
+
+        # pfets under the template minimum
+        if {$kind eq "p" && $w < $dcvs::pfet_wmin - 1e-9} {
+            if {!$failed} {
+                harness::report 0 "$label refused under pfet_wmin $dcvs::pfet_wmin" "drawn to $result"
+            } elseif {![string match "dcvs:*minimum*" $result] || ![harness::names $result $w]} {
+                harness::report 0 "$label refused under pfet_wmin $dcvs::pfet_wmin" $result
+            } else {
+                harness::note "$label is refused by the generator: $result"
+                harness::report 1 "$label refused under pfet_wmin $dcvs::pfet_wmin"
+            }
+            continue
+        }
+
+        if {$failed} {
+            harness::report 0 "$label gate width" $result
+            harness::report 0 "$label licons on grid" $result
+            continue
+        }
+        set rects [dcvs::gds::read_rects $result]
+
+        # gate width along the gate centre line
+        set drawn [common_length [crossing [layer $rects 66/20] $gate_x] \
+                                 [crossing [layer $rects 65/20] $gate_x]]
+        set detail [format "drawn %.4f um" $drawn]
+        harness::report [expr {abs($drawn - $w) <= $width_slop}] "$label gate width" $detail
+
+        # licon centres against the lattice
+        set off {}
+        set count 0
+        foreach {x1 y1 x2 y2} [layer $rects 66/44] {
+            incr count
+            set x [expr {($x1 + $x2) / 2.0}]
+            set y [expr {($y1 + $y2) / 2.0}]
+            set dx [expr {$x - round($x / $px) * $px}]
+            set dy [expr {$y - round($y / $py) * $py}]
+            if {abs($dx) > $tolerance * $px + 1e-9 || abs($dy) > $tolerance * $py + 1e-9} {
+                lappend off [format "(%.3f, %.3f)" $x $y]
+            }
+        }
+        if {$count != 2} {
+            harness::report 0 "$label licons on grid" "$count licons, a strip {a g b} has 2"
+        } elseif {[llength $off] > 0} {
+            harness::report 0 "$label licons on grid" "off grid at [join $off {, }]"
+        } else {
+            harness::report 1 "$label licons on grid" "$count licons"
+        }
+    }
+}
+
+# ============================================================================
+# Width that misses the cut row
+# ============================================================================
+
+set prefix NW1.2.
+if {![catch {draw_strip n 1.2 $prefix} result]} {
+    harness::report 0 "n W=1.2 refused around the cut row" "drawn to $result"
+} elseif {![string match "dcvs:*cut row*" $result] || ![harness::names $result $prefix]} {
+    harness::report 0 "n W=1.2 refused around the cut row" "message does not name $prefix: $result"
+} else {
+    harness::report 1 "n W=1.2 refused around the cut row"
+}
+
+harness::finish
+quit -noprompt
