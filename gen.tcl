@@ -2,8 +2,9 @@
 # gen.tcl  loads the dcvs generator into Magic
 # ----------------------------------------------------------------------------
 
-set dcvs_home [file join [file dirname [file normalize [info script]]] tcl dcvs]
-foreach part {template grid device route readback sizing topology cell} {
-    source [file join $dcvs_home $part.tcl]
+set dcvs_root [file dirname [file normalize [info script]]]
+foreach part {template grid device route readback sizing topology cell library} {
+    source [file join $dcvs_root tcl dcvs $part.tcl]
 }
+source [file join $dcvs_root cells library.tcl]
 unset part

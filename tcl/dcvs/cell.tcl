@@ -111,7 +111,10 @@ proc dcvs::draw_plan {type drive gridded} {
         incr index
     }
 
-    unstage_devices
+    # an empty selection moved in Magic garbles mask hints set later
+    if {[llength $devices] > 0} {
+        unstage_devices
+    }
 
     # gencell cuts, li1 and met1 go
     box values 0 [internal -1.0] [internal $width] [internal [expr {$dcvs::row_height + 1.0}]]
@@ -136,10 +139,13 @@ proc dcvs::draw_plan {type drive gridded} {
     # node diffusion, cuts and their li1
     foreach strip $strips {
         lassign $strip kind col0 sequence lo hi cut_y
-        foreach node [draw_strip_nodes $kind $col0 $sequence $lo $hi $cut_y] {
-            lassign $node column net
+        foreach node [draw_strip_nodes $kind $col0 $sequence $lo $hi $cut_y [expr {!$gridded}]] {
+            lassign $node column net cx cy
             set x [dcvs::grid::x $column]
             li_contact $x $cut_y
+            if {abs($cx - $x) > 1e-9} {
+                li_contact $cx $cy
+            }
             set half [expr {$dcvs::li_width / 2.0}]
             if {$net eq "VGND"} {
                 paint_um locali [expr {$x - $half}] 0 [expr {$x + $half}] $cut_y
@@ -274,17 +280,23 @@ proc dcvs::cell {type args} {
     set name [cell_name $type $drive]
 
     random seed 1
-    drc off
     snap internal
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
+    # A fresh cell in memory, never a .mag of the same name on the search
+    # path. It is drawn under a short name and renamed before it is written,
+    # because Magic 8.3 drops all but the first rectangle of a mask hint set
+    # on a cell whose name is eight characters or longer.
+    foreach old [list $name dcvsw] {
+        if {[lsearch -exact [cellname list allcells] $old] >= 0} {
+            cellname delete $old
+        }
     }
-    # a fresh cell in memory, never a .mag of the same name on the search path
-    cellname create $name
-    load $name
+    cellname create dcvsw
+    load dcvsw
     set made [draw_plan $type $drive $gridded]
     lassign $made width devices
 
+    set_hints
+    cellname rename dcvsw $name
     property LEFclass CORE
     property LEFsite $dcvs::site_name
     property LEFsymmetry "X Y"

@@ -4,6 +4,7 @@
 
 namespace eval dcvs {
     variable staging 100.0
+    variable free_cut_gap 0.055
 }
 
 # ============================================================================
@@ -146,7 +147,10 @@ proc dcvs::unstage_devices {} {
 }
 
 # Diffusion of the node regions and their cuts, after the gencell cuts are gone.
-proc dcvs::draw_strip_nodes {kind col0 sequence lo hi cut_y} {
+# A free strip puts its end cuts where the rules alone would, as close to
+# the gate as licon.11 allows, instead of on the grid column.
+# Returns {column net cut_x cut_y} for every node.
+proc dcvs::draw_strip_nodes {kind col0 sequence lo hi cut_y {free 0}} {
     variable cut
     set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
     set contact [expr {$kind eq "n" ? "ndcontact" : "pdcontact"}]
@@ -160,8 +164,14 @@ proc dcvs::draw_strip_nodes {kind col0 sequence lo hi cut_y} {
         set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff : $x - $step + $half_gate}]
         set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff : $x + $step - $half_gate}]
         paint_um $diff $left $lo $right $hi
-        cut_um $contact $x $cut_y
-        lappend nodes [list $col [lindex $sequence $k]]
+        set cx $x
+        set cy $cut_y
+        if {$free} {
+            if {$k == 0 && $last > 0} { set cx [expr {$x + $step - $half_gate - $dcvs::free_cut_gap - $cut / 2.0}] }
+            if {$k == $last && $last > 0} { set cx [expr {$x - $step + $half_gate + $dcvs::free_cut_gap + $cut / 2.0}] }
+        }
+        cut_um $contact $cx $cy
+        lappend nodes [list $col [lindex $sequence $k] $cx $cy]
     }
     return $nodes
 }

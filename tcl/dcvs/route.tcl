@@ -51,10 +51,30 @@ proc dcvs::draw_wells {width {tap_rows {}}} {
     }
     foreach {lo hi} $nsdm_band { lappend nsdm 0 $lo $width $hi }
     foreach {lo hi} $psdm_band { lappend psdm 0 $lo $width $hi }
-    property MASKHINTS_NSDM [join [lmap value $nsdm {internal $value}]]
-    property MASKHINTS_PSDM [join [lmap value $psdm {internal $value}]]
-    property MASKHINTS_STDCELL [join [lmap value [list 0 0 $width $row_height] {internal $value}]]
-    property FIXED_BBOX [join [lmap value [list 0 0 $width $row_height] {internal $value}]]
+    variable hints [list \
+        MASKHINTS_NSDM [hint_rects $nsdm] \
+        MASKHINTS_PSDM [hint_rects $psdm] \
+        MASKHINTS_STDCELL [hint_rects [list 0 0 $width $row_height]] \
+        FIXED_BBOX [hint_rects [list 0 0 $width $row_height]]]
+}
+
+# Magic rescales its grid when paint first lands on a 5 nm edge and then
+# garbles the mask hints set before, so they are set after the last paint.
+proc dcvs::set_hints {} {
+    variable hints
+    foreach {name value} $hints {
+        property $name $value
+    }
+}
+
+# Mask hint rectangles in internal units. Magic keeps only the rectangles
+# given in order of rising y, so they are sorted first.
+proc dcvs::hint_rects {rects} {
+    set boxes {}
+    foreach {x1 y1 x2 y2} $rects {
+        lappend boxes [list [internal $x1] [internal $y1] [internal $x2] [internal $y2]]
+    }
+    return [join [lsort -integer -index 1 $boxes]]
 }
 
 # Well ties of the tap cell: a ptap tied to VGND and an ntap tied to VPWR,

@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# library.tcl  generator call of every cell in the library
+# ----------------------------------------------------------------------------
+# The layout is never committed; these calls are its source.
+
+set dcvs::library {
+    dcvs_and2_1  {and2 -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_xor2_1  {xor2 -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_ao21_1  {ao21 -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_s2d_1   {s2d  -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_conb_1  {conb -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_tap_1   {tap  -drive 1 -grid {0.24 0.37} -offset 0.05}
+}
