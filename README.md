@@ -1,0 +1,81 @@
+# oscascodegrid
+
+oscascodegrid is a library of differential cascode voltage switch logic
+(DCVSL) standard cells for sky130A. A Tcl generator running inside Magic draws
+every cell, and every licon and mcon of every cell sits on one regular
+virtual contact grid, after "Standard Cell Layout With Regular Contact
+Placement" (Sections III to V). The same generator draws each cell free of the
+grid, so that the cost of regular contacts in area can be measured.
+
+A dual-rail cell has two nfet pull-down trees and a cross-coupled pair of pfet
+loads. Tree T pulls the internal node x_n low when the function is true, tree
+F pulls x low when it is false, and an output inverter on each node gives
+Q = f and Q_N = !f.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine of the project's kind (Magic,
+KLayout, netgen, ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` on
+the path):
+
+| Command     | Does |
+|-------------|------|
+| `make`      | builds every cell, gridded into `build/` and free into `build/free/` (GDS, .mag and LEF) |
+| `make test` | runs `.ci/run`: installs what is missing, builds from source, runs the project's own tests (`make check`) and sign-off |
+
+Other targets: `make check` runs the own tests in `tests/`, `make signoff`
+runs sign-off alone, and `make views` copies the built LEF into `lef/`.
+
+The generator also works at the Magic prompt:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gen.tcl
+    % dcvs::cell ao21 -drive 1 -grid {0.24 0.37} -offset 0.05 -out build/
+    % dcvs::cell xor2 -drive 1 -grid off
+    % dcvs::library -out build
+
+`-grid` takes a pitch pair `{Px Py}` or `off`; `-grid auto` is refused until
+the pitch study has chosen a pair. `-offset` is the contact tolerance as a
+fraction of the pitch. A bad cell type, option, drive, pitch pair or tolerance
+is an error that names the bad value and writes nothing.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It is run as
+`signoff run signoff/dcvs.toml`, and its last line decides: only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed, with its reason, in `signoff/pending`, which also lists every cell,
+specification row and fault of the first release not built yet.
+`signoff/dcvs.limits.toml` is the specification's part and is a locked copy.
+
+## Cells
+
+The cells below are drawn on the default grid (Px = 0.24 um, Py = 0.37 um,
+tolerance 0.05). Areas are sign-off's figures from the build of this commit.
+
+| Cell        | Function                  | Sites | Width (um) | Area (um2) |
+|-------------|---------------------------|-------|------------|------------|
+| dcvs_and2_1 | Q = A & B                 | 12    | 5.76       | 19.18      |
+| dcvs_xor2_1 | Q = A ^ B                 | 17    | 8.16       | 27.17      |
+| dcvs_ao21_1 | Q = (A1 & A2) \| B1       | 14    | 6.72       | 22.38      |
+| dcvs_s2d_1  | Q = A, Q_N = !A           | 13    | 6.24       | 20.78      |
+| dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       |
+| dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       |
+
+The row template and its rules are in `doc/template.rst`, and the findings of
+the design review with the tests that cover them are in
+`doc/design_review.rst`.
+
+## Repository
+
+| Folder      | Contents |
+|-------------|----------|
+| `tcl/dcvs/` | generator package, loaded by `gen.tcl` |
+| `cells/`    | CDL schematics, written as source, and `library.tcl`, the generator call of every cell |
+| `lef/`      | committed LEF of every cell and the `dcvs` site |
+| `verilog/`  | functional models |
+| `signoff/`  | sign-off configuration, locked limits and the pending list |
+| `tests/`    | the project's own tests and the planted faults |
+| `doc/`      | template and design review |
+
+GDS, .mag, extraction output and logs stay under `build/` and are never
+committed.
