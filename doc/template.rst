@@ -1,0 +1,433 @@
+..
+   ----------------------------------------------------------------------------
+   template.rst  row template of the dcvs site
+   ----------------------------------------------------------------------------
+
+=============================
+Row template of the dcvs site
+=============================
+
+.. sectnum::
+   :suffix: .
+
+Row and site
+============
+
+Every cell of the library is drawn on one row template, so any two cells
+abut side by side in either orientation and rows flipped about x share
+their rails. The wells, implants and rails are full-width bands at the same
+heights in every cell, and every licon and mcon sits on the virtual contact
+grid of Section 2. The row and site are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Item
+     - Value
+     - Reason
+   * - Row height
+     - 3.33 um
+     - The high-speed row height of the kit.
+   * - Site
+     - ``dcvs``, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y, in
+       lef/dcvs_site.lef
+     - The site width is the pitch of the li1 pin tracks and of the gates,
+       so a cell placed on any site sees the same columns.
+   * - Cell width
+     - An integer number of sites
+     -
+   * - Cell symmetry
+     - SYMMETRY X Y
+     - The bands are identical in every cell, so cells can be mirrored
+       about y and rows flipped about x.
+   * - areaid.standardc (81/4)
+     - Over the whole cell, drawn as a Magic mask hint
+     - Lets the nfet width go down to 0.36 um.
+
+Contact grid
+============
+
+The contact grid of a cell is the set of points (i × Px, j × Py) in its own
+coordinates, with x0 = y0 = 0. The conditions that keep it one grid across
+placed, mirrored and flipped cells are those of the architecture, Section
+4.1. A contact is on the grid when its centre lies within t × Px in x and
+t × Py in y of a grid point. The default tolerance is t = 0.05, as in
+"Standard Cell Layout With Regular Contact Placement", Section III-B.
+
+The pitch pairs that pass the lattice conditions at t = 0.05, and what the
+generator does with each, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Pair (Px, Py)
+     - Generator
+     - Reason
+   * - (0.24, 0.37)
+     - Default, row plan drawn
+     - Sub-lattice pitch 0.441 um. The tolerance bound is
+       (1 − 0.36/0.441)/2 = 0.0919, and a tolerance at or past it is
+       refused.
+   * - (0.24, 0.555)
+     - Refused with a message until a row plan for Py = 0.555 um is drawn
+     - The rows of Section 4 are drawn for Py = 0.37 um only.
+   * - (0.48, 0.37) and (0.48, 0.555)
+     - Refused
+     - With x0 = 0.24 um the rail mcons, 0.48 um apart, fall on
+       neighbouring grid columns. Any pair with 2 × Px above 0.48 um is
+       refused for this reason.
+
+The bound on t keeps both sub-lattices printable with two contacts offset
+toward each other, and 0.36 um is the mcon pitch limit (0.17 um cut and
+0.19 um space). Any other pair that passes the lattice conditions is also
+refused until its row plan is drawn.
+
+Rails, wells and implants
+=========================
+
+The rails, wells and implants of a logic cell are listed below. All of them
+run the full cell width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Shape
+     - Extent
+     - Reason
+   * - VGND rail, li1 and met1
+     - 0.48 um wide, centred on y = 0
+     - Half of each rail lies in each of two flipped rows.
+   * - VPWR rail, li1 and met1
+     - 0.48 um wide, centred on y = 3.33 um
+     - As for VGND.
+   * - Rail mcons
+     - On the rail centre line at x = 0.24 um + k × 0.48 um
+     - Abutted cells and flipped rows stack identical cuts instead of
+       placing two cuts 0.24 um apart. The rail centre lines are grid rows
+       because y0 = 0.
+   * - nwell
+     - From Ynw = 1.66 um to 3.52 um
+     - Reaches 0.19 um past the top edge, as in the kit cells, so the wells
+       of two flipped rows merge.
+   * - nsdm
+     - From y = 0 to Ynw, drawn as a Magic mask hint
+     - Stops at the cell edge, so the implant of a flipped row never
+       overlaps it.
+   * - psdm
+     - From Ynw to 3.33 um, drawn as a Magic mask hint
+     - As for nsdm.
+
+Ynw is set by the gate contacts of row 4, whose licons span y = 1.395 um
+to 1.565 um. The limits around it are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Limit
+     - Value
+     - Rule
+   * - nfet diffusion top, at most
+     - 1.205 um
+     - 0.19 um below the gate-contact licon (licon.14).
+   * - Ynw, at least
+     - 1.545 um
+     - 0.34 um above the nfet diffusion (diff/tap.9).
+   * - pfet diffusion bottom, at least
+     - 1.80 um
+     - 0.235 um above the gate-contact licon (licon.9 + psd.5a).
+   * - pfet diffusion bottom, as drawn
+     - 1.84 um
+     - Ynw + 0.18 um, the nwell enclosure of p diffusion (diff/tap.8).
+
+Any Ynw from 1.545 um up is legal for the nfets. From 1.62 um up the nwell
+enclosure, and no longer the gate contact, sets the lowest pfet diffusion
+edge. Ynw must stay on the 0.01 um grid, because the implant mask hints
+that end on it do not survive a .mag save on a finer edge.
+
+Device rows
+===========
+
+Devices are single-finger sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8 gencells with L = 0.15 um, placed in horizontal
+strips whose series devices share their diffusion nodes. Source and drain
+cuts sit on even grid columns and gates on odd columns, which gives a gate
+pitch of 0.48 um. The first cut column is column 2, 0.48 um from the cell
+edge, so every diffusion ends 0.355 um inside the cell and stays 0.71 um
+from the diffusion of a neighbour.
+
+The rows of the default grid (Py = 0.37 um) are used as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Row
+     - y (um)
+     - Use
+   * - 0
+     - 0
+     - VGND rail centre line and rail mcons
+   * - 2
+     - 0.74
+     - nfet source and drain cuts, internal met1
+   * - 3
+     - 1.11
+     - Internal met1
+   * - 4
+     - 1.48
+     - Gate contacts, internal met1 away from input pins
+   * - 5
+     - 1.85
+     - Free of met1 over and beside input pins
+   * - 6
+     - 2.22
+     - Internal met1
+   * - 7
+     - 2.59
+     - pfet source and drain cuts, internal met1
+   * - 9
+     - 3.33
+     - VPWR rail centre line and rail mcons
+
+Each odd column that carries a gate has one gate contact on row 4, shared by
+the nfet and pfet gates of that column. Its poly pad is 0.27 um by 0.33 um
+(licon.8 around the cut and licon.8a along y). Pads on neighbouring odd
+columns are 0.48 um apart, which leaves exactly the 0.21 um of poly.2
+between them.
+
+The diffusion of a strip is centred on its cut row and shifted inward where
+it would cross one of the limits below. A width that cannot be drawn around
+its cut row within them is refused with an error naming the device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Edge
+     - Value
+     - Reason
+   * - nfet diffusion bottom, at least
+     - 0.135 um
+     - 0.27 um from the mirrored diffusion of the flipped row
+       (diff/tap.3).
+   * - nfet diffusion top, at most
+     - 1.205 um
+     - licon.14, as in Section 3.
+   * - pfet diffusion bottom, at least
+     - 1.84 um
+     - diff/tap.8, as in Section 3.
+   * - pfet diffusion top, at most
+     - 3.095 um
+     - The gate poly ends 0.13 um above it, at 3.225 um, which stays
+       0.105 um below the top edge and so 0.21 um from the poly of the
+       flipped row (poly.2).
+
+Note that the nfet bottom limit covers the diffusion but not the gate poly,
+which ends 0.13 um below the diffusion. An nfet wider than 0.97 um on row 2
+must not be used until the limit is raised to 0.235 um, to avoid poly
+closer than 0.21 um to the poly of the flipped row. The lowest nfet
+diffusion of the present cells starts at 0.32 um (tree_t of dcvs_and2_1,
+0.84 um wide).
+
+The device limits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 38 15 35
+
+   * - Device
+     - Model
+     - Smallest W
+     - Note
+   * - nfet
+     - sky130_fd_pr__nfet_01v8, L = 0.15 um
+     - 0.36 um
+     - The gencell is called with ``wmin 0.36``. Without it a 0.36 um
+       request is drawn 0.42 um wide after a warning.
+   * - pfet
+     - sky130_fd_pr__pfet_01v8, L = 0.15 um
+     - 0.42 um
+     -
+
+Wiring and pins
+===============
+
+Every licon carries an li1 pad of 0.17 um by 0.33 um, which extends
+0.08 um past the cut along y (li.5). Every mcon off the rails carries a
+met1 pad of 0.23 um by 0.29 um (m1.4 around the cut and m1.5 along one
+axis).
+
+Internal nets cross the cell on li1 in one horizontal channel at
+y = 1.90 um, between the gate pads and the pfet cuts. At that height the
+0.17 um wire keeps the 0.17 um of li.3 from the li1 of the gate pads.
+Internal met1 runs on rows 2, 3, 6 and 7, and on row 4 away from input
+pins. Rows 4 and 5 are kept free of met1 over and beside every input pin,
+so the router can reach each pin on a met1 track.
+
+The pins lie on the vertical li1 pin tracks at x = 0.24 um + k × 0.48 um,
+which are the odd grid columns. They are drawn as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Pin
+     - Layer
+     - Shape
+   * - Inputs
+     - li1
+     - The li1 pad of each gate contact of the net, 0.17 um by 0.33 um on
+       row 4
+   * - Outputs (Q, Q_N, HI, LO)
+     - li1
+     - A vertical strip on a free odd column joining the nfet and pfet
+       drains
+   * - VPWR, VGND
+     - met1
+     - The full-width rail, SHAPE ABUTMENT
+   * - VPB, VNB
+     - nwell, pwell
+     - Body ports of cells with devices
+
+Poly buses
+==========
+
+dcvs_xor2_1 and dcvs_s2d_1 carry an input to gates on several columns
+over a horizontal poly bus, 0.15 um wide. The two bus positions are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 73
+
+   * - Bus
+     - y (um)
+     - Placement and reason
+   * - Bottom
+     - 0.18
+     - Spans 0.105 um to 0.255 um, under an nfet strip whose diffusion
+       starts at 0.595 um. The gate ends at 0.465 um are 0.21 um above it
+       (poly.2), and the 0.105 um to the bottom edge keeps 0.21 um to the
+       bus of the flipped row.
+   * - Top
+     - 1.93
+     - Spans 1.855 um to 2.005 um, above the gate pads and only where no
+       pfet is drawn. It stays 0.21 um above the pad tops at 1.645 um
+       (poly.2).
+
+Taps
+====
+
+Logic cells carry no taps. Their wells are tied only by dcvs_tap_1, which
+the flow must place so that no cell is farther than 15 um from a tap. The
+tap cell is drawn as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Item
+     - Value
+     - Reason
+   * - Width
+     - 2 sites, 0.96 um
+     -
+   * - ptap
+     - Cut at (0.48, 0.74) um on row 2, tied to VGND
+     -
+   * - ntap
+     - Cut at (0.48, 2.59) um on row 7, tied to VPWR
+     -
+   * - Tap diffusion
+     - 0.25 um by 0.41 um, 0.1025 um²
+     - Above the 0.07011 um² of psd.10b, and 0.12 um past the cut along y
+       (licon.7).
+   * - Side margin
+     - 0.355 um from each cell side
+     - Two taps abutted stay 0.71 um apart (diff/tap.3).
+   * - psdm stripe
+     - 0.41 um to 1.07 um, full cell width
+     - Encloses the ptap inside the nsdm band.
+   * - nsdm stripe
+     - 2.26 um to 2.92 um, full cell width
+     - Encloses the ntap inside the psdm band.
+
+The implants of the tap cell are the bands of Section 3 with a stripe of
+the other implant across the whole cell width around each tie. Every band
+edge therefore stays horizontal, and no corner of a band in one cell meets
+a band of a neighbour at a point.
+
+Cell sizes
+==========
+
+The cells of the present build are listed below. The areas are the area
+figures of the sign-off run (``make signoff``) on this build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Area (um²)
+   * - dcvs_and2_1
+     - 12
+     - 5.76
+     - 19.18
+   * - dcvs_xor2_1
+     - 17
+     - 8.16
+     - 27.17
+   * - dcvs_ao21_1
+     - 14
+     - 6.72
+     - 22.38
+   * - dcvs_s2d_1
+     - 13
+     - 6.24
+     - 20.78
+   * - dcvs_conb_1
+     - 4
+     - 1.92
+     - 6.39
+   * - dcvs_tap_1
+     - 2
+     - 0.96
+     - 3.20
+
+Magic traps
+===========
+
+The generator works around the Magic behaviour listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Behaviour
+     - Workaround
+   * - The gencell always draws at the origin.
+     - Each device is drawn there and moved out, north first, because a
+       selection that passes over earlier paint takes part of it along.
+   * - Magic 8.3 keeps only the first rectangle of a mask hint on a cell
+       whose name is eight characters or longer.
+     - Cells are drawn under a short name and renamed before they are
+       written.
+   * - Mask hints set before paint first lands on a 5 nm edge are garbled
+       when Magic rescales its grid.
+     - Hints are set after the last paint, with their rectangles sorted by
+       rising y.
+   * - ``save`` with a path renames the cell.
+     - The .mag is saved from inside its folder.
+   * - ``lef write -hide`` turns the cell into one obstruction.
+     - Plain ``lef write`` is used.
+   * - Magic writes a LEF pin only as its label box.
+     - Each rectangle of a pin net gets its own label with the same port
+       index.
+   * - ``property FIXED_BBOX`` is read in internal units.
+     - It is set in units of 0.005 um.
