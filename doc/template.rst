@@ -13,10 +13,10 @@ Row template of the dcvs site
 Row and site
 ============
 
-Every cell of the library is drawn on one row template, so any two cells
+All cells of the library are drawn on one row template, so any two cells
 abut side by side in either orientation and rows flipped about x share
 their rails. The wells, implants and rails are full-width bands at the same
-heights in every cell, and every licon and mcon sits on the virtual contact
+heights in all cells, and each licon and mcon sits on the virtual contact
 grid of Section 2. The row and site are given in the table below.
 
 .. list-table::
@@ -55,7 +55,7 @@ placed, mirrored and flipped cells are those of the architecture, Section
 t × Py in y of a grid point. The default tolerance is t = 0.05, as in
 "Standard Cell Layout With Regular Contact Placement", Section III-B.
 
-The pitch pairs that pass the lattice conditions at t = 0.05, and what the
+The pitch pairs named in the architecture, Section 4.1, and what the
 generator does with each, are listed below.
 
 .. list-table::
@@ -78,11 +78,15 @@ generator does with each, are listed below.
      - With x0 = 0.24 um the rail mcons, 0.48 um apart, fall on
        neighbouring grid columns. Any pair with 2 × Px above 0.48 um is
        refused for this reason.
+   * - (0.24, 0.185)
+     - Refused
+     - Sub-lattice pitch 0.303 um, under the contact pitch limit at any
+       tolerance.
 
 The bound on t keeps both sub-lattices printable with two contacts offset
 toward each other, and 0.36 um is the mcon pitch limit (0.17 um cut and
-0.19 um space). Any other pair that passes the lattice conditions is also
-refused until its row plan is drawn.
+0.19 um space). Any other pair that passes the lattice conditions, such as
+(0.24, 1.11), is also refused until its row plan is drawn.
 
 Rails, wells and implants
 =========================
@@ -156,7 +160,7 @@ sky130_fd_pr__pfet_01v8 gencells with L = 0.15 um, placed in horizontal
 strips whose series devices share their diffusion nodes. Source and drain
 cuts sit on even grid columns and gates on odd columns, which gives a gate
 pitch of 0.48 um. The first cut column is column 2, 0.48 um from the cell
-edge, so every diffusion ends 0.355 um inside the cell and stays 0.71 um
+edge, so a diffusion ends 0.355 um inside the cell and stays 0.71 um
 from the diffusion of a neighbour.
 
 The rows of the default grid (Py = 0.37 um) are used as follows.
@@ -196,7 +200,7 @@ The rows of the default grid (Py = 0.37 um) are used as follows.
 Each odd column that carries a gate has one gate contact on row 4, shared by
 the nfet and pfet gates of that column. Its poly pad is 0.27 um by 0.33 um
 (licon.8 around the cut and licon.8a along y). Pads on neighbouring odd
-columns are 0.48 um apart, which leaves exactly the 0.21 um of poly.2
+columns are 0.48 um apart, which leaves the 0.21 um of poly.2
 between them.
 
 The diffusion of a strip is centred on its cut row and shifted inward where
@@ -211,9 +215,10 @@ its cut row within them is refused with an error naming the device.
      - Value
      - Reason
    * - nfet diffusion bottom, at least
-     - 0.135 um
-     - 0.27 um from the mirrored diffusion of the flipped row
-       (diff/tap.3).
+     - 0.235 um
+     - The gate poly ends 0.13 um below it, at 0.105 um, which keeps
+       0.21 um from the poly of the flipped row (poly.2). The diffusions
+       of the two rows are then 0.47 um apart (diff/tap.3 asks 0.27 um).
    * - nfet diffusion top, at most
      - 1.205 um
      - licon.14, as in Section 3.
@@ -225,13 +230,6 @@ its cut row within them is refused with an error naming the device.
      - The gate poly ends 0.13 um above it, at 3.225 um, which stays
        0.105 um below the top edge and so 0.21 um from the poly of the
        flipped row (poly.2).
-
-Note that the nfet bottom limit covers the diffusion but not the gate poly,
-which ends 0.13 um below the diffusion. An nfet wider than 0.97 um on row 2
-must not be used until the limit is raised to 0.235 um, to avoid poly
-closer than 0.21 um to the poly of the flipped row. The lowest nfet
-diffusion of the present cells starts at 0.32 um (tree_t of dcvs_and2_1,
-0.84 um wide).
 
 The device limits are listed below.
 
@@ -253,11 +251,18 @@ The device limits are listed below.
      - 0.42 um
      -
 
+A device wider than its row holds (0.97 um for an nfet, 1.255 um for a
+pfet) is drawn as equal fingers that share their drain, and a finger width
+off the 5 nm grid is an error naming the device. Note that Magic's DRC
+allows an nfet under 0.42 um only as its standard-cell transistor type,
+whose extraction names a special model, so no cell of the library uses
+one although the device procedure draws it.
+
 Wiring and pins
 ===============
 
-Every licon carries an li1 pad of 0.17 um by 0.33 um, which extends
-0.08 um past the cut along y (li.5). Every mcon off the rails carries a
+Each licon carries an li1 pad of 0.17 um by 0.33 um, which extends
+0.08 um past the cut along y (li.5). Each mcon off the rails carries a
 met1 pad of 0.23 um by 0.29 um (m1.4 around the cut and m1.5 along one
 axis).
 
@@ -265,7 +270,7 @@ Internal nets cross the cell on li1 in one horizontal channel at
 y = 1.90 um, between the gate pads and the pfet cuts. At that height the
 0.17 um wire keeps the 0.17 um of li.3 from the li1 of the gate pads.
 Internal met1 runs on rows 2, 3, 6 and 7, and on row 4 away from input
-pins. Rows 4 and 5 are kept free of met1 over and beside every input pin,
+pins. Rows 4 and 5 are kept free of met1 over and beside input pins,
 so the router can reach each pin on a met1 track.
 
 The pins lie on the vertical li1 pin tracks at x = 0.24 um + k × 0.48 um,
@@ -282,7 +287,7 @@ which are the odd grid columns. They are drawn as listed below.
      - li1
      - The li1 pad of each gate contact of the net, 0.17 um by 0.33 um on
        row 4
-   * - Outputs (Q, Q_N, HI, LO)
+   * - Outputs (Q, Q_N)
      - li1
      - A vertical strip on a free odd column joining the nfet and pfet
        drains
@@ -351,21 +356,24 @@ tap cell is drawn as listed below.
      - Two taps abutted stay 0.71 um apart (diff/tap.3).
    * - psdm stripe
      - 0.41 um to 1.07 um, full cell width
-     - Encloses the ptap inside the nsdm band.
+     - Reaches 0.125 um past the ptap diffusion along y, inside the nsdm
+       band.
    * - nsdm stripe
      - 2.26 um to 2.92 um, full cell width
-     - Encloses the ntap inside the psdm band.
+     - Reaches 0.125 um past the ntap diffusion along y, inside the psdm
+       band.
 
 The implants of the tap cell are the bands of Section 3 with a stripe of
-the other implant across the whole cell width around each tie. Every band
-edge therefore stays horizontal, and no corner of a band in one cell meets
+the other implant across the whole cell width around each tie. All band
+edges therefore stay horizontal, and no corner of a band in one cell meets
 a band of a neighbour at a point.
 
 Cell sizes
 ==========
 
 The cells of the present build are listed below. The areas are the area
-figures of the sign-off run (``make signoff``) on this build.
+figures of the sign-off run (``make signoff``) on the build of this
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -416,12 +424,12 @@ The generator works around the Magic behaviour listed below.
        selection that passes over earlier paint takes part of it along.
    * - Magic 8.3 keeps only the first rectangle of a mask hint on a cell
        whose name is eight characters or longer.
-     - Cells are drawn under a short name and renamed before they are
-       written.
-   * - Mask hints set before paint first lands on a 5 nm edge are garbled
-       when Magic rescales its grid.
-     - Hints are set after the last paint, with their rectangles sorted by
-       rising y.
+     - Cells are drawn under a short name, given their hints after the
+       last paint and renamed before they are written.
+   * - ``drc off``, and moving an empty selection, have the same effect on
+       mask hints set afterwards.
+     - The generator never turns DRC off, and moves the staged devices
+       only when a cell has devices.
    * - ``save`` with a path renames the cell.
      - The .mag is saved from inside its folder.
    * - ``lef write -hide`` turns the cell into one obstruction.
@@ -429,5 +437,5 @@ The generator works around the Magic behaviour listed below.
    * - Magic writes a LEF pin only as its label box.
      - Each rectangle of a pin net gets its own label with the same port
        index.
-   * - ``property FIXED_BBOX`` is read in internal units.
+   * - ``property FIXED_BBOX`` takes internal units, not microns.
      - It is set in units of 0.005 um.

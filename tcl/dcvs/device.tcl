@@ -85,6 +85,33 @@ proc dcvs::diff_extent {kind w cut_y name {bottom ""}} {
 }
 
 # ============================================================================
+# Fingers
+# ============================================================================
+
+# A device wider than the row template holds is split into equal fingers
+# that share their drain: returns {sequence finger_width} for the strip.
+proc dcvs::device_sequence {kind w source gate drain name} {
+    if {$kind eq "n"} {
+        set widest [expr {$dcvs::ndiff_top_max - $dcvs::ndiff_bottom_min}]
+    } else {
+        set widest [expr {$dcvs::pdiff_top_max - $dcvs::pdiff_bottom_min}]
+    }
+    if {![string is double -strict $w] || $w <= 0} {
+        error "dcvs: device $name: width '$w' is not a positive number"
+    }
+    set fingers [expr {int(ceil($w / $widest - 1e-9))}]
+    set finger [expr {$w / $fingers}]
+    if {![dcvs::grid::on_5nm $finger]} {
+        error "dcvs: device $name: width $w um splits into $fingers fingers of $finger um, off the 0.005 um grid"
+    }
+    set sequence [list $source]
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend sequence $gate [expr {$k % 2 == 0 ? $drain : $source}]
+    }
+    return [list $sequence [expr {round($finger / 0.005) * 0.005}]]
+}
+
+# ============================================================================
 # Strip of series devices
 # ============================================================================
 

@@ -21,14 +21,18 @@ proc dcvs::gds::read_rects {path} {
     set rects [dict create]
     set pos 0
     set size [string length $data]
+    set ended 0
+    if {$size < 4 || [binary scan $data "@2cu" first_type] != 1 || $first_type != 0} {
+        error "dcvs: $path is not a GDS stream (no HEADER record)"
+    }
     set dbu_um 0.001
     set in_boundary 0
     set layer ""
     set datatype ""
     while {$pos + 4 <= $size} {
         binary scan $data "@${pos}Sucu" length rectype
-        if {$length < 4} {
-            error "dcvs: GDS file $path has a record of length $length at byte $pos"
+        if {$length < 4 || $pos + $length > $size} {
+            error "dcvs: GDS file $path has a record of length $length at byte $pos of $size"
         }
         set body_at [expr {$pos + 4}]
         set body_len [expr {$length - 4}]
@@ -53,9 +57,15 @@ proc dcvs::gds::read_rects {path} {
                 }
             }
             17 { set in_boundary 0 }
-            4 { break }
+            4 {
+                set ended 1
+                break
+            }
         }
         set pos [expr {$pos + $length}]
+    }
+    if {!$ended} {
+        error "dcvs: GDS file $path ends at byte $size without ENDLIB"
     }
     return $rects
 }
@@ -77,6 +87,17 @@ proc dcvs::gds::real8 {bytes} {
 proc dcvs::gds::rect_of {coords dbu_um path} {
     if {[llength $coords] != 10} {
         error "dcvs: $path holds a boundary with [expr {[llength $coords] / 2}] points; only rectangles are read back"
+    }
+    # closed, and every edge parallel to an axis
+    if {[lindex $coords 0] != [lindex $coords 8] || [lindex $coords 1] != [lindex $coords 9]} {
+        error "dcvs: $path holds a boundary that is not closed"
+    }
+    foreach {x1 y1} [lrange $coords 0 7] {x2 y2} [lrange $coords 2 9] {
+        set dx [expr {$x2 - $x1}]
+        set dy [expr {$y2 - $y1}]
+        if {($dx == 0) == ($dy == 0)} {
+            error "dcvs: $path holds a boundary that is not an axis-aligned rectangle"
+        }
     }
     set xs {}
     set ys {}

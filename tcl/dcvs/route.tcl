@@ -58,8 +58,8 @@ proc dcvs::draw_wells {width {tap_rows {}}} {
         FIXED_BBOX [hint_rects [list 0 0 $width $row_height]]]
 }
 
-# Magic rescales its grid when paint first lands on a 5 nm edge and then
-# garbles the mask hints set before, so they are set after the last paint.
+# The hints are set once, after the last paint, on the cell while it still
+# has its short name (see dcvs::cell).
 proc dcvs::set_hints {} {
     variable hints
     foreach {name value} $hints {
@@ -67,8 +67,7 @@ proc dcvs::set_hints {} {
     }
 }
 
-# Mask hint rectangles in internal units. Magic keeps only the rectangles
-# given in order of rising y, so they are sorted first.
+# Mask hint rectangles in internal units, in order of rising y
 proc dcvs::hint_rects {rects} {
     set boxes {}
     foreach {x1 y1 x2 y2} $rects {

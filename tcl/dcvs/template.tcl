@@ -34,10 +34,11 @@ namespace eval dcvs {
 
     # device limits set by the rules around the rows
     #   ndiff top: 0.19 from the gate contact row (licon.14)
+    #   ndiff bottom: poly end 0.13 below it stays 0.105 above the bottom edge (poly.2 to the flipped row)
     #   pdiff bottom: 0.235 from the gate contact (licon.9 + psd.5a), 0.18 inside nwell
     #   pdiff top: poly end 0.13 above it stays 0.105 below the top edge (poly.2 to the flipped row)
     variable ndiff_top_max     1.205
-    variable ndiff_bottom_min  0.135
+    variable ndiff_bottom_min  0.235
     variable pdiff_bottom_min  1.84
     variable pdiff_top_max     3.095
 

@@ -65,7 +65,7 @@ proc layer {rects key} {
 
 # Draws {a g b} the way draw_plan does and returns the GDS path, or raises
 # the generator's error.
-proc draw_strip {kind w prefix} {
+proc draw_strip {kind w prefix {single 0}} {
     global column frame scratch px py tolerance
     set name strip_[string map {. _} $prefix]
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
@@ -85,7 +85,13 @@ proc draw_strip {kind w prefix} {
         channel [dict get $rows channel]]
     set cut_y [dict get $dcvs::levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
 
-    set made [dcvs::draw_strip_devices $kind $column $w {a g b} $cut_y $prefix]
+    if {$single} {
+        set sequence {a g b}
+        set finger $w
+    } else {
+        lassign [dcvs::device_sequence $kind $w a g b $prefix] sequence finger
+    }
+    set made [dcvs::draw_strip_devices $kind $column $finger $sequence $cut_y $prefix]
     dcvs::unstage_devices
 
     box values 0 [dcvs::internal -1.0] [dcvs::internal $frame] \
@@ -95,18 +101,16 @@ proc draw_strip {kind w prefix} {
     }
 
     lassign [lindex $made 0] device_name device_kind gate_column gate left right width lo hi
-    dcvs::draw_strip_nodes $kind $column {a g b} $lo $hi $cut_y
+    dcvs::draw_strip_nodes $kind $column $sequence $lo $hi $cut_y
 
     set path [file join $scratch $name.gds]
     gds write $path
-    return $path
+    return [list $path [llength $made]]
 }
 
 # ============================================================================
 # Widths and cuts
 # ============================================================================
-
-set gate_x [expr {($column + 1) * $px}]
 
 foreach kind {n p} {
     foreach w $widths {
@@ -132,12 +136,17 @@ foreach kind {n p} {
             harness::report 0 "$label licons on grid" $result
             continue
         }
-        set rects [dcvs::gds::read_rects $result]
+        lassign $result path fingers
+        set rects [dcvs::gds::read_rects $path]
 
-        # gate width along the gate centre line
-        set drawn [common_length [crossing [layer $rects 66/20] $gate_x] \
-                                 [crossing [layer $rects 65/20] $gate_x]]
-        set detail [format "drawn %.4f um" $drawn]
+        # gate width along each finger's centre line
+        set drawn 0.0
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set gate_x [expr {($column + 1 + 2 * $finger) * $px}]
+            set drawn [expr {$drawn + [common_length [crossing [layer $rects 66/20] $gate_x] \
+                                                     [crossing [layer $rects 65/20] $gate_x]]}]
+        }
+        set detail [format "drawn %.4f um in %d finger(s)" $drawn $fingers]
         harness::report [expr {abs($drawn - $w) <= $width_slop}] "$label gate width" $detail
 
         # licon centres against the lattice
@@ -153,8 +162,8 @@ foreach kind {n p} {
                 lappend off [format "(%.3f, %.3f)" $x $y]
             }
         }
-        if {$count != 2} {
-            harness::report 0 "$label licons on grid" "$count licons, a strip {a g b} has 2"
+        if {$count != $fingers + 1} {
+            harness::report 0 "$label licons on grid" "$count licons, $fingers finger(s) have [expr {$fingers + 1}]"
         } elseif {[llength $off] > 0} {
             harness::report 0 "$label licons on grid" "off grid at [join $off {, }]"
         } else {
@@ -168,12 +177,25 @@ foreach kind {n p} {
 # ============================================================================
 
 set prefix NW1.2.
-if {![catch {draw_strip n 1.2 $prefix} result]} {
+if {![catch {draw_strip n 1.2 $prefix 1} result]} {
     harness::report 0 "n W=1.2 refused around the cut row" "drawn to $result"
 } elseif {![string match "dcvs:*cut row*" $result] || ![harness::names $result $prefix]} {
     harness::report 0 "n W=1.2 refused around the cut row" "message does not name $prefix: $result"
 } else {
     harness::report 1 "n W=1.2 refused around the cut row"
+}
+
+# ============================================================================
+# Width whose fingers miss the 5 nm grid
+# ============================================================================
+
+set prefix NW1.945.
+if {![catch {draw_strip n 1.945 $prefix} result]} {
+    harness::report 0 "n W=1.945 refused for off-grid fingers" "drawn to $result"
+} elseif {![string match "dcvs:*fingers*off the 0.005 um grid*" $result] || ![harness::names $result $prefix]} {
+    harness::report 0 "n W=1.945 refused for off-grid fingers" $result
+} else {
+    harness::report 1 "n W=1.945 refused for off-grid fingers"
 }
 
 harness::finish

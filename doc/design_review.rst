@@ -1,0 +1,173 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  findings of the plan reviews and their status
+   ----------------------------------------------------------------------------
+
+======================
+Design review findings
+======================
+
+.. sectnum::
+   :suffix: .
+
+Findings 1 to 9 are those of the design review of the architecture, made
+before design work began. Cases 1 to 3 are those of the second review of
+the plan, "Cases from a second review of the plan".
+
+Findings and status
+===================
+
+The table below gives the failing case of each, its fix, the test or run
+that covers it and its status in the present build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 24 8 23 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The gencell puts its gate contact W/2 + 0.275 um from the nfet
+       diffusion centre and its source and drain cuts 0.44 um apart, so no
+       nfet width from 0.36 um to 0.85 um lands its cuts on the default
+       grid.
+     - high
+     - Single-finger gencells without gate contacts, whose cuts are erased
+       and redrawn on grid points. A width that cannot be drawn is an
+       error.
+     - tests/generator/devices.tcl (nfets at W = 0.36, 0.42, 0.65 and
+       1.0 um, the last as two fingers of 0.5 um, pfets at 0.42, 0.65 and
+       1.0 um, widths and licon positions checked in the test), the
+       read-back check of the generator on all cells, and the grid audit
+       on all cells
+     - Devices and read-back check built. A 0.36 um pfet is refused as
+       under the 0.42 um minimum. The grid audit is open (grid study
+       issue).
+   * - 2
+     - Full 5 by 5 tables need 4,050 transients a corner, about 27 min at
+       0.4 s each, against a 15 min budget.
+     - high
+     - Side states at the table centre only, the full table for the
+       slowest side state, both edges in one transient, and each
+       transient stopped after its last crossing.
+     - The session time of each corner, printed by CI and recorded in the
+       CI budget
+     - Open (characterisation issue).
+   * - 3
+     - On two cores the steps other than characterisation take 52 to
+       78 min, against 60 min for the whole run.
+     - high
+     - The 2-core column binds at 50 min, and kit comparisons run outside
+       CI (``make compare``).
+     - A CI run restricted to two cores, recorded in the CI budget
+     - Open until that run is recorded in the CI budget.
+   * - 4
+     - A gencell nfet requested at 0.36 um is drawn 0.42 um wide and fails
+       LVS against a 0.36 um schematic.
+     - medium
+     - The gencell is called with ``wmin 0.36``, and the generator reads
+       back every device width.
+     - The 0.36 um nfet case of tests/generator/devices.tcl, and sign-off
+       lvs of the cells
+     - Fixed.
+   * - 5
+     - The stand-in block lacked dcvs_s2d, dcvs_conb_1 and drives 2 and
+       4, but the routed check needs every listed row cell in the block.
+     - medium
+     - The stand-in block uses all central cells in all three drives, and
+       its writer refuses a netlist missing a listed row cell.
+     - Sign-off routed check, and a writer test with one cell missing
+     - Open (block issue).
+   * - 6
+     - With y0 = 0.185 um no grid row lies near the rail centre where a
+       rail mcon must sit, and with met1 tracks offset by 0.185 um the
+       router mcons on pins fall half a pitch off a y0 = 0 grid.
+     - medium
+     - y0 = 0, rail mcons on the rail centre line at x = 0.24 um +
+       k × 0.48 um, and met1 tracks on grid rows at the cost of one track
+       a row.
+     - Sign-off abutment, and the grid audit of the routed block
+     - y0 = 0 and the rail mcons are built, and sign-off abutment passes.
+       The routed-block audit is open.
+   * - 7
+     - At t = 0.05 two diagonal mcons offset toward each other are
+       0.169 um apart, under ct.2 (0.19 um), and at t = 0.5 every point is
+       on the grid.
+     - medium
+     - Tolerance bound (1 − 2t) × min(sqrt(Px² + Py²), 2 × Px, 2 × Py)
+       above the contact pitch limit, t below 0.0919 on the default grid,
+       and diagonal pairs placed exactly on their points.
+     - tests/generator/bad_input.tcl (0.093 refused, 0.09 builds), and
+       audit tests with t just inside and just past the bound
+     - The generator refuses a tolerance at or past the bound. The audit
+       tests are open.
+   * - 8
+     - A generator patch that moves a contact past the tolerance stops the
+       build at the read-back check, so the audit fails on a missing file.
+       A load-width patch to sizing.tcl alone fails LVS before the skew
+       row is judged.
+     - medium
+     - The contact faults damage the built GDS, and the skew patch edits
+       sizing.tcl and the schematic together.
+     - Sign-off faults check, each fault caught by the check it names
+     - The A1/B1 swap of dcvs_ao21 and the cut inner node of the dcvs_xor2
+       T tree are [[fault]] entries caught by lvs. The two contact faults
+       and the skew fault are open and listed in the sign-off pending list.
+   * - 9
+     - The y histogram of the free cells peaks at the 0.34 um pitch of
+       stacked cuts, 8 % off Py = 0.37 um, so minor peaks decide
+       ``-grid auto``.
+     - medium
+     - ``-grid auto`` ranks the admissible pairs by the count of measured
+       pitches on their multiples and by gridded-to-free area, and the
+       study lists each peak with its nearest admissible pitch.
+     - The grid study from ``dcvs::pitchstats``, and a pitch-study test
+       with unequal counts in both orders
+     - Open (grid study issue).
+   * - Case 1
+     - The block simulation cannot detect a complement rail wired to the
+       wrong net.
+     - high
+     - After each vector of the block simulation the input pairs of every
+       cell must be complementary.
+     - A test netlist with one complement rail miswired, which must fail
+     - Not built yet (block issue). Listed in the sign-off pending list.
+   * - Case 2
+     - The internal energy of an event is counted twice, on Q and on Q_N.
+     - medium
+     - The internal energy of each event is divided between Q and Q_N, so
+       that the tables add up to the simulated energy.
+     - One event total and one leakage figure compared with a second
+       simulation
+     - Not built yet (characterisation issue). Listed in the sign-off pending list.
+   * - Case 3
+     - Both grids with Px = 0.48 um place the rail mcons of neighbouring
+       sites on neighbouring grid points, which breaks the neighbour rule.
+     - medium
+     - The generator refuses any pair with 2 × Px above 0.48 um, and the
+       pitch study will rank only (0.24, 0.37) and (0.24, 0.555).
+     - tests/generator/bad_input.tcl, case {0.48 0.37}
+     - Fixed in the generator.
+   * - Own 1
+     - The nfet diffusion was held only 0.135 um above the cell edge, so
+       the gate poly of an nfet wider than 0.97 um would end 0.005 um from
+       the edge, 0.01 um from the poly of the flipped row (poly.2).
+     - medium
+     - The nfet diffusion starts at 0.235 um or higher, and a wider device
+       is drawn as equal fingers.
+     - tests/generator/devices.tcl (nfet at 1.0 um as two fingers), and
+       sign-off abutment
+     - Fixed. No drawn cell had reached the old limit.
+   * - Own 2
+     - Magic 8.3 kept only the first rectangle of each implant mask hint
+       of dcvs_tap_1, so the tap lost two nsdm pieces and two diagonal taps
+       in flipped rows pinched the nsdm band to a point (nsdm.1, nsdm.2).
+     - high
+     - Cells are drawn under a short name and renamed before they are
+       written.
+     - tests/generator/implants.tcl
+     - Fixed.
