@@ -64,7 +64,8 @@ that covers it and its status in the present build.
      - The 2-core column binds at 50 min, and kit comparisons run outside
        CI (``make compare``).
      - A CI run restricted to two cores, recorded in the CI budget
-     - Open until that run is recorded in the CI budget.
+     - The two-core run of commit 6a1870b took 42 s, recorded in the CI
+       budget. Characterisation and the block are not in it yet.
    * - 4
      - A gencell nfet requested at 0.36 um is drawn 0.42 um wide and fails
        LVS against a 0.36 um schematic.
