@@ -89,3 +89,17 @@ proc harness::names {text value} {
     set quoted [regsub -all {[][{}()*+?.\\^$|]} $value {\\&}]
     return [regexp -- "(^|\[^A-Za-z0-9_.-\])${quoted}(\[^A-Za-z0-9_.\]|\$)" $text]
 }
+
+# ============================================================================
+# Layouts
+# ============================================================================
+
+# A fresh, empty scratch cell in the edit window
+proc harness::fresh_cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    snap internal
+}

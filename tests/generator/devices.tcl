@@ -68,13 +68,7 @@ proc layer {rects key} {
 proc draw_strip {kind w prefix {single 0}} {
     global column frame scratch px py tolerance
     set name strip_[string map {. _} $prefix]
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
-    }
-    cellname create $name
-    load $name
-    drc off
-    snap internal
+    harness::fresh_cell $name
     dcvs::grid::set_grid $px $py $tolerance
 
     set rows [dict get $dcvs::row_plan $py]

@@ -39,13 +39,7 @@ set cut_types {
 # Writes a fresh cell holding one cut of the given type at each point.
 proc write_cuts {name type points} {
     global scratch cut_types
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
-    }
-    cellname create $name
-    load $name
-    drc off
-    snap internal
+    harness::fresh_cell $name
 
     set under [lindex [dict get $cut_types $type] 1]
     if {$under ne ""} {
