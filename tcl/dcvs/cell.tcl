@@ -168,9 +168,8 @@ proc dcvs::draw_plan {type drive gridded} {
             dict set columns $column net $gate
             dict set columns $column ranges {}
         }
-        set extension 0.13
         dict with columns $column {
-            lappend ranges [list [expr {$lo - $extension}] [expr {$hi + $extension}]]
+            lappend ranges [list [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}]]
         }
     }
     if {[dict exists $plan pads]} {
