@@ -261,6 +261,30 @@ proc dcvs::draw_supply_port {name index class width} {
     }
 }
 
+# Magic 8.3 saves the mask hint properties with no rectangles, although it
+# reads them back from a .mag that holds them, so they are written in here.
+# The .mag is in internal units (magscale 1 2), as the hints are.
+proc dcvs::fill_mag_hints {path} {
+    variable hints
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\nmagscale 1 2\n} $text]} {
+        error "dcvs: $path is not in internal units, so its mask hints cannot be written"
+    }
+    foreach {name value} $hints {
+        if {![string match MASKHINTS_* $name]} continue
+        set line "string $name\n"
+        if {[string first $line $text] < 0} {
+            error "dcvs: $path holds no empty $name line to fill"
+        }
+        set text [string map [list $line "string $name $value\n"] $text]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # ============================================================================
 # dcvs::cell
 # ============================================================================
@@ -318,5 +342,6 @@ proc dcvs::cell {type args} {
     cd [file join $out mag]
     save $name
     cd $here
+    fill_mag_hints [file join $out mag $name.mag]
     return $name
 }

@@ -44,5 +44,29 @@ foreach {name type nsdm psdm} $expected {
     }
 }
 
+# ============================================================================
+# Bands of a cell loaded back from its .mag
+# ============================================================================
+
+set folder [file join $scratch mag]
+foreach {name type nsdm psdm} $expected {
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    if {[catch {load [file join $folder $name]} message]} {
+        harness::report 0 "$name loads from its .mag" $message
+        continue
+    }
+    set path [file join $scratch $name.reloaded.gds]
+    gds write $path
+    set rects [dcvs::gds::read_rects $path]
+    foreach {label key wanted} [list nsdm 93/44 $nsdm psdm 94/20 $psdm] {
+        set found [lmap piece [dcvs::gds::cross_y [dcvs::gds::dict_get $rects $key] 0.48] {
+            lmap value $piece {format %.3f $value}
+        }]
+        harness::report [same_intervals $found $wanted] "$name $label after a .mag reload" "found $found"
+    }
+}
+
 harness::finish
 quit -noprompt
