@@ -172,3 +172,10 @@ that covers it and its status in the present build.
        written.
      - tests/generator/implants.tcl
      - Fixed.
+   * - Own 3
+     - The saved .mag held the mask hint properties with no rectangles, so
+       a cell loaded from its .mag and written again had no implant bands.
+     - medium
+     - The generator writes the hint rectangles into the saved .mag.
+     - tests/generator/implants.tcl (bands after a .mag reload)
+     - Fixed.

@@ -430,6 +430,9 @@ The generator works around the Magic behaviour listed below.
        mask hints set afterwards.
      - The generator never turns DRC off, and moves the staged devices
        only when a cell has devices.
+   * - ``save`` writes the mask hint properties of the .mag with no
+       rectangles, although a .mag that holds them reads back correctly.
+     - The generator writes the rectangles into the saved .mag.
    * - ``save`` with a path renames the cell.
      - The .mag is saved from inside its folder.
    * - ``lef write -hide`` turns the cell into one obstruction.
