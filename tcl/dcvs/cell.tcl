@@ -73,6 +73,16 @@ proc dcvs::level {name} {
     return [dict get $levels $name]
 }
 
+# Named y levels of the row plan of the current Py
+proc dcvs::row_levels {} {
+    set rows [dict get $dcvs::row_plan $dcvs::grid::py]
+    return [dict create \
+        ncut    [dcvs::grid::y [dict get $rows ncut]] \
+        pad     [dcvs::grid::y [dict get $rows pad]] \
+        pcut    [dcvs::grid::y [dict get $rows pcut]] \
+        channel [dict get $rows channel]]
+}
+
 proc dcvs::points_um {points} {
     set result {}
     foreach {column name} $points {
@@ -88,13 +98,7 @@ proc dcvs::points_um {points} {
 proc dcvs::draw_plan {type drive gridded} {
     variable levels
     set plan [plan $type]
-    set py $dcvs::grid::py
-    set rows [dict get $dcvs::row_plan $py]
-    set levels [dict create \
-        ncut    [dcvs::grid::y [dict get $rows ncut]] \
-        pad     [dcvs::grid::y [dict get $rows pad]] \
-        pcut    [dcvs::grid::y [dict get $rows pcut]] \
-        channel [dict get $rows channel]]
+    set levels [row_levels]
     set width [expr {[dict get $plan sites] * $dcvs::site_width}]
 
     # devices from the gencell

@@ -4,7 +4,6 @@
 
 namespace eval dcvs {
     variable staging 100.0
-    variable free_cut_gap 0.055
 }
 
 # ============================================================================
@@ -118,7 +117,7 @@ proc dcvs::device_sequence {kind w source gate drain name} {
 # One diffusion strip: nets alternate node, gate, node, ... starting at the
 # node column col0. Gates sit on the odd offsets. Every device is made by the
 # kit's gencell (single finger, no gate contact), then its cuts, li1 and met1
-# are erased; draw_strip_cuts puts the diffusion cuts back on grid points.
+# are erased; draw_strip_nodes puts the diffusion cuts back on grid points.
 # Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi}.
 proc dcvs::draw_strip_devices {kind col0 w sequence cut_y prefix {bottom ""}} {
     if {[llength $sequence] % 2 != 1 || [llength $sequence] < 3} {
@@ -194,8 +193,8 @@ proc dcvs::draw_strip_nodes {kind col0 sequence lo hi cut_y {free 0}} {
         set cx $x
         set cy $cut_y
         if {$free} {
-            if {$k == 0 && $last > 0} { set cx [expr {$x + $step - $half_gate - $dcvs::free_cut_gap - $cut / 2.0}] }
-            if {$k == $last && $last > 0} { set cx [expr {$x - $step + $half_gate + $dcvs::free_cut_gap + $cut / 2.0}] }
+            if {$k == 0 && $last > 0} { set cx [expr {$x + $step - $half_gate - $dcvs::licon_gate - $cut / 2.0}] }
+            if {$k == $last && $last > 0} { set cx [expr {$x - $step + $half_gate + $dcvs::licon_gate + $cut / 2.0}] }
         }
         cut_um $contact $cx $cy
         lappend nodes [list $col [lindex $sequence $k] $cx $cy]

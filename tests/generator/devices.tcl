@@ -71,12 +71,7 @@ proc draw_strip {kind w prefix {single 0}} {
     harness::fresh_cell $name
     dcvs::grid::set_grid $px $py $tolerance
 
-    set rows [dict get $dcvs::row_plan $py]
-    set dcvs::levels [dict create \
-        ncut    [dcvs::grid::y [dict get $rows ncut]] \
-        pad     [dcvs::grid::y [dict get $rows pad]] \
-        pcut    [dcvs::grid::y [dict get $rows pcut]] \
-        channel [dict get $rows channel]]
+    set dcvs::levels [dcvs::row_levels]
     set cut_y [dict get $dcvs::levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
 
     if {$single} {

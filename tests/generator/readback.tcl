@@ -213,13 +213,7 @@ foreach {label type first second expected} $pairs {
 # ============================================================================
 
 # and2 as draw_plan leaves it, in a fresh cell
-if {[lsearch -exact [cellname list allcells] rbw] >= 0} {
-    cellname delete rbw
-}
-cellname create rbw
-load rbw
-drc off
-snap internal
+harness::fresh_cell rbw
 set and2_gds [file join $scratch rbw.gds]
 set failed [catch {
     lassign [dcvs::draw_plan and2 1 1] cell_width devices
