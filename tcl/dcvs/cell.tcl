@@ -106,12 +106,13 @@ proc dcvs::draw_plan {type drive gridded} {
     set strips {}
     set index 0
     foreach strip [dict get $plan strips] {
-        lassign $strip kind col0 role sequence bottom
-        set w [width $type $drive $role]
+        lassign $strip kind col0 roles sequence bottom
+        set widths [lmap role $roles { width $type $drive $role }]
         set cut_y [dict get $levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
-        set made [draw_strip_devices $kind $col0 $w $sequence $cut_y [string toupper $kind]$index. $bottom]
+        set made [draw_strip_devices $kind $col0 $widths $sequence $cut_y [string toupper $kind]$index. $bottom]
         lappend devices {*}$made
-        lappend strips [list $kind $col0 $sequence [lindex $made 0 7] [lindex $made 0 8] $cut_y]
+        set extents [lmap device $made { lrange $device 7 8 }]
+        lappend strips [list $kind $col0 $sequence $extents $cut_y]
         incr index
     }
 
@@ -142,8 +143,8 @@ proc dcvs::draw_plan {type drive gridded} {
 
     # node diffusion, cuts and their li1
     foreach strip $strips {
-        lassign $strip kind col0 sequence lo hi cut_y
-        foreach node [draw_strip_nodes $kind $col0 $sequence $lo $hi $cut_y [expr {!$gridded}]] {
+        lassign $strip kind col0 sequence extents cut_y
+        foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}]] {
             lassign $node column net cx cy
             set x [dcvs::grid::x $column]
             li_contact $x $cut_y
@@ -206,7 +207,8 @@ proc dcvs::draw_plan {type drive gridded} {
             [list [dict get $levels ncut] [dict get $levels pcut]]
     }
     foreach {net points} [dict get $plan m1] {
-        path_um metal1 $dcvs::m1_width [points_um $points]
+        path_um metal1 $dcvs::m1_width [points_um $points] \
+            [list [dict get $levels pad]] [expr {$dcvs::cut / 2.0 + $dcvs::mcon_m1_end}]
     }
     foreach {column name} [dict get $plan mcon] {
         m1_contact [dcvs::grid::x $column] [level $name]

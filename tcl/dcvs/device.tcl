@@ -115,17 +115,22 @@ proc dcvs::device_sequence {kind w source gate drain name} {
 # ============================================================================
 
 # One diffusion strip: nets alternate node, gate, node, ... starting at the
-# node column col0. Gates sit on the odd offsets. Every device is made by the
-# kit's gencell (single finger, no gate contact), then its cuts, li1 and met1
-# are erased; draw_strip_nodes puts the diffusion cuts back on grid points.
+# node column col0. Gates sit on the odd offsets. widths holds one width for
+# every device, or a single width for all. Every device is made by the kit's
+# gencell (single finger, no gate contact), then its cuts, li1 and met1 are
+# erased; draw_strip_nodes puts the diffusion cuts back on grid points.
 # Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi}.
-proc dcvs::draw_strip_devices {kind col0 w sequence cut_y prefix {bottom ""}} {
+proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""}} {
     if {[llength $sequence] % 2 != 1 || [llength $sequence] < 3} {
         error "dcvs: strip $prefix needs node gate node ... , got '$sequence'"
     }
-    set extent [diff_extent $kind $w $cut_y $prefix $bottom]
-    lassign $extent lo hi
-    set cy [expr {($lo + $hi) / 2.0}]
+    set count [expr {([llength $sequence] - 1) / 2}]
+    if {[llength $widths] == 1} {
+        set widths [lrepeat $count [lindex $widths 0]]
+    }
+    if {[llength $widths] != $count} {
+        error "dcvs: strip $prefix has $count devices but [llength $widths] widths"
+    }
     if {$kind eq "n"} {
         set generator sky130::sky130_fd_pr__nfet_01v8
         set extra {wmin 0.36}
@@ -134,8 +139,10 @@ proc dcvs::draw_strip_devices {kind col0 w sequence cut_y prefix {bottom ""}} {
         set extra {}
     }
     set devices {}
-    set count [expr {([llength $sequence] - 1) / 2}]
     for {set k 0} {$k < $count} {incr k} {
+        set w [lindex $widths $k]
+        lassign [diff_extent $kind $w $cut_y ${prefix}$k $bottom] lo hi
+        set cy [expr {($lo + $hi) / 2.0}]
         set gate_col [expr {$col0 + 2 * $k + 1}]
         set gx [dcvs::grid::x $gate_col]
         set params [dict merge [${generator}_defaults] \
@@ -173,23 +180,64 @@ proc dcvs::unstage_devices {} {
 }
 
 # Diffusion of the node regions and their cuts, after the gencell cuts are gone.
+# extents holds {lo hi} of every device of the strip, left to right. Where
+# two devices of unequal width share a node, the narrower diffusion runs
+# across the node and the wider one stops poly.7's 0.25 um past its own
+# gate, which leaves poly.4's 0.075 um to the end cap of the narrower gate.
 # A free strip puts its end cuts where the rules alone would, as close to
 # the gate as licon.11 allows, instead of on the grid column.
 # Returns {column net cut_x cut_y} for every node.
-proc dcvs::draw_strip_nodes {kind col0 sequence lo hi cut_y {free 0}} {
+proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0}} {
     variable cut
     set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
     set contact [expr {$kind eq "n" ? "ndcontact" : "pdcontact"}]
     set half_gate [expr {$dcvs::gate_length / 2.0}]
     set step $dcvs::grid::px
     set last [expr {[llength $sequence] - 1}]
+    if {[llength $extents] != $last / 2} {
+        error "dcvs: strip at column $col0 has [expr {$last / 2}] devices but [llength $extents] extents"
+    }
     set nodes {}
     for {set k 0} {$k <= $last} {incr k 2} {
         set col [expr {$col0 + $k}]
         set x [dcvs::grid::x $col]
         set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff : $x - $step + $half_gate}]
         set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff : $x + $step - $half_gate}]
-        paint_um $diff $left $lo $right $hi
+        set pieces {}
+        if {$k > 0} { lappend pieces [list [lindex $extents [expr {$k / 2 - 1}]] $left] }
+        if {$k < $last} { lappend pieces [list [lindex $extents [expr {$k / 2}]] $right] }
+        if {[llength $pieces] == 1 || [lindex $pieces 0 0] eq [lindex $pieces 1 0]} {
+            lassign [lindex $pieces 0 0] lo hi
+            paint_um $diff $left $lo $right $hi
+        } else {
+            lassign [lindex $pieces 0 0] lo1 hi1
+            lassign [lindex $pieces 1 0] lo2 hi2
+            if {$hi1 - $lo1 < $hi2 - $lo2} {
+                set narrow [list $lo1 $hi1]
+                set wide [list $lo2 $hi2]
+                set wide_edge $right
+                set toward -1
+            } else {
+                set narrow [list $lo2 $hi2]
+                set wide [list $lo1 $hi1]
+                set wide_edge $left
+                set toward 1
+            }
+            lassign $narrow nlo nhi
+            lassign $wide wlo whi
+            if {$nlo < $wlo - 1e-9 || $nhi > $whi + 1e-9} {
+                error "dcvs: strip at column $col0: node $col joins diffusions that do not nest ($narrow and $wide)"
+            }
+            set jog [expr {$wide_edge + $toward * $dcvs::diff_past_gate}]
+            if {abs($jog - $wide_edge) > abs($right - $left) - $dcvs::poly_diff_space + 1e-9} {
+                error "dcvs: strip at column $col0: node $col is too short for a width step"
+            }
+            # the gencell's own source and drain of the wider device reach
+            # past the step, so the node is cleared before it is drawn
+            erase_um $diff $left $wlo $right $whi
+            paint_um $diff $left $nlo $right $nhi
+            paint_um $diff [expr {min($wide_edge, $jog)}] $wlo [expr {max($wide_edge, $jog)}] $whi
+        }
         set cx $x
         set cy $cut_y
         if {$free} {

@@ -148,10 +148,13 @@ proc dcvs::m1_contact {x y {axis y}} {
 
 # Manhattan path of boxes through points {x y ...} in um.
 # A horizontal segment on one of the levels in "tall" takes the full height
-# of the li1 around a cut there, so that it leaves no notch beside the cut.
-proc dcvs::path_um {type width points {tall {}}} {
+# of the landing around a cut there (contact_half either side of the level),
+# so that it leaves no notch beside the cut.
+proc dcvs::path_um {type width points {tall {}} {contact_half ""}} {
     set half [expr {$width / 2.0}]
-    set contact_half [expr {$dcvs::cut / 2.0 + $dcvs::li_end}]
+    if {$contact_half eq ""} {
+        set contact_half [expr {$dcvs::cut / 2.0 + $dcvs::li_end}]
+    }
     for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
         lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
         if {abs($x1 - $x2) > 1e-9 && abs($y1 - $y2) > 1e-9} {

@@ -45,6 +45,8 @@ namespace eval dcvs {
     # device basics
     variable gate_length  0.15
     variable poly_end     0.13
+    variable diff_past_gate 0.25
+    variable poly_diff_space 0.075
     variable nfet_wmin    0.36
     variable pfet_wmin    0.42
     variable nfet_model   sky130_fd_pr__nfet_01v8

@@ -3,92 +3,93 @@
 # ----------------------------------------------------------------------------
 # Columns count in steps of Px from the left edge; node columns are even and
 # gate columns odd. A strip lists node, gate, node, ... nets; its devices
-# share the diffusion of their common nodes. Wiring points are {column level}
-# where a level is a row number or a name from the row plan.
+# share the diffusion of their common nodes. Its sizing role is one for the
+# whole strip or one per device. Wiring points are {column level} where a
+# level is a row number, a name from the row plan or y<um>.
 
 namespace eval dcvs {
     variable topology {
         and2 {
-            sites 12
+            sites 10
             ports {A input A_N input B input B_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
-                {n 2  tree_t {x_n A m B VGND}}
-                {n 10 tree_f {x A_N VGND B_N x}}
-                {n 18 inv_n  {Q x_n VGND x Q_N}}
-                {p 6  load   {x_n x VPWR x_n x}}
-                {p 18 inv_p  {Q x_n VPWR x Q_N}}
+                {n 2  {inv_n tree_t tree_t} {Q x_n VGND B m A x_n}}
+                {n 12 {tree_f tree_f inv_n} {VGND A_N x B_N VGND x Q_N}}
+                {p 2  inv_p                 {Q x_n VPWR}}
+                {p 8  load                  {x_n x VPWR x_n x}}
+                {p 16 inv_p                 {VPWR x Q_N}}
             }
             li {
-                x_n {9 pad 9 channel 6 channel 6 pcut}
-                Q   {18 ncut 17 ncut 17 pcut 18 pcut}
-                Q_N {22 ncut 23 ncut 23 pcut 22 pcut}
+                Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                Q_N {18 ncut 19 ncut 19 pcut 18 pcut}
+                x   {9 pad 9 channel 17 channel 17 pad}
+                x   {12 pcut 12 channel}
             }
             m1 {
-                x_n {2 2 2 3 19 3 19 4}
-                x_n {9 3 9 4}
-                x   {10 2 21 2 21 6 7 6 7 4}
-                x   {10 6 10 7}
+                x_n {3 4 3 7 11 7 11 4}
+                x_n {8 2 8 3 11 3 11 4}
+                x   {14 2 14 3 17 3 17 4}
             }
-            mcon {2 2  9 4  19 4  10 2  14 2  21 4  7 4  10 7}
-            pins {Q {17 ncut 17 pcut} Q_N {23 ncut 23 pcut}}
+            mcon {3 4  8 7  11 4  8 2  14 2  17 4}
+            pins {Q {1 ncut 1 pcut} Q_N {19 ncut 19 pcut}}
         }
         xor2 {
-            sites 17
+            sites 16
             ports {A input A_N input B input B_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
                 {n 2  tree  {n1 A_N x_n A n2 A_N x A n1 B VGND B_N n2} 0.595}
-                {p 20 load  {x_n x VPWR x_n x}}
-                {n 28 inv_n {Q x_n VGND x Q_N}}
-                {p 28 inv_p {Q x_n VPWR x Q_N}}
+                {p 18 load  {x_n x VPWR x_n x}}
+                {n 26 inv_n {Q x_n VGND x Q_N}}
+                {p 26 inv_p {Q x_n VPWR x Q_N}}
             }
-            pads {11 B 13 B_N 16 A 18 A_N 21 x 23 x_n 29 x_n 31 x}
+            pads {11 B 13 B_N 15 A_N 17 A 19 x 21 x_n 27 x_n 29 x}
             poly {
-                A   {5 y0.465 5 y0.18 16 y0.18 16 pad}
+                A   {5 y0.465 5 y0.18 17 y0.18 17 pad}
                 A   {9 y0.465 9 y0.18}
-                A_N {3 y1.325 3 y1.93 18 y1.93 18 pad}
+                A_N {3 y1.325 3 y1.93 15 y1.93 15 pad}
                 A_N {7 y1.325 7 y1.93}
             }
             li {
-                x_n {4 ncut 4 pcut 20 pcut}
-                x   {8 ncut 8 channel 24 channel 24 pcut}
-                x   {21 pad 21 channel}
+                x_n {4 ncut 4 pcut 18 pcut}
+                x   {8 ncut 8 channel 22 channel 22 pcut}
+                x   {19 pad 19 channel}
                 n2  {6 ncut 6 3}
-                Q   {28 ncut 27 ncut 27 pcut 28 pcut}
-                Q_N {32 ncut 33 ncut 33 pcut 32 pcut}
+                Q   {26 ncut 25 ncut 25 pcut 26 pcut}
+                Q_N {30 ncut 31 ncut 31 pcut 30 pcut}
             }
             m1 {
                 n1  {2 2 10 2}
                 n2  {14 2 14 3 6 3}
-                x_n {20 7 20 4 29 4}
-                x   {24 7 24 6 31 6 31 4}
+                x_n {18 7 20 7 20 4 27 4}
+                x   {22 7 22 6 29 6 29 4}
             }
-            mcon {2 2  10 2  14 2  6 3  20 7  23 4  29 4  24 7  31 4}
-            pins {Q {27 ncut 27 pcut} Q_N {33 ncut 33 pcut}}
+            mcon {2 2  10 2  14 2  6 3  18 7  21 4  27 4  22 7  29 4}
+            pins {Q {25 ncut 25 pcut} Q_N {31 ncut 31 pcut}}
         }
         ao21 {
-            sites 14
+            sites 12
             ports {A1 input A1_N input A2 input A2_N input B1 input B1_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
-                {n 2  tree_t {x_n A1 m A2 VGND B1 x_n}}
-                {n 12 tree_f {m_n A2_N VGND A1_N m_n B1_N x}}
-                {n 22 inv_n  {Q x_n VGND x Q_N}}
-                {p 8  load   {x_n x VPWR x_n x}}
-                {p 22 inv_p  {Q x_n VPWR x Q_N}}
+                {n 2  {inv_n tree_f tree_f}               {Q x_n VGND A1_N m_n B1_N x}}
+                {n 12 {tree_f tree_t tree_t tree_t inv_n} {m_n A2_N VGND A2 m A1 x_n B1 VGND x Q_N}}
+                {p 2  inv_p                               {Q x_n VPWR}}
+                {p 8  load                                {x_n x VPWR x_n x}}
+                {p 20 inv_p                               {VPWR x Q_N}}
             }
             li {
-                x_n {11 pad 11 channel 8 channel 8 pcut}
-                Q   {22 ncut 21 ncut 21 pcut 22 pcut}
-                Q_N {26 ncut 27 ncut 27 pcut 26 pcut}
+                Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                Q_N {22 ncut 23 ncut 23 pcut 22 pcut}
+                x   {8 ncut 8 y1.06 9 y1.06 9 pad}
+                x   {9 pad 9 channel 21 channel 21 pad}
+                x   {12 pcut 12 channel}
             }
             m1 {
-                x_n {2 2 8 2 8 3 23 3 23 4}
-                x_n {11 3 11 4}
-                m_n {12 2 16 2}
-                x   {18 2 25 2 25 6 9 6 9 4}
-                x   {12 6 12 7}
+                x_n {3 4 3 7 11 7 11 4}
+                x_n {18 2 18 3 11 3 11 4}
+                m_n {6 2 12 2}
             }
-            mcon {2 2  8 2  11 4  23 4  12 2  16 2  18 2  25 4  9 4  12 7}
-            pins {Q {21 ncut 21 pcut} Q_N {27 ncut 27 pcut}}
+            mcon {3 4  8 7  11 4  18 2  6 2  12 2}
+            pins {Q {1 ncut 1 pcut} Q_N {23 ncut 23 pcut}}
         }
         s2d {
             sites 13

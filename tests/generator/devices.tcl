@@ -89,8 +89,7 @@ proc draw_strip {kind w prefix {single 0}} {
         erase $type_name
     }
 
-    lassign [lindex $made 0] device_name device_kind gate_column gate left right width lo hi
-    dcvs::draw_strip_nodes $kind $column $sequence $lo $hi $cut_y
+    dcvs::draw_strip_nodes $kind $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y
 
     set path [file join $scratch $name.gds]
     gds write $path
@@ -168,8 +167,8 @@ foreach kind {n p} {
 set prefix NW1.2.
 if {![catch {draw_strip n 1.2 $prefix 1} result]} {
     harness::report 0 "n W=1.2 refused around the cut row" "drawn to $result"
-} elseif {![string match "dcvs:*cut row*" $result] || ![harness::names $result $prefix]} {
-    harness::report 0 "n W=1.2 refused around the cut row" "message does not name $prefix: $result"
+} elseif {![string match "dcvs:*cut row*" $result] || ![harness::names $result ${prefix}0]} {
+    harness::report 0 "n W=1.2 refused around the cut row" "message does not name ${prefix}0: $result"
 } else {
     harness::report 1 "n W=1.2 refused around the cut row"
 }
