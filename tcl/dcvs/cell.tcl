@@ -291,6 +291,61 @@ proc dcvs::fill_mag_hints {path} {
     close $channel
 }
 
+# OpenROAD keeps a pin only when the first layer of its port is one that the
+# technology LEF defines, so the met1 shapes of every supply port are moved
+# ahead of its li1 shapes. Magic writes them in layer order.
+proc dcvs::supply_met1_first {path} {
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set out {}
+    set supply 0
+    set in_port 0
+    foreach line $lines {
+        set words [regexp -inline -all {\S+} $line]
+        if {[lindex $words 0] eq "PIN"} {
+            set supply 0
+        } elseif {[lindex $words 0] eq "USE" && [lindex $words 1] in {POWER GROUND}} {
+            set supply 1
+        }
+        if {$supply && [lindex $words 0] eq "PORT"} {
+            set in_port 1
+            set groups {}
+            lappend out $line
+            continue
+        }
+        if {$in_port} {
+            if {[lindex $words 0] eq "END"} {
+                set first {}
+                set rest {}
+                foreach group $groups {
+                    if {[lindex [regexp -inline -all {\S+} [lindex $group 0]] 1] eq "met1"} {
+                        lappend first {*}$group
+                    } else {
+                        lappend rest {*}$group
+                    }
+                }
+                lappend out {*}$first {*}$rest $line
+                set in_port 0
+            } elseif {[lindex $words 0] eq "LAYER"} {
+                lappend groups [list $line]
+            } elseif {[llength $groups] == 0} {
+                error "dcvs: $path has a port shape before its first LAYER: $line"
+            } else {
+                lset groups end [concat [lindex $groups end] [list $line]]
+            }
+            continue
+        }
+        lappend out $line
+    }
+    if {$in_port} {
+        error "dcvs: $path ends inside a PORT"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $out "\n"]
+    close $channel
+}
+
 # ============================================================================
 # dcvs::cell
 # ============================================================================
@@ -343,6 +398,7 @@ proc dcvs::cell {type args} {
     }
     file rename -force $scratch $gds
     lef write [file join $out lef $name.lef]
+    supply_met1_first [file join $out lef $name.lef]
     # save with a path renames the cell, so save from inside the folder
     set here [pwd]
     cd [file join $out mag]

@@ -92,17 +92,17 @@ namespace eval dcvs {
             pins {Q {1 ncut 1 pcut} Q_N {23 ncut 23 pcut}}
         }
         s2d {
-            sites 13
+            sites 12
             ports {A input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
                 {n 2  in_tree {a_n A VGND a_n x} 0.595}
                 {p 2  in_p    {a_n A VPWR}}
                 {n 12 tree    {VGND A x_n} 0.595}
                 {p 8  load    {x x_n VPWR x x_n}}
-                {n 20 inv_n   {Q_N x VGND x_n Q}}
-                {p 20 inv_p   {Q_N x VPWR x_n Q}}
+                {n 18 inv_n   {Q_N x VGND x_n Q}}
+                {p 18 inv_p   {Q_N x VPWR x_n Q}}
             }
-            pads {3 A 5 a_n 9 x_n 11 x 21 x 23 x_n}
+            pads {3 A 5 a_n 9 x_n 11 x 19 x 21 x_n}
             poly {
                 A {3 y0.465 3 y0.18 13 y0.18 13 y0.465}
             }
@@ -110,17 +110,17 @@ namespace eval dcvs {
                 a_n {2 ncut 1 ncut 1 pcut 2 pcut}
                 a_n {1 channel 5 channel 5 pad}
                 x   {11 pad 11 channel 8 channel 8 pcut}
-                Q_N {20 ncut 19 ncut 19 pcut 20 pcut}
-                Q   {24 ncut 25 ncut 25 pcut 24 pcut}
+                Q_N {18 ncut 17 ncut 17 pcut 18 pcut}
+                Q   {22 ncut 23 ncut 23 pcut 22 pcut}
             }
             m1 {
-                x   {6 2 6 3 21 3 21 4}
+                x   {6 2 6 3 19 3 19 4}
                 x   {11 3 11 4}
-                x_n {14 2 23 2 23 6 9 6 9 4}
+                x_n {14 2 21 2 21 6 9 6 9 4}
                 x_n {12 6 12 7}
             }
-            mcon {6 2  11 4  21 4  14 2  23 4  9 4  12 7}
-            pins {Q {25 ncut 25 pcut} Q_N {19 ncut 19 pcut}}
+            mcon {6 2  11 4  19 4  14 2  21 4  9 4  12 7}
+            pins {Q {23 ncut 23 pcut} Q_N {17 ncut 17 pcut}}
         }
         conb {
             sites 4

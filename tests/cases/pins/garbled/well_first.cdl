@@ -1,0 +1,2 @@
+* garbled: the subcircuit is never closed
+.SUBCKT well_first VGND VPWR

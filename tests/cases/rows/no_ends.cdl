@@ -1,0 +1,3 @@
+* garbled: the subcircuit is never closed
+.SUBCKT no_ends A Y VGND VNB
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
