@@ -208,7 +208,8 @@ proc dcvs::draw_plan {type drive gridded} {
     }
     foreach {net points} [dict get $plan m1] {
         path_um metal1 $dcvs::m1_width [points_um $points] \
-            [list [dict get $levels pad]] [expr {$dcvs::cut / 2.0 + $dcvs::mcon_m1_end}]
+            [list [dict get $levels pad] [dict get $levels pcut]] \
+            [expr {$dcvs::cut / 2.0 + $dcvs::mcon_m1_end}]
     }
     foreach {column name} [dict get $plan mcon] {
         m1_contact [dcvs::grid::x $column] [level $name]

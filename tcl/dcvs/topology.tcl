@@ -92,35 +92,34 @@ namespace eval dcvs {
             pins {Q {1 ncut 1 pcut} Q_N {23 ncut 23 pcut}}
         }
         s2d {
-            sites 12
+            sites 11
             ports {A input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
-                {n 2  in_tree {a_n A VGND a_n x} 0.595}
-                {p 2  in_p    {a_n A VPWR}}
-                {n 12 tree    {VGND A x_n} 0.595}
-                {p 8  load    {x x_n VPWR x x_n}}
-                {n 18 inv_n   {Q_N x VGND x_n Q}}
-                {p 18 inv_p   {Q_N x VPWR x_n Q}}
-            }
-            pads {3 A 5 a_n 9 x_n 11 x 19 x 21 x_n}
-            poly {
-                A {3 y0.465 3 y0.18 13 y0.18 13 y0.465}
+                {n 2  inv_n          {Q x_n VGND}}
+                {n 8  {tree in_tree} {x_n A VGND A a_n}}
+                {n 16 {tree inv_n}   {x a_n VGND x Q_N}}
+                {p 2  {inv_p load}   {Q x_n VPWR x x_n}}
+                {p 10 {in_p load}    {a_n A VPWR x_n x}}
+                {p 18 inv_p          {VPWR x Q_N}}
             }
             li {
-                a_n {2 ncut 1 ncut 1 pcut 2 pcut}
-                a_n {1 channel 5 channel 5 pad}
-                x   {11 pad 11 channel 8 channel 8 pcut}
-                Q_N {18 ncut 17 ncut 17 pcut 18 pcut}
-                Q   {22 ncut 23 ncut 23 pcut 22 pcut}
+                Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                Q_N {20 ncut 21 ncut 21 pcut 20 pcut}
+                A   {9 pad 11 pad}
+                x_n {8 ncut 8 y1.06 7 y1.06 7 channel}
+                x_n {3 pad 3 channel 7 channel}
+                x_n {6 pcut 6 channel}
+                x   {16 ncut 16 y1.06 15 y1.06 15 4}
+                a_n {10 pcut 10 channel 17 channel 17 pad}
             }
             m1 {
-                x   {6 2 6 3 19 3 19 4}
-                x   {11 3 11 4}
-                x_n {14 2 21 2 21 6 9 6 9 4}
-                x_n {12 6 12 7}
+                x_n {6 7 6 6 13 6 13 4}
+                x   {5 4 5 3 15 3 15 7 14 7}
+                x   {15 5 19 5 19 4}
+                a_n {12 2 17 2 17 4}
             }
-            mcon {6 2  11 4  19 4  14 2  21 4  9 4  12 7}
-            pins {Q {23 ncut 23 pcut} Q_N {17 ncut 17 pcut}}
+            mcon {6 7  13 4  5 4  15 4  14 7  19 4  12 2  17 4}
+            pins {Q {1 ncut 1 pcut} Q_N {21 ncut 21 pcut}}
         }
         conb {
             sites 4
