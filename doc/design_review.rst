@@ -11,8 +11,10 @@ Design review findings
    :suffix: .
 
 Findings 1 to 9 are those of the design review of the architecture, made
-before design work began. Cases 1 to 3 are those of the second review of
-the plan, "Cases from a second review of the plan".
+before design work began, and findings 10 to 14 those of its review after
+the first cells. Cases 1 to 3 are those of the second review of the plan,
+"Cases from a second review of the plan". Own findings were made during the
+work.
 
 Findings and status
 ===================
@@ -129,6 +131,65 @@ that covers it and its status in the present build.
      - The grid study from ``dcvs::pitchstats``, and a pitch-study test
        with unequal counts in both orders
      - Open (grid study issue).
+   * - 10
+     - Gate pads in one row need 0.48 um, exactly 2 × Px, so a free build
+       with one pad row repeats the grid in x, and dcvs_and2_1 with eight
+       pad columns cannot be narrower than 9 sites free or 10 gridded.
+     - high
+     - The free build puts neighbouring pads at two heights where their
+       gates are closer than 0.48 um and leaves its input pads off the pin
+       columns. The pitch study counts gate-pad contacts apart.
+     - The free build's gate-to-gate test and its tightness cases, and the
+       area table of the gridded and free builds
+     - Open (free build issue). The gridded cells now share diffusion:
+       dcvs_and2_1 is 10 sites, with eight pad columns on pin columns.
+   * - 11
+     - The best schematic point of the first probe was 13 % skew, and
+       extraction added about 15 points, so a sweep that stops on the
+       schematic ends near 28 %, over the 10 % limit.
+     - high
+     - The sweep's last stage runs on netlists from ``signoff extract``
+       with the signed skew, and the skew fault stays pending until a drive
+       meets its limit at both corners.
+     - The sweep's committed table on extracted netlists, and the balance
+       bench in sign-off
+     - Open (characterisation issue).
+   * - 12
+     - Free cells with their cuts on the 0.37 um rows make the y histogram
+       pick 0.37 um by construction, and if the study ranked (0.24, 0.555)
+       first, ``-grid auto`` would fail for want of a row plan.
+     - medium
+     - Free cells keep their cuts where the rules and the gencell put them
+       in y. ``-grid auto`` ranks only pairs with a drawn row plan, and the
+       routed-block audit lists router mcons off the 0.555 um rows.
+     - The pitch study's ranking in the grid study, the free build's test
+       of cut rows, and the routed-block audit
+     - Open (free build and grid study issues).
+   * - 13
+     - The sky130hs technology LEF defines neither nwell nor pwell, so
+       OpenROAD drops VPB and VNB of every cell, and a pin whose first port
+       layer is a well is dropped whole.
+     - medium
+     - The block reads the technology LEF of sky130_fd_sc_hd, which defines
+       both, and the supply ports of every LEF list their met1 shapes
+       first.
+     - tests/pins/test_pins.sh: every CDL port of every cell keeps a shape
+       with the sky130_fd_sc_hd technology LEF, and with the sky130hs one
+       the test sees VPB and VNB dropped and a well-first case pin lost.
+       tests/generator/lef.tcl checks the met1-first order in every LEF.
+     - Fixed for the cell views. The block's flow is open (block issue).
+   * - 14
+     - Without filler cells the routed block had 24 well and tap errors at
+       empty sites, and the block writer cannot see the fillers, which
+       only the flow's fill step adds.
+     - low
+     - The fillers are part of the row template like the tap, drawn with
+       the first routed block, and the routed database is checked for each
+       listed filler.
+     - Sign-off's routed check, and a check of the routed database for each
+       filler
+     - Open (block issue). The fillers are listed in the sign-off pending
+       list.
    * - Case 1
      - The block simulation cannot detect a complement rail wired to the
        wrong net.
@@ -178,4 +239,23 @@ that covers it and its status in the present build.
      - medium
      - The generator writes the hint rectangles into the saved .mag.
      - tests/generator/implants.tcl (bands after a .mag reload)
+     - Fixed.
+   * - Own 4
+     - Where two devices of unequal width shared a node, the gencell's own
+       source and drain of the wider device reached past the width step,
+       0.06 um from the end cap of the narrower gate (poly.4).
+     - medium
+     - The node is cleared before its diffusion is drawn, and the wider
+       diffusion stops 0.25 um past its own gate.
+     - tests/generator/devices.tcl (a strip of 0.42 um and 0.84 um, widths
+       read back, and a pair that does not nest refused), and sign-off drc
+       of dcvs_and2_1, dcvs_s2d_1 and dcvs_xor2_1
+     - Fixed.
+   * - Own 5
+     - A met1 run that met an mcon pad at its side left a notch 0.055 um
+       wide beside the pad (met1.2).
+     - medium
+     - A met1 run along row 4 or row 7, where the mcons of pads and pfet
+       cuts sit, takes the full height of the mcon pad.
+     - Sign-off drc of dcvs_xor2_1 and dcvs_s2d_1
      - Fixed.

@@ -157,11 +157,23 @@ Device rows
 
 Devices are single-finger sky130_fd_pr__nfet_01v8 and
 sky130_fd_pr__pfet_01v8 gencells with L = 0.15 um, placed in horizontal
-strips whose series devices share their diffusion nodes. Source and drain
-cuts sit on even grid columns and gates on odd columns, which gives a gate
-pitch of 0.48 um. The first cut column is column 2, 0.48 um from the cell
-edge, so a diffusion ends 0.355 um inside the cell and stays 0.71 um
-from the diffusion of a neighbour.
+strips whose neighbouring devices share a source or drain diffusion. Source
+and drain cuts sit on even grid columns and gates on odd columns, which
+gives a gate pitch of 0.48 um. The first cut column is column 2, 0.48 um
+from the cell edge, so a diffusion ends 0.355 um inside the cell and stays
+0.71 um from the diffusion of a neighbour.
+
+The devices of a row are ordered as trails of its device graph (nets as
+nodes, devices as edges), so that a diffusion break is drawn only where the
+graph forces one. A break costs two gate columns, because two diffusions
+that end on cut columns 0.48 um apart are only 0.23 um apart (diff/tap.3
+asks 0.27 um), so the next strip starts four columns on. The gate column of
+an nfet and a pfet is shared, and both gates carry the same net, because
+each gate column has one gate contact on row 4. A pfet can therefore sit
+only over an nfet gate of its own net or over a column that the n row
+leaves free. In the central cells this puts the two loads over the n row's
+break, and each output pfet over its output nfet, so the p row has three
+pieces where its graph alone would allow two.
 
 The rows of the default grid (Py = 0.37 um) are used as follows.
 
@@ -203,9 +215,14 @@ the nfet and pfet gates of that column. Its poly pad is 0.27 um by 0.33 um
 columns are 0.48 um apart, which leaves the 0.21 um of poly.2
 between them.
 
-The diffusion of a strip is centred on its cut row and shifted inward where
-it would cross one of the limits below. A width that cannot be drawn around
-its cut row within them is refused with an error naming the device.
+The diffusion of a device is centred on its cut row and shifted inward
+where it would cross one of the limits below. A width that cannot be drawn
+around its cut row within them is refused with an error naming the device.
+Where two devices of unequal width share a node, the narrower diffusion
+runs across the node and the wider one stops 0.25 um past its own gate
+(poly.7). That leaves 0.08 um to the gate of the narrower device, whose
+poly end cap needs 0.075 um (poly.4). The two diffusions must nest, and a
+pair that does not is refused.
 
 .. list-table::
    :header-rows: 1
@@ -266,12 +283,23 @@ Each licon carries an li1 pad of 0.17 um by 0.33 um, which extends
 met1 pad of 0.23 um by 0.29 um (m1.4 around the cut and m1.5 along one
 axis).
 
-Internal nets cross the cell on li1 in one horizontal channel at
+Internal nets cross the cell on li1 in a horizontal channel at
 y = 1.90 um, between the gate pads and the pfet cuts. At that height the
 0.17 um wire keeps the 0.17 um of li.3 from the li1 of the gate pads.
-Internal met1 runs on rows 2, 3, 6 and 7, and on row 4 away from input
-pins. Rows 4 and 5 are kept free of met1 over and beside input pins,
-so the router can reach each pin on a met1 track.
+Two channel segments of different nets must end at least two columns
+apart. Because the gate pads leave no vertical li1 passage across row 4,
+an nfet node reaches the pad beside it through a dogleg: li1 rises on the
+node column to at most y = 1.145 um, 0.17 um under the pads, steps one
+column over and rises into the pad. The next node column on that side
+must be free.
+
+Internal met1 runs horizontally on rows 2, 3, 5, 6 and 7 and vertically on
+any column two or more columns away from an input pad. The router lands
+an mcon with a met1 pad of 0.23 um by 0.29 um on an input pad at row 4,
+so no met1 of the cell comes within 0.14 um of that landing (m1.2). Rows
+3 and 5 pass over input pads, with 0.155 um to the landing. A met1 run
+that ends on an mcon on row 4 or row 7 takes the full height of the mcon
+pad, which leaves no notch beside it.
 
 The pins lie on the vertical li1 pin tracks at x = 0.24 um + k × 0.48 um,
 which are the odd grid columns. They are drawn as listed below.
@@ -286,24 +314,60 @@ which are the odd grid columns. They are drawn as listed below.
    * - Inputs
      - li1
      - The li1 pad of each gate contact of the net, 0.17 um by 0.33 um on
-       row 4
+       row 4 of a pin column, with the met1 landing around it free
    * - Outputs (Q, Q_N)
      - li1
-     - A vertical strip on a free odd column joining the nfet and pfet
-       drains
+     - A vertical strip on a pin column joining the nfet and pfet drains,
+       from row 2 to row 7, so it spans all six signal tracks. In the
+       central cells Q and Q_N sit on the first and last pin column.
    * - VPWR, VGND
-     - met1
-     - The full-width rail, SHAPE ABUTMENT
+     - met1, li1
+     - The full-width rail, SHAPE ABUTMENT. The LEF port lists its met1
+       shapes first, because OpenROAD drops a pin whose first layer the
+       technology LEF does not define.
    * - VPB, VNB
      - nwell, pwell
      - Body ports of cells with devices
 
+The routed block reads the technology LEF of sky130_fd_sc_hd
+(``sky130_fd_sc_hd__nom.tlef`` under the kit), which defines nwell and
+pwell. With the sky130hs technology LEF, which defines neither, OpenROAD
+drops every VPB and VNB pin. The pin test loads every cell LEF in OpenROAD
+with each of the two and lists the shapes kept for every port of the CDL.
+
+The pin access of each cell is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Cell
+     - Input pads (pin column)
+     - Outputs (pin column)
+   * - dcvs_and2_1
+     - B (5), A (7), A_N (13), B_N (15)
+     - Q (1), Q_N (19)
+   * - dcvs_xor2_1
+     - B (11), B_N (13), A_N (15), A (17)
+     - Q (25), Q_N (31)
+   * - dcvs_ao21_1
+     - A1_N (5), B1_N (7), A2_N (13), A2 (15), A1 (17), B1 (19)
+     - Q (1), Q_N (23)
+   * - dcvs_s2d_1
+     - A (9 and 11, one li1 shape)
+     - Q (1), Q_N (21)
+   * - dcvs_conb_1
+     - none
+     - LO (1), HI (3)
+
+A pin column k lies at x = 0.24 um × k. A second gate of an input that is
+not listed carries the net over a poly bus (Section 6).
+
 Poly buses
 ==========
 
-dcvs_xor2_1 and dcvs_s2d_1 carry an input to gates on several columns
-over a horizontal poly bus, 0.15 um wide. The two bus positions are given
-below.
+dcvs_xor2_1 carries each of A and A_N to gates on two columns over a
+horizontal poly bus, 0.15 um wide. The two bus positions are given below.
 
 .. list-table::
    :header-rows: 1
@@ -371,42 +435,69 @@ a band of a neighbour at a point.
 Cell sizes
 ==========
 
-The cells of the present build are listed below. The areas are the area
-figures of the sign-off run (``make signoff``) on the build of this
-commit.
+The cells of the present build are listed below, with the diffusion
+pieces of each row against the fewest that its device graph allows (each
+connected part of the graph needs max(1, k) pieces, where 2k of its nets
+have odd degree). The areas are the area figures of the sign-off run
+(``make signoff``) on the build of this commit, and the pieces are those
+that the row test (``make check``) counts in the same build.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 20 20
+   :widths: 22 10 14 14 20 20
 
    * - Cell
      - Sites
      - Width (um)
      - Area (um²)
+     - n row pieces (bound)
+     - p row pieces (bound)
    * - dcvs_and2_1
+     - 10
+     - 4.80
+     - 15.98
+     - 2 (2)
+     - 3 (2)
+   * - dcvs_xor2_1
+     - 16
+     - 7.68
+     - 25.57
+     - 2 (2)
+     - 2 (2)
+   * - dcvs_ao21_1
      - 12
      - 5.76
      - 19.18
-   * - dcvs_xor2_1
-     - 17
-     - 8.16
-     - 27.17
-   * - dcvs_ao21_1
-     - 14
-     - 6.72
-     - 22.38
+     - 2 (2)
+     - 3 (2)
    * - dcvs_s2d_1
-     - 13
-     - 6.24
-     - 20.78
+     - 11
+     - 5.28
+     - 17.58
+     - 3 (3)
+     - 3 (3)
    * - dcvs_conb_1
      - 4
      - 1.92
      - 6.39
+     - 1 (1)
+     - 1 (1)
    * - dcvs_tap_1
      - 2
      - 0.96
      - 3.20
+     - none
+     - none
+
+dcvs_xor2_1 is one site over the 15 sites asked of it. Its tree keeps one
+strip whose inner nodes n1 and n2 each sit on two cut columns that
+interleave, and A and A_N reach their second gates over poly buses, so its
+pads A_N and A sit beside the tree on columns 15 and 17. The loads need
+two more free gate columns and the output pair four node columns beyond
+them. Placements of its devices in 12 sites exist (two n pieces and
+three p pieces), but each interleaves n1, n2, x, x_n, A and A_N, so that
+more wires cross on the n side than its two met1 rows and the li1 channel
+carry. No wiring for one has been drawn.
 
 Magic traps
 ===========

@@ -186,5 +186,44 @@ if {![catch {draw_strip n 1.945 $prefix} result]} {
     harness::report 1 "n W=1.945 refused for off-grid fingers"
 }
 
+# ============================================================================
+# Strip of unequal widths
+# ============================================================================
+
+set name strip_mixed
+harness::fresh_cell $name
+dcvs::grid::set_grid $px $py $tolerance
+set dcvs::levels [dcvs::row_levels]
+set cut_y [dict get $dcvs::levels ncut]
+set sequence {a g1 b g2 c}
+set made [dcvs::draw_strip_devices n $column {0.42 0.84} $sequence $cut_y NM.]
+dcvs::unstage_devices
+box values 0 [dcvs::internal -1.0] [dcvs::internal $frame] [dcvs::internal [expr {$dcvs::row_height + 1.0}]]
+foreach type_name {ndcontact pdcontact polycont mcon locali metal1} { erase $type_name }
+dcvs::draw_strip_nodes n $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y
+set path [file join $scratch $name.gds]
+gds write $path
+set findings [dcvs::gds::check_cell $path $made 1]
+harness::report [expr {[llength $findings] == 0}] "n strip of 0.42 um and 0.84 um drawn at both widths" [join $findings "; "]
+
+# the step in the shared node sits 0.25 um past the wider gate
+set rects [dcvs::gds::read_rects $path]
+set wide_lo [lindex $made 1 7]
+set gate_edge [expr {[dcvs::grid::x [expr {$column + 3}]] - $dcvs::gate_length / 2.0}]
+set probe_y [expr {$wide_lo + 0.01}]
+set lefts {}
+foreach {x1 y1 x2 y2} [dcvs::gds::dict_get $rects 65/20] {
+    if {$y1 < $probe_y && $y2 > $probe_y && $x2 > $gate_edge - 1e-6} { lappend lefts $x1 }
+}
+set step [expr {[tcl::mathfunc::min {*}$lefts]}]
+harness::report [expr {abs($gate_edge - $step - $dcvs::diff_past_gate) < 1e-6}] \
+    "width step 0.25 um from the wider gate" [format "%.3f um" [expr {$gate_edge - $step}]]
+
+if {![catch {dcvs::draw_strip_nodes n $column $sequence {{0.50 0.90} {0.60 1.10}} $cut_y} message]} {
+    harness::report 0 "diffusions that do not nest refused" "drawn"
+} else {
+    harness::report [string match "*do not nest*" $message] "diffusions that do not nest refused" $message
+}
+
 harness::finish
 quit -noprompt

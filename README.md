@@ -15,8 +15,8 @@ Q = f and Q_N = !f.
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of the project's kind (Magic,
-KLayout, netgen, ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` on
-the path):
+KLayout, netgen, ngspice, OpenROAD, the sky130A kit under `$PDK_ROOT` and
+`signoff` on the path):
 
 | Command     | Does |
 |-------------|------|
@@ -25,6 +25,10 @@ the path):
 
 Other targets: `make check` runs the own tests in `tests/`, `make signoff`
 runs sign-off alone, and `make views` copies the built LEF into `lef/`.
+The own tests also need OpenROAD, which loads every cell LEF with the
+technology LEF of sky130_fd_sc_hd to check that each port of the CDL keeps
+a shape, and the KLayout Python module of `$PYTHON_EXE`, which counts the
+diffusion pieces of every row.
 
 The generator also works at the Magic prompt:
 
@@ -51,15 +55,23 @@ specification row and fault of the first release not built yet.
 
 The cells below are drawn on the default grid (Px = 0.24 um, Py = 0.37 um,
 tolerance 0.05). Areas are sign-off's figures from the build of this commit.
+The kit cell beside each is the nearest one in sky130_fd_sc_hd, whose rows
+are 2.72 um tall against 3.33 um here, so its area is its width times
+2.72 um.
 
-| Cell        | Function                  | Sites | Width (um) | Area (um2) |
-|-------------|---------------------------|-------|------------|------------|
-| dcvs_and2_1 | Q = A & B                 | 12    | 5.76       | 19.18      |
-| dcvs_xor2_1 | Q = A ^ B                 | 17    | 8.16       | 27.17      |
-| dcvs_ao21_1 | Q = (A1 & A2) \| B1       | 14    | 6.72       | 22.38      |
-| dcvs_s2d_1  | Q = A, Q_N = !A           | 13    | 6.24       | 20.78      |
-| dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       |
-| dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       |
+| Cell        | Function                  | Sites | Width (um) | Area (um2) | Kit cell (area um2)   |
+|-------------|---------------------------|-------|------------|------------|-----------------------|
+| dcvs_and2_1 | Q = A & B                 | 10    | 4.80       | 15.98      | and2_1 (6.26)         |
+| dcvs_xor2_1 | Q = A ^ B                 | 16    | 7.68       | 25.57      | xor2_1 (8.76)         |
+| dcvs_ao21_1 | Q = (A1 & A2) \| B1       | 12    | 5.76       | 19.18      | a21o_1 (7.51)         |
+| dcvs_s2d_1  | Q = A, Q_N = !A           | 11    | 5.28       | 17.58      | none                  |
+| dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       | conb_1 (3.75)         |
+| dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
+
+Neighbouring devices of a row share their source or drain diffusion, and
+every input pad and output pin sits on a pin column. dcvs_xor2_1 is one
+site over the 15 sites planned for it, and the pending list gives the
+reason.
 
 The row template and its rules are in `doc/template.rst`, and the findings of
 the design review with the tests that cover them are in
@@ -74,7 +86,7 @@ the design review with the tests that cover them are in
 | `lef/`      | committed LEF of every cell and the `dcvs` site |
 | `verilog/`  | functional models |
 | `signoff/`  | sign-off configuration, locked limits and the pending list |
-| `tests/`    | the project's own tests and the planted faults |
+| `tests/`    | the project's own tests, their cases in `tests/cases/`, and the planted faults |
 | `doc/`      | template and design review |
 
 GDS, .mag, extraction output and logs stay under `build/` and are never
