@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# cut_short.lef  a LEF that ends inside a PORT
+# ----------------------------------------------------------------------------
 MACRO cut_short
   PIN VPWR
     USE POWER ;

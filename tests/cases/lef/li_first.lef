@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# li_first.lef  a supply port written li1 first
+# ----------------------------------------------------------------------------
 MACRO li_first
   PIN A
     DIRECTION INPUT ;

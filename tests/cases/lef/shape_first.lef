@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# shape_first.lef  a port shape before its first LAYER
+# ----------------------------------------------------------------------------
 MACRO shape_first
   PIN VPWR
     USE POWER ;
