@@ -11,14 +11,19 @@ BUILD    := build
 CELLS    := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1
 
 GENERATOR := gen.tcl cells/library.tcl tcl/make_cell.tcl $(wildcard tcl/dcvs/*.tcl)
+CHAR      := $(wildcard char/*.tcl)
+
+# cells with devices, extracted for characterisation
+EXTRACTED := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1
+LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free views check test signoff clean
+.PHONY: all cells free extract lib verilog bench views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: cells free
+all: cells free lib verilog
 
 cells: $(GDS)
 
@@ -34,9 +39,37 @@ $(BUILD)/free/gds/%.gds: $(GENERATOR)
 	DCVS_CELL=$* DCVS_OUT=$(BUILD)/free DCVS_FREE=1 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    tcl/make_cell.tcl > $(BUILD)/logs/$*.free.log 2>&1 || { tail -20 $(BUILD)/logs/$*.free.log; exit 1; }
 
-# committed LEF from the built layout; sign-off's rebuilt check holds them equal
-views: cells
+# netlists with parasitics, from sign-off's own extraction
+extract: $(EXTRACTED:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.cdl
+	$(SIGNOFF) extract signoff/dcvs.toml $* > $(BUILD)/logs/$*.extract.log 2>&1 \
+	    || { tail -20 $(BUILD)/logs/$*.extract.log; exit 1; }
+
+# Liberty at both corners; the two sessions run side by side
+lib: $(LIBS:%=$(BUILD)/lib/%.lib)
+
+$(BUILD)/lib/oscascodegrid__tt_025C_1v80.lib: $(EXTRACTED:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
+	@mkdir -p $(BUILD)/lib
+	tclsh char/char.tcl tt $(BUILD)/lib
+
+$(BUILD)/lib/oscascodegrid__ss_100C_1v60.lib: $(EXTRACTED:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
+	@mkdir -p $(BUILD)/lib
+	tclsh char/char.tcl ss $(BUILD)/lib
+
+# models with specify delays from the typical Liberty file
+verilog: $(BUILD)/lib/oscascodegrid__tt_025C_1v80.lib $(wildcard verilog/*.v)
+	tclsh char/verilog.tcl $< verilog $(BUILD)/verilog
+
+# the balance bench deck, generated from the cell descriptions
+bench:
+	tclsh char/write_bench.tcl
+
+# committed views from the build; sign-off's rebuilt check holds them equal
+views: cells lib verilog
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(LIBS:%=$(BUILD)/lib/%.lib) lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 check:
 	tests/run
@@ -44,7 +77,7 @@ check:
 test:
 	bash .ci/run
 
-signoff: cells
+signoff: all
 	$(SIGNOFF) run signoff/dcvs.toml
 
 clean:

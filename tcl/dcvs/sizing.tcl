@@ -7,16 +7,16 @@
 namespace eval dcvs {
     variable sizing {
         and2 {
-            1 {tree_t 0.84 tree_f 0.42 load 0.42 inv_n 0.65 inv_p 1.00}
+            1 {tree_t 0.84 tree_f 0.55 load 0.50 inv_n 0.84 inv_p 0.42}
         }
         xor2 {
-            1 {tree 0.60 load 0.42 inv_n 0.65 inv_p 1.00}
+            1 {tree 0.60 load 0.84 inv_n 0.65 inv_p 0.55}
         }
         ao21 {
-            1 {tree_t 0.65 tree_f 0.65 load 0.42 inv_n 0.65 inv_p 1.00}
+            1 {tree_t 0.84 tree_f 0.97 load 0.55 inv_n 0.75 inv_p 0.42}
         }
         s2d {
-            1 {in_tree 0.60 in_p 0.65 tree 0.60 load 0.42 inv_n 0.65 inv_p 1.00}
+            1 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.20 inv_n 0.84 inv_p 0.65}
         }
         conb {
             1 {tie_n 0.42 tie_p 0.42}

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# balance.tcl  balance bench deck: skew and rise/fall mismatch
+# ----------------------------------------------------------------------------
+
+namespace eval char {
+    # standard point of the bench
+    variable ramp_ps   100
+    variable load_ff   5
+    variable slot_ns   2
+    variable settle_ns 1
+}
+
+# Time in ns at which step slot (1, 2, ...) starts its input ramp
+proc char::slot_time {slot} {
+    variable slot_ns
+    variable settle_ns
+    return [expr {$settle_ns + ($slot - 1) * $slot_ns}]
+}
+
+# PWL of one rail through the steps of its input; invert for the complement
+proc char::rail_pwl {name input invert ramp_ns} {
+    set info [cell $name]
+    set level [dict get $info start $input]
+    if {$invert} { set level [expr {!$level}] }
+    set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+    set slot 0
+    foreach {step to} [dict get $info steps] {
+        incr slot
+        if {$step ne $input} continue
+        set value [expr {$invert ? !$to : $to}]
+        set t0 [slot_time $slot]
+        lappend points ${t0}n [expr {$level ? "{vdd}" : 0}]
+        lappend points [format %gn [expr {$t0 + $ramp_ns}]] [expr {$value ? "{vdd}" : 0}]
+        set level $value
+    }
+    return "PWL([join $points { }])"
+}
+
+# Node of a cell's port in the bench
+proc char::node {tag port} {
+    switch -- $port {
+        VGND - VNB { return 0 }
+        VPWR - VPB { return vdd }
+    }
+    return [string tolower ${tag}_$port]
+}
+
+# Sources, instance and loads of one cell, drawn from subckt
+proc char::bench_circuit {name tag ramp_ns load_ff {subckt ""}} {
+    if {$subckt eq ""} { set subckt $name }
+    set info [cell $name]
+    set lines {}
+    foreach {input complement} [dict get $info inputs] {
+        lappend lines "V${tag}_$input [node $tag $input] 0 [rail_pwl $name $input 0 $ramp_ns]"
+        if {$complement ne ""} {
+            lappend lines "V${tag}_$complement [node $tag $complement] 0 [rail_pwl $name $input 1 $ramp_ns]"
+        }
+    }
+    set nodes [lmap port [dict get $info ports] { node $tag $port }]
+    lappend lines "X$tag [join $nodes { }] $subckt"
+    foreach output [dict get $info outputs] {
+        lappend lines "C${tag}_$output [node $tag $output] 0 [expr {$load_ff * [dict get $info drive]}]f"
+    }
+    return $lines
+}
+
+# Control lines that measure one cell and echo its figures under label
+proc char::bench_measures {name tag ramp_ns {label ""}} {
+    if {$label eq ""} { set label $name }
+    set info [cell $name]
+    set outputs [dict get $info outputs]
+    set lines {}
+    set index 0
+    set delays {}
+    foreach event [unique_events $name] {
+        incr index
+        set input [dict get $event input]
+        set from [format %g [expr {[slot_time [dict get $event slot]] - 0.05}]]
+        foreach output $outputs {
+            set vector ${tag}_d${index}_[string tolower $output]
+            lappend lines "meas tran $vector trig v([node $tag $input]) val=\$&half td=${from}n cross=1 targ v([node $tag $output]) val=\$&half td=${from}n cross=1"
+            dict set delays $index $output $vector
+        }
+    }
+
+    # skew of every event, and the worst
+    set skew ${tag}_skew
+    set skew_ps ${tag}_skew_ps
+    lappend lines "let $skew = 0" "let $skew_ps = 0"
+    if {[llength $outputs] == 2} {
+        dict for {index pair} $delays {
+            lassign [dict values $pair] a b
+            lappend lines "let e = abs($a - $b) / (($a + $b) / 2) * 100"
+            lappend lines "if e > $skew" "let $skew = e" "end"
+            lappend lines "let e = abs($a - $b) * 1e12"
+            lappend lines "if e > $skew_ps" "let $skew_ps = e" "end"
+        }
+    }
+
+    # rise/fall of every arc: the two events of one input and side state
+    set risefall ${tag}_risefall
+    set tplh ${tag}_tplh
+    set tphl ${tag}_tphl
+    lappend lines "let $risefall = 0" "let $tplh = 0" "let $tphl = 0"
+    set events [unique_events $name]
+    set pairs 0
+    for {set i 0} {$i < [llength $events]} {incr i} {
+        set up [lindex $events $i]
+        if {[dict get $up to] != 1} continue
+        for {set j 0} {$j < [llength $events]} {incr j} {
+            set down [lindex $events $j]
+            if {[dict get $down to] != 0 || [dict get $down input] ne [dict get $up input] ||
+                [dict get $down side] ne [dict get $up side]} continue
+            incr pairs
+            foreach output $outputs {
+                set rising [expr {[dict get $up moves $output] == 1 ? $i : $j}]
+                set falling [expr {$rising == $i ? $j : $i}]
+                set lh [dict get $delays [expr {$rising + 1}] $output]
+                set hl [dict get $delays [expr {$falling + 1}] $output]
+                lappend lines "let e = abs($lh - $hl) / (($lh + $hl) / 2) * 100"
+                lappend lines "if e > $risefall" "let $risefall = e" "end"
+                lappend lines "if $lh * 1e12 > $tplh" "let $tplh = $lh * 1e12" "end"
+                lappend lines "if $hl * 1e12 > $tphl" "let $tphl = $hl * 1e12" "end"
+            }
+        }
+    }
+    if {$pairs == 0} {
+        error "char: $name has no rising and falling event of one input and side state"
+    }
+    if {[llength $outputs] == 2} {
+        lappend lines "echo \"${label}_skew_pct = \$&$skew\"" "echo \"${label}_skew_ps = \$&$skew_ps\""
+    }
+    lappend lines "echo \"${label}_risefall_pct = \$&$risefall\""
+    lappend lines "echo \"${label}_tplh_ps = \$&$tplh\"" "echo \"${label}_tphl_ps = \$&$tphl\""
+    return $lines
+}
+
+# The whole deck. Each entry of names is a cell, or {cell subckt label} to
+# draw the cell from another subcircuit and print its figures under label.
+# header holds extra lines (models, netlists, .param vdd) for a run outside
+# sign-off.
+proc char::balance_deck {names {header {}}} {
+    variable ramp_ps
+    variable load_ff
+    set ramp_ns [expr {$ramp_ps / 1000.0}]
+    set lines [list "* balance bench: Q and Q_N skew and rise/fall mismatch" {*}$header]
+    lappend lines "Vdd vdd 0 {vdd}"
+    set stop 0
+    set tags {}
+    foreach entry $names {
+        lassign $entry name subckt
+        set tag c[llength $tags]
+        lappend tags $tag
+        lappend lines "* $name" {*}[bench_circuit $name $tag $ramp_ns $load_ff $subckt]
+        set slots [expr {[llength [dict get [cell $name] steps]] / 2}]
+        set stop [expr {max($stop, [slot_time [expr {$slots + 1}]])}]
+    }
+    lappend lines ".control" "set noaskquit" "tran 5p ${stop}n" "let half = v(vdd)\[0\] / 2"
+    foreach entry $names tag $tags {
+        lassign $entry name subckt label
+        lappend lines {*}[bench_measures $name $tag $ramp_ns $label]
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines "\n"]
+}

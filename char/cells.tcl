@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# cells.tcl  ports, functions and input sequences of the characterised cells
+# ----------------------------------------------------------------------------
+# inputs:  true rail and its complement ("" for a single-rail input)
+# logic:   each output as a Tcl expression of the true rails
+# liberty: each output as a Liberty function of both rails
+# start:   input levels before the first step
+# steps:   input changes in order; each that moves an output is an event
+
+namespace eval char {
+    variable cells {
+        dcvs_and2_1 {
+            drive   1
+            ports   {A A_N B B_N VGND VNB VPB VPWR Q Q_N}
+            inputs  {A A_N B B_N}
+            outputs {Q Q_N}
+            logic   {Q {$A && $B} Q_N {!($A && $B)}}
+            liberty {Q {(A&B)&!(A_N|B_N)} Q_N {(A_N|B_N)&!(A&B)}}
+            start   {A 0 B 1}
+            steps   {A 1 A 0 A 1 B 0 B 1}
+        }
+        dcvs_xor2_1 {
+            drive   1
+            ports   {A A_N B B_N VGND VNB VPB VPWR Q Q_N}
+            inputs  {A A_N B B_N}
+            outputs {Q Q_N}
+            logic   {Q {$A != $B} Q_N {$A == $B}}
+            liberty {Q {(A&B_N)|(A_N&B)} Q_N {(A&B)|(A_N&B_N)}}
+            start   {A 0 B 0}
+            steps   {A 1 A 0 B 1 A 1 A 0 B 0 A 1 B 1 B 0}
+        }
+        dcvs_ao21_1 {
+            drive   1
+            ports   {A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR Q Q_N}
+            inputs  {A1 A1_N A2 A2_N B1 B1_N}
+            outputs {Q Q_N}
+            logic   {Q {($A1 && $A2) || $B1} Q_N {!(($A1 && $A2) || $B1)}}
+            liberty {Q {((A1&A2)|B1)&!((A1_N|A2_N)&B1_N)} Q_N {((A1_N|A2_N)&B1_N)&!((A1&A2)|B1)}}
+            start   {A1 0 A2 0 B1 0}
+            steps   {B1 1 B1 0 A2 1 B1 1 B1 0 A2 0 A1 1 B1 1 B1 0 A2 1 A2 0 A2 1 A1 0 A1 1}
+        }
+        dcvs_s2d_1 {
+            drive   1
+            ports   {A VGND VNB VPB VPWR Q Q_N}
+            inputs  {A ""}
+            outputs {Q Q_N}
+            logic   {Q {$A} Q_N {!$A}}
+            liberty {Q {A} Q_N {!A}}
+            start   {A 0}
+            steps   {A 1 A 0}
+        }
+    }
+}
+
+proc char::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "char: no description of cell '$name'"
+    }
+    return [dict get $cells $name]
+}
+
+# Output levels {Q 0/1 ...} for input levels {A 0/1 ...}
+proc char::evaluate {name levels} {
+    set result {}
+    dict for {output expression} [dict get [cell $name] logic] {
+        # the expression names the inputs as variables, so it is
+        # substituted once more inside the scope of their levels
+        dict with levels {
+            lappend result $output [expr "($expression) ? 1 : 0"]
+        }
+    }
+    return $result
+}
+
+# The events of a cell's sequence: every step that moves an output.
+# Each is a dict: index, time slot, input, to (0/1), side (other inputs),
+# and moves {output to ...}.
+proc char::events {name} {
+    set info [cell $name]
+    set levels [dict get $info start]
+    set outputs [evaluate $name $levels]
+    set events {}
+    set slot 0
+    foreach {input to} [dict get $info steps] {
+        incr slot
+        if {![dict exists $levels $input]} {
+            error "char: $name steps input '$input', which has no start level"
+        }
+        if {[dict get $levels $input] == $to} {
+            error "char: $name step $slot sets $input to $to, which it already is"
+        }
+        set side [dict remove $levels $input]
+        dict set levels $input $to
+        set after [evaluate $name $levels]
+        set moves {}
+        dict for {output value} $after {
+            if {$value != [dict get $outputs $output]} { lappend moves $output $value }
+        }
+        if {[llength $moves] > 0} {
+            lappend events [dict create slot $slot input $input to $to side $side moves $moves]
+        }
+        set outputs $after
+    }
+    return $events
+}
+
+# Unique events: the first of each input, direction and side state
+proc char::unique_events {name} {
+    set seen {}
+    set result {}
+    foreach event [events $name] {
+        set key [list [dict get $event input] [dict get $event to] [dict get $event side]]
+        if {$key in $seen} continue
+        lappend seen $key
+        lappend result $event
+    }
+    return $result
+}

@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------------
+# sweep.tcl  sizing sweep of the central cells for output balance
+# ----------------------------------------------------------------------------
+# tclsh char/sweep.tcl schematic   grid of widths on the schematics, tt and ss
+# tclsh char/sweep.tcl extracted   the best schematic points, built and
+#                                  extracted by sign-off, tt and ss
+# The last table goes to char/sweep_<stage>.txt.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {cells balance sizing} {
+    source [file join $root char $part.tcl]
+}
+
+namespace eval sweep {
+    variable types {and2 xor2 ao21 s2d}
+    variable corners {tt {tt 1.80 25} ss {ss 1.60 100}}
+    variable jobs 8
+    if {[info exists ::env(SWEEP_JOBS)]} { set jobs $::env(SWEEP_JOBS) }
+
+    # widths tried on the schematic, by type; roles not named keep the
+    # present widths. n widths stay within one finger (0.97 um).
+    variable grids {
+        and2 {tree_t {0.84 0.97} tree_f {0.42 0.55 0.65 0.84} load {0.42 0.50 0.55}
+              inv_n {0.75 0.84 0.97} inv_p {0.42}}
+        ao21 {tree_t {0.65 0.84 0.97} tree_f {0.65 0.84 0.97} load {0.42 0.50 0.55}
+              inv_n {0.75 0.84 0.97} inv_p {0.42}}
+        xor2 {load {0.55 0.65 0.84} inv_n {0.65 0.75 0.84 0.97} inv_p {0.42 0.55 0.65}}
+        s2d  {load {0.84 1.00 1.20} inv_n {0.65 0.75 0.84 0.97} inv_p {0.42 0.55 0.65}}
+    }
+    variable keep 4
+}
+
+proc sweep::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sweep::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Present widths {role w ...} of a type at drive 1
+proc sweep::present {type} {
+    set text [read_file [file join $::root tcl dcvs sizing.tcl]]
+    if {![regexp "\n        $type \{\n            1 \{(\[^\}\]*)\}" $text -> entry]} {
+        error "sweep: no drive 1 entry for $type in sizing.tcl"
+    }
+    return $entry
+}
+
+# Every point of the type's grid, as widths {role w ...} over the present ones
+proc sweep::points {type} {
+    variable grids
+    set points [list [present $type]]
+    set partial {{}}
+    dict for {role values} [dict get $grids $type] {
+        set grown {}
+        foreach point $partial {
+            foreach value $values { lappend grown [concat $point [list $role $value]] }
+        }
+        set partial $grown
+    }
+    foreach point $partial {
+        lappend points [dict merge [present $type] $point]
+    }
+    return [lsort -unique $points]
+}
+
+proc sweep::header {corner netlists} {
+    variable corners
+    lassign [dict get $corners $corner] process vdd temp
+    set lines [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
+        ".param vdd=$vdd" ".temp $temp" ".option reltol=1e-4"]
+    foreach netlist $netlists { lappend lines ".include $netlist" }
+    return $lines
+}
+
+# Runs every deck of a folder, jobs at a time, one thread each; a run that
+# fails or prints no figure is an error naming its deck.
+proc sweep::run_decks {folder} {
+    variable jobs
+    set decks [glob -nocomplain -directory $folder *.sp]
+    if {[llength $decks] == 0} { error "sweep: no deck in $folder" }
+    exec sh -c "ls $folder/*.sp | xargs -P $jobs -I DECK sh -c 'OMP_NUM_THREADS=1 timeout 600 ngspice -b DECK > DECK.log 2>&1 || echo \"failed DECK\" >> $folder/failed'" 
+    if {[file exists [file join $folder failed]]} {
+        error "sweep: [read_file [file join $folder failed]]"
+    }
+    set figures [dict create]
+    foreach deck $decks {
+        set found 0
+        set corner [lindex [split [file tail $deck] _] 0]
+        foreach line [split [read_file $deck.log] "\n"] {
+            if {[regexp {^(dcvs_\w+)_(skew|risefall)_pct = ([-0-9.eE+]+)$} $line -> label kind value]} {
+                dict set figures [list $corner $label] $kind $value
+                set found 1
+            }
+        }
+        if {!$found} { error "sweep: $deck printed no figure" }
+    }
+    return $figures
+}
+
+# Table rows {type widths tt_skew tt_risefall ss_skew ss_risefall score},
+# best first within each type
+proc sweep::rows {figures keys_of} {
+    variable types
+    set rows {}
+    foreach type $types {
+        set cell dcvs_${type}_1
+        set typed {}
+        dict for {point keys} [dict get $keys_of $type] {
+            set values {}
+            foreach corner {tt ss} {
+                set key [dict get $keys $corner]
+                foreach kind {skew risefall} {
+                    if {![dict exists $figures $key $kind]} { error "sweep: no $kind figure for $key" }
+                    lappend values [format %.1f [dict get $figures $key $kind]]
+                }
+            }
+            lappend typed [list $type $point {*}$values [format %.1f [tcl::mathfunc::max {*}$values]]]
+        }
+        lappend rows {*}[lsort -real -index 6 $typed]
+    }
+    return $rows
+}
+
+proc sweep::write_table {path title rows} {
+    set lines [list "# $title" \
+        "# generated by char/sweep.tcl; worse of skew and rise/fall over tt and ss, in percent" \
+        "# type widths tt_skew tt_risefall ss_skew ss_risefall worst"]
+    foreach row $rows { lappend lines [list {*}$row] }
+    write_file $path "[join $lines \n]\n"
+}
+
+proc sweep::read_table {path} {
+    set rows {}
+    foreach line [split [read_file $path] "\n"] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count != 7} { error "sweep: unparsed line in $path: $line" }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} { error "sweep: $path holds no row" }
+    return $rows
+}
+
+# ============================================================================
+# Stages
+# ============================================================================
+
+# Each deck holds a share of the points, every point a renamed copy of the
+# cell, because loading the models takes most of a short run.
+proc sweep::schematic {scratch} {
+    variable types
+    variable jobs
+    set keys_of [dict create]
+    set entries {}
+    set netlists {}
+    set index 0
+    foreach type $types {
+        set cell dcvs_${type}_1
+        set cdl [read_file [file join $::root cells $cell.cdl]]
+        foreach point [points $type] {
+            incr index
+            set subckt ${cell}_p$index
+            set netlist [file join $scratch $subckt.cdl]
+            set text [char::cdl_with_widths $cdl $type $point]
+            if {![regsub -nocase "(\\.SUBCKT\\s+)$cell\\y" $text "\\1$subckt" text]} {
+                error "sweep: no .SUBCKT $cell in its CDL"
+            }
+            write_file $netlist $text
+            lappend entries [list $cell $subckt $subckt]
+            lappend netlists $netlist
+            foreach corner {tt ss} {
+                dict set keys_of $type $point $corner [list $corner $subckt]
+            }
+        }
+    }
+    set share [expr {int(ceil([llength $entries] / double($jobs / 2)))}]
+    set decks 0
+    for {set first 0} {$first < [llength $entries]} {incr first $share} {
+        set last [expr {$first + $share - 1}]
+        foreach corner {tt ss} {
+            write_file [file join $scratch ${corner}_$first.sp] [char::balance_deck \
+                [lrange $entries $first $last] [header $corner [lrange $netlists $first $last]]]
+            incr decks
+        }
+    }
+    puts "sweep: [llength $entries] points in $decks schematic decks"
+    set rows [rows [run_decks $scratch] $keys_of]
+    write_table [file join $::root char sweep_schematic.txt] "schematic stage" $rows
+    return $rows
+}
+
+proc sweep::extracted {scratch} {
+    variable types
+    variable keep
+    set best [dict create]
+    foreach row [read_table [file join $::root char sweep_schematic.txt]] {
+        set type [lindex $row 0]
+        if {[dict exists $best $type] && [llength [dict get $best $type]] >= $keep} continue
+        dict lappend best $type [lindex $row 1]
+    }
+    foreach type $types {
+        if {![dict exists $best $type]} { error "sweep: the schematic table has no row of $type" }
+        set present [present $type]
+        if {$present ni [dict get $best $type]} { dict lappend best $type $present }
+    }
+
+    # one copy of the project for each rank, holding that rank of every type
+    set keys_of [dict create]
+    set ranks [tcl::mathfunc::max {*}[lmap type $types { llength [dict get $best $type] }]]
+    for {set rank 0} {$rank < $ranks} {incr rank} {
+        set copy [file join $scratch copy$rank]
+        exec rsync -a --exclude build --exclude .git $::root/ $copy/
+        set cells {}
+        foreach type $types {
+            set points [dict get $best $type]
+            if {$rank >= [llength $points]} continue
+            char::apply_widths $copy $type 1 [lindex $points $rank]
+            lappend cells dcvs_${type}_1
+        }
+        exec make -C $copy -j8 cells >& [file join $copy build.log]
+        exec sh -c "cd $copy && signoff extract signoff/dcvs.toml $cells" >& [file join $copy extract.log]
+        foreach type $types {
+            set points [dict get $best $type]
+            if {$rank >= [llength $points]} continue
+            set netlist [file join $copy build extracted dcvs_${type}_1.spice]
+            if {![file exists $netlist]} { error "sweep: no extracted netlist $netlist" }
+            lappend entries($rank) [list dcvs_${type}_1 dcvs_${type}_1 dcvs_${type}_r$rank]
+            lappend netlists($rank) $netlist
+            foreach corner {tt ss} {
+                dict set keys_of $type [lindex $points $rank] $corner [list $corner dcvs_${type}_r$rank]
+            }
+        }
+        foreach corner {tt ss} {
+            write_file [file join $scratch ${corner}_r$rank.sp] \
+                [char::balance_deck $entries($rank) [header $corner $netlists($rank)]]
+        }
+    }
+    set rows [rows [run_decks $scratch] $keys_of]
+    write_table [file join $::root char sweep_extracted.txt] "extracted stage" $rows
+    return $rows
+}
+
+# Writes the best extracted point of each type into sizing.tcl and the CDL
+proc sweep::apply {} {
+    set done {}
+    foreach row [read_table [file join $::root char sweep_extracted.txt]] {
+        set type [lindex $row 0]
+        if {$type in $done} continue
+        char::apply_widths $::root $type 1 [lindex $row 1]
+        lappend done $type
+        puts "sweep: $type takes [lindex $row 1] (worst [lindex $row 6] %)"
+    }
+}
+
+# ============================================================================
+# Main
+# ============================================================================
+
+set stage [lindex $argv 0]
+if {$stage ni {schematic extracted apply}} {
+    puts stderr "usage: tclsh char/sweep.tcl schematic|extracted|apply"
+    exit 2
+}
+if {$stage eq "apply"} {
+    sweep::apply
+    exit 0
+}
+set scratch [file join $root build sweep $stage]
+file delete -force $scratch
+file mkdir $scratch
+set started [clock seconds]
+set rows [sweep::$stage $scratch]
+foreach type $sweep::types {
+    set first [lsearch -index 0 -inline $rows $type]
+    puts "sweep: best $type [lindex $first 1] worst [lindex $first 6] %"
+}
+puts "sweep: $stage stage took [expr {[clock seconds] - $started}] s"
