@@ -20,7 +20,7 @@ LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free extract lib verilog bench views check test signoff clean
+.PHONY: all cells free extract lib verilog bench views compare check test signoff clean
 .DELETE_ON_ERROR:
 
 all: cells free lib verilog
@@ -64,6 +64,10 @@ verilog: $(BUILD)/lib/oscascodegrid__tt_025C_1v80.lib $(wildcard verilog/*.v)
 # the balance bench deck, generated from the cell descriptions
 bench:
 	tclsh char/write_bench.tcl
+
+# comparison with sky130_fd_sc_hd and the datasheets, outside CI
+compare: extract
+	tclsh char/compare.tcl
 
 # committed views from the build; sign-off's rebuilt check holds them equal
 views: cells lib verilog

@@ -40,7 +40,7 @@ proc char::rail_pwl {name input invert ramp_ns} {
 proc char::node {tag port} {
     switch -- $port {
         VGND - VNB { return 0 }
-        VPWR - VPB { return vdd }
+        VPWR - VPB { return ${tag}_vdd }
     }
     return [string tolower ${tag}_$port]
 }
@@ -49,7 +49,7 @@ proc char::node {tag port} {
 proc char::bench_circuit {name tag ramp_ns load_ff {subckt ""}} {
     if {$subckt eq ""} { set subckt $name }
     set info [cell $name]
-    set lines {}
+    set lines [list "V${tag}_vdd ${tag}_vdd 0 {vdd}"]
     foreach {input complement} [dict get $info inputs] {
         lappend lines "V${tag}_$input [node $tag $input] 0 [rail_pwl $name $input 0 $ramp_ns]"
         if {$complement ne ""} {
@@ -64,6 +64,12 @@ proc char::bench_circuit {name tag ramp_ns load_ff {subckt ""}} {
     return $lines
 }
 
+# Control lines that keep in var the greatest value of expression seen so
+# far, and run the lines of also when it is new
+proc char::keep_worst {var expression {also {}}} {
+    return [list "let e = $expression" "if e > $var" "let $var = e" {*}$also "end"]
+}
+
 # Control lines that measure one cell and echo its figures under label
 proc char::bench_measures {name tag ramp_ns {label ""}} {
     if {$label eq ""} { set label $name }
@@ -72,6 +78,7 @@ proc char::bench_measures {name tag ramp_ns {label ""}} {
     set lines {}
     set index 0
     set delays {}
+    set charges {}
     foreach event [unique_events $name] {
         incr index
         set input [dict get $event input]
@@ -81,19 +88,23 @@ proc char::bench_measures {name tag ramp_ns {label ""}} {
             lappend lines "meas tran $vector trig v([node $tag $input]) val=\$&half td=${from}n cross=1 targ v([node $tag $output]) val=\$&half td=${from}n cross=1"
             dict set delays $index $output $vector
         }
+        set to [format %g [expr {$from + $char::slot_ns}]]
+        lappend lines "meas tran ${tag}_q$index integ i(V${tag}_vdd) from=${from}n to=${to}n"
+        lappend charges ${tag}_q$index
     }
 
-    # skew of every event, and the worst
+    # skew of every event, and the worst with its sign (Q later than Q_N
+    # is positive)
     set skew ${tag}_skew
     set skew_ps ${tag}_skew_ps
-    lappend lines "let $skew = 0" "let $skew_ps = 0"
+    set signed ${tag}_skew_signed
+    lappend lines "let $skew = 0" "let $skew_ps = 0" "let $signed = 0"
     if {[llength $outputs] == 2} {
         dict for {index pair} $delays {
             lassign [dict values $pair] a b
-            lappend lines "let e = abs($a - $b) / (($a + $b) / 2) * 100"
-            lappend lines "if e > $skew" "let $skew = e" "end"
-            lappend lines "let e = abs($a - $b) * 1e12"
-            lappend lines "if e > $skew_ps" "let $skew_ps = e" "end"
+            lappend lines {*}[keep_worst $skew "abs($a - $b) / (($a + $b) / 2) * 100" \
+                [list "let $signed = ($a - $b) / (($a + $b) / 2) * 100"]]
+            lappend lines {*}[keep_worst $skew_ps "abs($a - $b) * 1e12"]
         }
     }
 
@@ -117,10 +128,8 @@ proc char::bench_measures {name tag ramp_ns {label ""}} {
                 set falling [expr {$rising == $i ? $j : $i}]
                 set lh [dict get $delays [expr {$rising + 1}] $output]
                 set hl [dict get $delays [expr {$falling + 1}] $output]
-                lappend lines "let e = abs($lh - $hl) / (($lh + $hl) / 2) * 100"
-                lappend lines "if e > $risefall" "let $risefall = e" "end"
-                lappend lines "if $lh * 1e12 > $tplh" "let $tplh = $lh * 1e12" "end"
-                lappend lines "if $hl * 1e12 > $tphl" "let $tphl = $hl * 1e12" "end"
+                lappend lines {*}[keep_worst $risefall "abs($lh - $hl) / (($lh + $hl) / 2) * 100"]
+                lappend lines {*}[keep_worst $tplh "$lh * 1e12"] {*}[keep_worst $tphl "$hl * 1e12"]
             }
         }
     }
@@ -128,8 +137,12 @@ proc char::bench_measures {name tag ramp_ns {label ""}} {
         error "char: $name has no rising and falling event of one input and side state"
     }
     if {[llength $outputs] == 2} {
-        lappend lines "echo \"${label}_skew_pct = \$&$skew\"" "echo \"${label}_skew_ps = \$&$skew_ps\""
+        lappend lines "echo \"${label}_skew_pct = \$&$skew\"" "echo \"${label}_skew_ps = \$&$skew_ps\"" \
+            "echo \"${label}_skew_signed_pct = \$&$signed\""
     }
+    # supply energy per event, the load's charge included
+    lappend lines "let ${tag}_energy = -([join $charges { + }]) * v(${tag}_vdd)\[0\] / [llength $charges] * 1e15"
+    lappend lines "echo \"${label}_energy_fj = \$&${tag}_energy\""
     lappend lines "echo \"${label}_risefall_pct = \$&$risefall\""
     lappend lines "echo \"${label}_tplh_ps = \$&$tplh\"" "echo \"${label}_tphl_ps = \$&$tphl\""
     return $lines
@@ -144,7 +157,6 @@ proc char::balance_deck {names {header {}}} {
     variable load_ff
     set ramp_ns [expr {$ramp_ps / 1000.0}]
     set lines [list "* balance bench: Q and Q_N skew and rise/fall mismatch" {*}$header]
-    lappend lines "Vdd vdd 0 {vdd}"
     set stop 0
     set tags {}
     foreach entry $names {
@@ -155,11 +167,17 @@ proc char::balance_deck {names {header {}}} {
         set slots [expr {[llength [dict get [cell $name] steps]] / 2}]
         set stop [expr {max($stop, [slot_time [expr {$slots + 1}]])}]
     }
-    lappend lines ".control" "set noaskquit" "tran 5p ${stop}n" "let half = v(vdd)\[0\] / 2"
+    lappend lines ".control" "set noaskquit" "tran 5p ${stop}n" "let half = v(c0_vdd)\[0\] / 2"
     foreach entry $names tag $tags {
         lassign $entry name subckt label
         lappend lines {*}[bench_measures $name $tag $ramp_ns $label]
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines "\n"]
+}
+
+# The bench deck that sign-off runs, as benches/balance.sp holds it
+proc char::bench_deck {} {
+    return [balance_deck {dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1} \
+        [list "* generated by char/write_bench.tcl from char/cells.tcl; do not edit"]]
 }

@@ -52,12 +52,49 @@ namespace eval char {
     }
 }
 
+# The nearest cells of sky130_fd_sc_hd, for the comparison outside CI
+namespace eval char {
+    variable kit_cells {
+        sky130_fd_sc_hd__and2_1 {
+            drive   1
+            ports   {A B VGND VNB VPB VPWR X}
+            inputs  {A "" B ""}
+            outputs {X}
+            logic   {X {$A && $B}}
+            start   {A 0 B 1}
+            steps   {A 1 A 0 A 1 B 0 B 1}
+        }
+        sky130_fd_sc_hd__xor2_1 {
+            drive   1
+            ports   {A B VGND VNB VPB VPWR X}
+            inputs  {A "" B ""}
+            outputs {X}
+            logic   {X {$A != $B}}
+            start   {A 0 B 0}
+            steps   {A 1 A 0 B 1 A 1 A 0 B 0 A 1 B 1 B 0}
+        }
+        sky130_fd_sc_hd__a21o_1 {
+            drive   1
+            ports   {A1 A2 B1 VGND VNB VPB VPWR X}
+            inputs  {A1 "" A2 "" B1 ""}
+            outputs {X}
+            logic   {X {($A1 && $A2) || $B1}}
+            start   {A1 0 A2 0 B1 0}
+            steps   {B1 1 B1 0 A2 1 B1 1 B1 0 A2 0 A1 1 B1 1 B1 0 A2 1 A2 0 A2 1 A1 0 A1 1}
+        }
+    }
+}
+
 proc char::cell {name} {
     variable cells
-    if {![dict exists $cells $name]} {
-        error "char: no description of cell '$name'"
+    variable kit_cells
+    if {[dict exists $cells $name]} {
+        return [dict get $cells $name]
     }
-    return [dict get $cells $name]
+    if {[dict exists $kit_cells $name]} {
+        return [dict get $kit_cells $name]
+    }
+    error "char: no description of cell '$name'"
 }
 
 # Output levels {Q 0/1 ...} for input levels {A 0/1 ...}

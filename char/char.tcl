@@ -37,7 +37,7 @@ proc char::slot_ns {corner slew load} {
     variable corners
     set ramp [expr {$slew / 0.6}]
     set slow [dict get $corners $corner slow]
-    return [format %.3f [expr {$slow * (0.5 + 2.0 * $ramp + 40.0 * $load)}]]
+    return [format %.3f [expr {$slow * (1.0 + 2.0 * $ramp + 40.0 * $load)}]]
 }
 
 proc char::step_start {slot_ns index} {
