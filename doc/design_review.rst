@@ -58,7 +58,11 @@ that covers it and its status in the present build.
        transient stopped after its last crossing.
      - The session time of each corner, printed by CI and recorded in the
        CI budget
-     - Open (characterisation issue).
+     - Built differently: each of the 25 table points is one transient
+       that carries every event of every cell, both edges included, so all
+       side states get full tables. The four logic cells take 2 to 4 min a
+       corner (CI budget). Scaled to the 32 cells of the first release this
+       exceeds the budget, which is listed in the sign-off pending list.
    * - 3
      - On two cores the steps other than characterisation take 52 to
        78 min, against 60 min for the whole run.
@@ -153,7 +157,11 @@ that covers it and its status in the present build.
        meets its limit at both corners.
      - The sweep's committed table on extracted netlists, and the balance
        bench in sign-off
-     - Open (characterisation issue).
+     - The sweep's last stage builds, extracts and measures its best points
+       (char/sweep_extracted.txt). Extraction added 5 to 20 points. Skew is
+       within its limit at both corners for dcvs_xor2_1 and dcvs_s2d_1, and
+       the skew fault is built on dcvs_xor2_1. The other figures are pending
+       with their measured values.
    * - 12
      - Free cells with their cuts on the 0.37 um rows make the y histogram
        pick 0.37 um by construction, and if the study ranked (0.24, 0.555)
@@ -205,7 +213,11 @@ that covers it and its status in the present build.
        that the tables add up to the simulated energy.
      - One event total and one leakage figure compared with a second
        simulation
-     - Not built yet (characterisation issue). Listed in the sign-off pending list.
+     - Fixed. tests/char/test_char.tcl compares the A rising event of
+       dcvs_and2_1 (Q rise power plus Q_N fall power) and its leakage with
+       A low and B high with a second deck, and sign-off's arcs check
+       simulates each pin's energy again. Both rails of a pair carry the
+       event's energy, so a tool that sums over both counts it twice.
    * - Case 3
      - Both grids with Px = 0.48 um place the rail mcons of neighbouring
        sites on neighbouring grid points, which breaks the neighbour rule.

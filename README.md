@@ -20,11 +20,13 @@ KLayout, netgen, ngspice, OpenROAD, the sky130A kit under `$PDK_ROOT` and
 
 | Command     | Does |
 |-------------|------|
-| `make`      | builds every cell, gridded into `build/` and free into `build/free/` (GDS, .mag and LEF) |
+| `make`      | builds every cell, gridded into `build/` and free into `build/free/` (GDS, .mag and LEF), extracts it and writes Liberty and Verilog |
 | `make test` | runs `.ci/run`: installs what is missing, builds from source, runs the project's own tests (`make check`) and sign-off |
 
 Other targets: `make check` runs the own tests in `tests/`, `make signoff`
-runs sign-off alone, and `make views` copies the built LEF into `lef/`.
+runs sign-off alone, `make views` copies the built LEF, Liberty and Verilog
+into `lef/`, `lib/` and `verilog/`, `make bench` writes the balance bench
+again, and `make compare` runs the comparison with sky130_fd_sc_hd.
 The own tests also need OpenROAD, which loads every cell LEF with the
 technology LEF of sky130_fd_sc_hd to check that each port of the CDL keeps
 a shape, and the KLayout Python module of `$PYTHON_EXE`, which counts the
@@ -77,11 +79,42 @@ The row template and its rules are in `doc/template.rst`, and the findings of
 the design review with the tests that cover them are in
 `doc/design_review.rst`.
 
+## Timing views
+
+`make` also characterises the cells with devices at two corners, from the
+netlists that `signoff extract` writes. The characteriser in `char/` runs one
+ngspice session with one thread for each corner, and both run side by side.
+
+| Corner | Process | VDD    | Temperature | Liberty file |
+|--------|---------|--------|-------------|--------------|
+| tt     | tt      | 1.80 V | 25 C        | `lib/oscascodegrid__tt_025C_1v80.lib` |
+| ss     | ss      | 1.60 V | 100 C       | `lib/oscascodegrid__ss_100C_1v60.lib` |
+
+Each table has five input transitions (0.02 to 1.0 ns, 20 % to 80 %) by
+five loads (1 to 50 fF). An input event moves both rails of the pair, so
+the arcs from A and from A_N have the same tables with opposite senses, and
+each event's internal energy is shared between Q and Q_N. A power tool that
+sees both rails of a pair switch counts the event's energy once for each
+rail. The Verilog models take their specify delays from the centre of the tt
+tables.
+
+The balance bench `benches/balance.sp`, written by `char/write_bench.tcl`,
+gives sign-off the skew and rise/fall mismatch of every cell at the standard
+point. The widths come from the sizing sweep `char/sweep.tcl`, whose last
+stage builds, extracts and measures its best points, and whose tables are
+`char/sweep_schematic.txt` and `char/sweep_extracted.txt`. `make compare`
+runs the central cells and their nearest kit cells through the bench's
+standard point outside CI, and writes `doc/compare.rst` and the datasheets
+in `doc/cells/`.
+
 ## Repository
 
 | Folder      | Contents |
 |-------------|----------|
 | `tcl/dcvs/` | generator package, loaded by `gen.tcl` |
+| `char/`     | characteriser, balance bench writer, sizing sweep and kit comparison |
+| `benches/`  | the balance bench deck |
+| `lib/`      | committed Liberty files |
 | `cells/`    | CDL schematics, written as source, and `library.tcl`, the generator call of every cell |
 | `lef/`      | committed LEF of every cell and the `dcvs` site |
 | `verilog/`  | functional models |
