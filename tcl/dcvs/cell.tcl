@@ -100,6 +100,12 @@ proc dcvs::draw_plan {type drive gridded} {
     set plan [plan $type]
     set levels [row_levels]
     set width [expr {[dict get $plan sites] * $dcvs::site_width}]
+    set dcvs::grid::colmap {}
+    set dcvs::free [expr {!$gridded}]
+    if {!$gridded && [llength [dict get $plan strips]] > 0} {
+        lassign [dcvs::place::columns $type $drive] columns width
+        set dcvs::grid::colmap $columns
+    }
 
     # devices from the gencell
     set devices {}
@@ -145,13 +151,13 @@ proc dcvs::draw_plan {type drive gridded} {
     foreach strip $strips {
         lassign $strip kind col0 sequence extents cut_y
         foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}]] {
-            lassign $node column net cx cy
-            set x [dcvs::grid::x $column]
+            lassign $node column net x cuts
             li_contact $x $cut_y
-            if {abs($cx - $x) > 1e-9} {
-                li_contact $cx $cy
-            }
             set half [expr {$dcvs::li_width / 2.0}]
+            foreach cy $cuts {
+                li_contact $x $cy
+                paint_um locali [expr {$x - $half}] [expr {min($cy, $cut_y)}] [expr {$x + $half}] [expr {max($cy, $cut_y)}]
+            }
             if {$net eq "VGND"} {
                 paint_um locali [expr {$x - $half}] 0 [expr {$x + $half}] $cut_y
             } elseif {$net eq "VPWR"} {

@@ -4,6 +4,8 @@
 
 namespace eval dcvs {
     variable staging 100.0
+    # set by dcvs::cell for a build with -grid off
+    variable free 0
 }
 
 # ============================================================================
@@ -83,6 +85,37 @@ proc dcvs::diff_extent {kind w cut_y name {bottom ""}} {
     return [list [snap5 $lo] [snap5 $hi]]
 }
 
+# The free build puts the first cut of a node as close to the rail as the
+# li1 spacing to the rail allows, rather than on a grid row.
+proc dcvs::free_cut_row {kind} {
+    set clear [expr {$dcvs::rail_width / 2.0 + $dcvs::li_width + $dcvs::cut / 2.0 + $dcvs::li_end}]
+    return [expr {$kind eq "n" ? $clear : $dcvs::row_height - $clear}]
+}
+
+# Extent {bottom top} of a device in the free build, around the free cut
+# row or, under a strip with a fixed bottom, around its lowest cut
+proc dcvs::free_extent {kind w {bottom ""}} {
+    set row [free_cut_row $kind]
+    set need [expr {$dcvs::cut / 2.0 + $dcvs::licon_diff_end}]
+    if {$bottom ne ""} { set row [expr {max($row, $bottom + $need)}] }
+    return [diff_extent $kind $w $row "$kind device" $bottom]
+}
+
+# Cut rows of a free node whose narrowest diffusion spans lo to hi: the
+# free cut row, clamped into the diffusion, and a second cut at the contact
+# pitch further in where it fits with the directional enclosure of licon.5c.
+proc dcvs::free_cuts {kind lo hi} {
+    set need [expr {$dcvs::cut / 2.0 + $dcvs::licon_diff_end}]
+    set pitch [expr {2 * $dcvs::cut}]
+    set first [expr {min(max([free_cut_row $kind], $lo + $need), $hi - $need)}]
+    set cuts [list [snap5 $first]]
+    set second [expr {$kind eq "n" ? $first + $pitch : $first - $pitch}]
+    if {$second >= $lo + $need - 1e-9 && $second <= $hi - $need + 1e-9} {
+        lappend cuts [snap5 $second]
+    }
+    return $cuts
+}
+
 # ============================================================================
 # Fingers
 # ============================================================================
@@ -141,7 +174,11 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
     set devices {}
     for {set k 0} {$k < $count} {incr k} {
         set w [lindex $widths $k]
-        lassign [diff_extent $kind $w $cut_y ${prefix}$k $bottom] lo hi
+        if {$dcvs::free} {
+            lassign [free_extent $kind $w $bottom] lo hi
+        } else {
+            lassign [diff_extent $kind $w $cut_y ${prefix}$k $bottom] lo hi
+        }
         set cy [expr {($lo + $hi) / 2.0}]
         set gate_col [expr {$col0 + 2 * $k + 1}]
         set gx [dcvs::grid::x $gate_col]
@@ -184,15 +221,12 @@ proc dcvs::unstage_devices {} {
 # two devices of unequal width share a node, the narrower diffusion runs
 # across the node and the wider one stops poly.7's 0.25 um past its own
 # gate, which leaves poly.4's 0.075 um to the end cap of the narrower gate.
-# A free strip puts its end cuts where the rules alone would, as close to
-# the gate as licon.11 allows, instead of on the grid column.
-# Returns {column net cut_x cut_y} for every node.
+# Returns {column net cut_x cut_ys} for every node.
 proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0}} {
     variable cut
     set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
     set contact [expr {$kind eq "n" ? "ndcontact" : "pdcontact"}]
     set half_gate [expr {$dcvs::gate_length / 2.0}]
-    set step $dcvs::grid::px
     set last [expr {[llength $sequence] - 1}]
     if {[llength $extents] != $last / 2} {
         error "dcvs: strip at column $col0 has [expr {$last / 2}] devices but [llength $extents] extents"
@@ -201,13 +235,17 @@ proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0}} {
     for {set k 0} {$k <= $last} {incr k 2} {
         set col [expr {$col0 + $k}]
         set x [dcvs::grid::x $col]
-        set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff : $x - $step + $half_gate}]
-        set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff : $x + $step - $half_gate}]
+        set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff : [dcvs::grid::x [expr {$col - 1}]] + $half_gate}]
+        set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff : [dcvs::grid::x [expr {$col + 1}]] - $half_gate}]
         set pieces {}
         if {$k > 0} { lappend pieces [list [lindex $extents [expr {$k / 2 - 1}]] $left] }
         if {$k < $last} { lappend pieces [list [lindex $extents [expr {$k / 2}]] $right] }
         if {[llength $pieces] == 1 || [lindex $pieces 0 0] eq [lindex $pieces 1 0]} {
             lassign [lindex $pieces 0 0] lo hi
+            # a free end node can sit closer to its gate than the gencell's
+            # own source or drain reaches, so that overhang goes
+            if {$k == 0} { erase_um $diff [expr {$left - 0.1}] $lo $left $hi }
+            if {$k == $last} { erase_um $diff $right $lo [expr {$right + 0.1}] $hi }
             paint_um $diff $left $lo $right $hi
         } else {
             lassign [lindex $pieces 0 0] lo1 hi1
@@ -238,14 +276,20 @@ proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0}} {
             paint_um $diff $left $nlo $right $nhi
             paint_um $diff [expr {min($wide_edge, $jog)}] $wlo [expr {max($wide_edge, $jog)}] $whi
         }
-        set cx $x
-        set cy $cut_y
+        # a free node takes its cuts in the middle of its narrowest diffusion
+        set cuts [list $cut_y]
         if {$free} {
-            if {$k == 0 && $last > 0} { set cx [expr {$x + $step - $half_gate - $dcvs::licon_gate - $cut / 2.0}] }
-            if {$k == $last && $last > 0} { set cx [expr {$x - $step + $half_gate + $dcvs::licon_gate + $cut / 2.0}] }
+            set narrow {}
+            foreach piece $pieces {
+                lassign [lindex $piece 0] lo hi
+                if {$narrow eq "" || $hi - $lo < [lindex $narrow 1] - [lindex $narrow 0]} { set narrow [list $lo $hi] }
+            }
+            set cuts [free_cuts $kind {*}$narrow]
         }
-        cut_um $contact $cx $cy
-        lappend nodes [list $col [lindex $sequence $k] $cx $cy]
+        foreach cy $cuts {
+            cut_um $contact $x $cy
+        }
+        lappend nodes [list $col [lindex $sequence $k] $x $cuts]
     }
     return $nodes
 }

@@ -10,6 +10,7 @@ namespace eval dcvs::grid {
     variable tol 0.05
     variable on 1
     variable limits {}
+    variable colmap {}
 }
 
 # ============================================================================
@@ -145,9 +146,17 @@ proc dcvs::grid::set_grid {px py tol {x0 0.0}} {
 # Coordinates
 # ============================================================================
 
+# A free build places its columns by the rules and sets colmap to them.
 proc dcvs::grid::x {column} {
     variable px
     variable x0
+    variable colmap
+    if {[dict size $colmap] > 0} {
+        if {![dict exists $colmap $column]} {
+            error "dcvs: column $column has no place in the free build"
+        }
+        return [dict get $colmap $column]
+    }
     return [expr {$x0 + $column * $px}]
 }
 

@@ -55,6 +55,7 @@ namespace eval dcvs {
     # cut and enclosure sizes from the sky130A rules
     variable cut          0.17
     variable licon_diff   0.04
+    variable licon_diff_end 0.06
     variable licon_gate   0.055
     variable licon_poly   0.05
     variable licon_poly_end 0.08
