@@ -20,7 +20,7 @@ LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free extract lib verilog bench views compare check test signoff clean
+.PHONY: all cells free extract lib verilog bench views compare area check test signoff signoff-free clean
 .DELETE_ON_ERROR:
 
 all: cells free lib verilog
@@ -83,6 +83,15 @@ test:
 
 signoff: all
 	$(SIGNOFF) run signoff/dcvs.toml
+
+# the free library on the drawn checks, from the same file
+signoff-free: free
+	$(SIGNOFF) run signoff/dcvs.toml -D build=$(BUILD)/free -D views=$(BUILD)/free/lef -D tag=-free \
+	    --only drc,abutment,lvs,pex,lef
+
+# gridded and free width, area and ratio of every cell
+area: cells free
+	$${PYTHON_EXE:-python3} audit/area.py $(BUILD)/lef $(BUILD)/free/lef $(CELLS)
 
 clean:
 	rm -rf $(BUILD)

@@ -43,6 +43,16 @@ proc harness::report {ok what {detail ""}} {
     flush stdout
 }
 
+# A case that fails but is a listed miss: printed and counted, and failing
+# nothing
+proc harness::miss {what} {
+    variable suite
+    variable count
+    incr count
+    puts stdout "MISS $suite: $what"
+    flush stdout
+}
+
 proc harness::note {text} {
     variable suite
     puts stdout "NOTE $suite: $text"

@@ -91,7 +91,7 @@ proc dcvs::place::features {type drive} {
             set column [expr {$col0 + 2 * $k + 1}]
             lappend features [list $column poly $group [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}] 0.075 0.075]
             lappend features [list $column $diff $group $lo $hi 0.075 0.075]
-            dict lappend gates $column [list $kind $lo $hi [lindex $sequence [expr {2 * $k + 1}]]]
+            dict lappend gates $column [list $kind $lo $hi [lindex $sequence [expr {2 * $k + 1}]] $group]
             if {$k > 0 && abs([lindex $widths $k] - [lindex $widths [expr {$k - 1}]]) > 1e-9} {
                 lappend features [list step $column $group]
             }
@@ -160,9 +160,18 @@ proc dcvs::place::features {type drive} {
     # wiring
     set tall_li [list [dict get $dcvs::levels ncut] [dict get $dcvs::levels pcut]]
     set tall_m1 [list [dict get $dcvs::levels pad] [dict get $dcvs::levels pcut]]
+    # a bus that rises from a gate is that gate's own poly
     if {[dict exists $plan poly]} {
         foreach {net points} [dict get $plan poly] {
-            lappend features {*}[path_features poly poly:$net $points 0.075]
+            foreach feature [path_features poly poly:$net $points 0.075] {
+                set column [lindex $feature 0]
+                if {[dict exists $gates $column]} {
+                    foreach gate [dict get $gates $column] {
+                        if {[lindex $gate 3] eq $net} { lset feature 2 [lindex $gate 4] }
+                    }
+                }
+                lappend features $feature
+            }
         }
     }
     foreach {net points} [dict get $plan li] {
