@@ -145,8 +145,15 @@ that covers it and its status in the present build.
        columns. The pitch study counts gate-pad contacts apart.
      - The free build's gate-to-gate test and its tightness cases, and the
        area table of the gridded and free builds
-     - Open (free build issue). The gridded cells now share diffusion:
-       dcvs_and2_1 is 10 sites, with eight pad columns on pin columns.
+     - Partly built. The free build places its columns by the rules
+       (tests/generator/free.tcl: gate pitch 0.43 um over contacted nodes
+       and 0.48 um between pads, each column of dcvs_and2_1 moved 0.005 um
+       left against Magic's DRC), and the area table is in the grid study.
+       Its input pads may leave the pin columns. Pads at two heights are
+       not drawn, because a second pad row needs narrower devices
+       (licon.14) and crosses the li1 channel, so dcvs_and2_1 and
+       dcvs_ao21_1 are as wide free as gridded. Listed in the sign-off
+       pending list.
    * - 11
      - The best schematic point of the first probe was 13 % skew, and
        extraction added about 15 points, so a sweep that stops on the
@@ -172,7 +179,11 @@ that covers it and its status in the present build.
        routed-block audit lists router mcons off the 0.555 um rows.
      - The pitch study's ranking in the grid study, the free build's test
        of cut rows, and the routed-block audit
-     - Open (free build and grid study issues).
+     - Free cells put their first cut as near the rail as li1 allows
+       (0.575 um and 2.755 um) and stack a second at 0.34 um;
+       tests/generator/free.tcl lists a free cell whose licons all sit on
+       0.37 um rows as a miss (none does). The ranking and the routed-block
+       audit are open (grid study and block issues).
    * - 13
      - The sky130hs technology LEF defines neither nwell nor pwell, so
        OpenROAD drops VPB and VNB of every cell, and a pin whose first port

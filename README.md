@@ -51,6 +51,11 @@ The project needs the `signoff` command of this machine. It is run as
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed, with its reason, in `signoff/pending`, which also lists every cell,
 specification row and fault of the first release not built yet.
+
+The free library is judged by the same file on its drawn checks only (drc,
+abutment, lvs, pex and lef), with `make signoff-free`; the views, timing,
+specification rows, faults and the routed block stay with the gridded
+library. That run ends `SIGNOFF PARTIAL` when every check it runs passes.
 `signoff/dcvs.limits.toml` is the specification's part and is a locked copy.
 
 ## Cells
@@ -71,7 +76,10 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 | dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
 
 Neighbouring devices of a row share their source or drain diffusion, and
-every input pad and output pin sits on a pin column. dcvs_xor2_1 is one
+every input pad and output pin sits on a pin column. The free build
+(`-grid off`) places the same plan's columns by the design rules, and
+`make area` prints both widths; the contact grid costs one site in
+dcvs_s2d_1, two in dcvs_xor2_1 and none in the others (`doc/grid_study.rst`). dcvs_xor2_1 is one
 site over the 15 sites planned for it, and the pending list gives the
 reason.
 
