@@ -20,7 +20,7 @@ LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free extract lib verilog bench views compare area check test signoff signoff-free clean
+.PHONY: all cells free extract lib verilog bench views compare area audit study check test signoff signoff-free clean
 .DELETE_ON_ERROR:
 
 all: cells free lib verilog
@@ -88,6 +88,20 @@ signoff: all
 signoff-free: free
 	$(SIGNOFF) run signoff/dcvs.toml -D build=$(BUILD)/free -D views=$(BUILD)/free/lef -D tag=-free \
 	    --only drc,abutment,lvs,pex,lef
+
+# every licon and mcon of the gridded cells on the default grid; it reads
+# the GDS as it stands, without building it first
+GRID := 0.24 0.37 0 0 0.05
+audit:
+	@status=0; for cell in $(CELLS); do \
+	    echo "$$cell: $$($${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) 2>&1 | tr '\n' ' ')" ; \
+	    $${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) > /dev/null 2>&1 || status=1; \
+	done; exit $$status
+
+# contact pitch histograms of the free cells and the kit, and the pair
+# that -grid auto takes (tcl/dcvs/grid_auto.tcl)
+study: free
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/make_study.tcl
 
 # gridded and free width, area and ratio of every cell
 area: cells free

@@ -154,3 +154,16 @@ proc char::unique_events {name} {
     }
     return $result
 }
+
+# Runs ngspice in batch on a deck, from the deck's folder, with one thread:
+# ngspice takes two OpenMP threads for a transient unless its .spiceinit
+# says otherwise, and two runs on two cores then slowed tenfold. Returns
+# ngspice's exit status; the log holds its output.
+proc char::ngspice {deck log} {
+    set folder [file dirname [file normalize $deck]]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '[file normalize $deck]'" >& $log}]
+    return $status
+}

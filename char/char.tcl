@@ -339,11 +339,7 @@ proc char::run {corner out} {
     set log [file join $folder char.log]
     set tags [write_deck $corner $deck $netlists]
     set started [clock milliseconds]
-    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck >& $log} message]} {
-        if {![file exists $log] || ![string match "*char: done*" [exec cat $log]]} {
-            error "char: ngspice failed on $deck: $message"
-        }
-    }
+    char::ngspice $deck $log
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set values [read_log $log]
     set cells [dict create]

@@ -61,7 +61,7 @@ proc compare::run {corner cells} {
     file mkdir $folder
     set deck [file join $folder $corner.sp]
     write_file $deck [char::balance_deck $cells $header]
-    exec env OMP_NUM_THREADS=1 ngspice -b $deck >& $deck.log
+    char::ngspice $deck $deck.log
     set values [dict create]
     foreach line [split [read_file $deck.log] "\n"] {
         if {[regexp {^(\w+?)_(skew_pct|skew_ps|skew_signed_pct|risefall_pct|tplh_ps|tphl_ps|energy_fj) = ([-+0-9.eE]+)$} $line -> label figure value]} {

@@ -98,8 +98,9 @@ that covers it and its status in the present build.
        k × 0.48 um, and met1 tracks on grid rows at the cost of one track
        a row.
      - Sign-off abutment, and the grid audit of the routed block
-     - y0 = 0 and the rail mcons are built, and sign-off abutment passes.
-       The routed-block audit is open.
+     - y0 = 0 and the rail mcons are built, sign-off abutment passes, and
+       the grid audit passes on every gridded cell in CI (``make audit``).
+       The routed-block audit is open (block issue).
    * - 7
      - At t = 0.05 two diagonal mcons offset toward each other are
        0.169 um apart, under ct.2 (0.19 um), and at t = 0.5 every point is
@@ -110,8 +111,10 @@ that covers it and its status in the present build.
        and diagonal pairs placed exactly on their points.
      - tests/generator/bad_input.tcl (0.093 refused, 0.09 builds), and
        audit tests with t just inside and just past the bound
-     - The generator refuses a tolerance at or past the bound. The audit
-       tests are open.
+     - Fixed. The generator and audit/grid_audit.py both refuse a tolerance
+       at or past the bound; tests/audit/test_audit.py runs 0.09 and
+       refuses 0.093, and its case of 0.30 um licons on diagonal points of
+       one sub-lattice is a finding.
    * - 8
      - A generator patch that moves a contact past the tolerance stops the
        build at the read-back check, so the audit fails on a missing file.
@@ -121,9 +124,14 @@ that covers it and its status in the present build.
      - The contact faults damage the built GDS, and the skew patch edits
        sizing.tcl and the schematic together.
      - Sign-off faults check, each fault caught by the check it names
-     - The A1/B1 swap of dcvs_ao21 and the cut inner node of the dcvs_xor2
-       T tree are [[fault]] entries caught by lvs. The two contact faults
-       and the skew fault are open and listed in the sign-off pending list.
+     - Fixed. The A1/B1 swap of dcvs_ao21 and the cut inner node of the
+       dcvs_xor2 T tree are caught by lvs; tests/faults/move_contact.py
+       moves one licon of dcvs_and2_1 0.015 um in x, 0.020 um in y, or
+       onto the point beside another, and ``make audit`` catches each; the
+       load of dcvs_xor2_1 narrowed to 0.83 um in sizing.tcl and the
+       schematic takes its skew to 10.2 % at tt (9.2 % at ss), caught by
+       its spec row. The same moves of 0.010 um and 0.015 um pass the audit
+       (tests/audit/test_audit.py cases inside_x and inside_y).
    * - 9
      - The y histogram of the free cells peaks at the 0.34 um pitch of
        stacked cuts, 8 % off Py = 0.37 um, so minor peaks decide
@@ -134,7 +142,11 @@ that covers it and its status in the present build.
        study lists each peak with its nearest admissible pitch.
      - The grid study from ``dcvs::pitchstats``, and a pitch-study test
        with unequal counts in both orders
-     - Open (grid study issue).
+     - Built. The study counts y pitches on multiples of 0.37 um (643)
+       and of 0.555 um (406) over the free cells and the kit, and chooses
+       (0.24, 0.37); tests/pitch/test_pitch.py ranks unequal counts in both
+       orders. Near ties are not broken by area, because only one pair has
+       a row plan (listed in the sign-off pending list).
    * - 10
      - Gate pads in one row need 0.48 um, exactly 2 × Px, so a free build
        with one pad row repeats the grid in x, and dcvs_and2_1 with eight

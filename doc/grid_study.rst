@@ -141,3 +141,179 @@ the nfet and pfet diffusions only with devices narrower than the present
 widths (licon.14 keeps a diffusion 0.19 um from a pad's licon), and it
 crosses the li1 channel at y = 1.90 um that carries x or x_n in every
 central cell.
+
+Contact pitches
+===============
+
+``dcvs::pitchstats`` measures, for every licon and mcon, the distance to
+the nearest contact of its set to its right whose y extent overlaps it
+(the x pitch) and the same upwards (the y pitch). Licons on poly (gate
+pads) are counted apart from licons on diffusion. The figures below are
+from ``make study`` run on the free build of commit 5737bb7. It measured
+the 6 free cells and the 442 cells of sky130_fd_sc_hd in under 2 s, and
+wrote its histograms (0.005 um bins) to build/pitch/pitches.csv with a
+PNG plot of each. The highest peak of
+each set is listed with its nearest admissible pitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 8 14 10 18 14
+
+   * - Source
+     - Set
+     - Axis
+     - Peak (um)
+     - Count
+     - Nearest admissible
+     - Miss (um)
+   * - free cells
+     - licon, diffusion
+     - x
+     - 0.480
+     - 34
+     - 2 × 0.24
+     - 0.000
+   * - free cells
+     - licon, diffusion
+     - y
+     - 0.340
+     - 19
+     - 1 × 0.37
+     - −0.030
+   * - free cells
+     - licon, gate pad
+     - x
+     - 0.480
+     - 26
+     - 2 × 0.24
+     - 0.000
+   * - free cells
+     - mcon
+     - x
+     - 0.480
+     - 94
+     - 2 × 0.24
+     - 0.000
+   * - free cells
+     - mcon
+     - y
+     - 3.330
+     - 37
+     - 9 × 0.37
+     - 0.000
+   * - sky130_fd_sc_hd
+     - licon, diffusion
+     - x
+     - 0.420
+     - 4391
+     - 2 × 0.24
+     - −0.060
+   * - sky130_fd_sc_hd
+     - licon, diffusion
+     - y
+     - 0.340
+     - 4202
+     - 1 × 0.37
+     - −0.030
+   * - sky130_fd_sc_hd
+     - licon, gate pad
+     - x
+     - 0.340
+     - 838
+     - 1 × 0.24
+     - +0.100
+   * - sky130_fd_sc_hd
+     - mcon
+     - x
+     - 0.460
+     - 10181
+     - 2 × 0.24
+     - −0.020
+   * - sky130_fd_sc_hd
+     - mcon
+     - y
+     - 2.720
+     - 4759
+     - 5 × 0.555
+     - −0.055
+
+The free cells' x pitches peak at 0.48 um because their gate pads bind
+(Section 2), and their mcons keep the grid of the plan's wiring, which the
+free build moves only in x. The y pitch of 0.34 um is that of stacked
+cuts, 8 % short of 0.37 um, in both the free cells and the kit. The kit's
+mcons sit on its 0.46 um tracks and at its 2.72 um row height, neither of
+which the dcvs row shares.
+
+Contacted pitch
+===============
+
+The paper's contacted pitch P = 2·S + Lg + Wc, read from the sky130A tech
+file (licon.11 for S, poly.1a for Lg, licon.1 for Wc), is listed below. The
+kit's diffusion licons peak at the 0.42 um of the standard-cell value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Where
+     - S (um)
+     - Lg (um)
+     - Wc (um)
+     - P (um)
+   * - Outside areaid.standardc
+     - 0.055
+     - 0.15
+     - 0.17
+     - 0.43
+   * - Inside areaid.standardc
+     - 0.05
+     - 0.15
+     - 0.17
+     - 0.42
+
+Ranking and choice
+==================
+
+The admissible pairs of the architecture (Section 4.1) are ranked by the
+count of measured pitches, free cells and kit together, that lie within
+5 % of a whole multiple of their pitch. Both pairs share Px = 0.24 um, so
+the y pitches decide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 14 36
+
+   * - Pair (um)
+     - x pitches
+     - y pitches
+     - Total
+     - Row plan
+   * - (0.24, 0.37)
+     - 1173
+     - 643
+     - 1816
+     - Drawn
+   * - (0.24, 0.555)
+     - 1173
+     - 406
+     - 1579
+     - Not drawn; only every third met1 track is a grid row
+
+``-grid auto`` takes (0.24, 0.37), written by the study to
+tcl/dcvs/grid_auto.tcl. The choice would stand without the row plan, as
+it leads on counts. Near ties would be broken by the area of the two
+builds, which exist only for the pair with a row plan.
+
+Grid audit
+==========
+
+``audit/grid_audit.py`` checks every licon and mcon of a GDS against the
+grid: each centre within t·Px and t·Py of a grid point, no two contacts of
+one layer on nearest-neighbour points, and no two contacts of one
+sub-lattice closer than the layer's spacing, after checking that
+(1 − 2t)·min(sqrt(Px² + Py²), 2·Px, 2·Py) clears the contact pitch limit
+(0.34 um licon, 0.36 um mcon, from the tech file). CI runs it on every
+gridded cell (``make audit``), and every cell passes with its least
+sub-lattice pitch at 0.48 um. Sign-off's faults check moves one licon of
+dcvs_and2_1 in a copy of the build 0.015 um in x, 0.020 um in y, or onto
+the point beside another contact, and the audit reports each.

@@ -32,8 +32,13 @@ proc dcvs::parse_options {type arguments} {
     }
     set grid [dict get $options -grid]
     if {$grid eq "auto"} {
-        error "dcvs: -grid auto needs the pitch study, which has not chosen a pair yet; give -grid {Px Py} or -grid off"
-    } elseif {$grid eq "off"} {
+        if {![info exists dcvs::grid_auto]} {
+            error "dcvs: -grid auto needs the pitch study, which has not chosen a pair yet; give -grid {Px Py} or -grid off"
+        }
+        set grid $dcvs::grid_auto
+        dict set options -grid $grid
+    }
+    if {$grid eq "off"} {
         dcvs::grid::check 0.24 0.37 0.0 0.0 $offset
     } else {
         if {[llength $grid] != 2} {

@@ -35,7 +35,7 @@ proc run_deck {template netlist} {
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck >& $deck.log}
+    char::ngspice $deck $deck.log
     set values [dict create]
     foreach line [split [read_file $deck.log] "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
@@ -90,7 +90,7 @@ set deck [file join $scratch worst.sp]
 set channel [open $deck w]
 puts $channel [join $lines "\n"]
 close $channel
-catch {exec ngspice -b $deck >& $deck.log}
+char::ngspice $deck $deck.log
 set log [read_file $deck.log]
 set forward [regexp {forward = 7(\s|$)} $log]
 set backward [regexp {backward = 7(\s|$)} $log]
@@ -203,7 +203,7 @@ if {![file readable $lib] || ![file readable $netlist]} {
     set channel [open $deck w]
     puts $channel [char::balance_deck {dcvs_and2_1 {dcvs_and2_1 and2_swapped swapped}} $header]
     close $channel
-    catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck >& $deck.log}
+    char::ngspice $deck $deck.log
     set bench [dict create]
     foreach line [split [read_file $deck.log] "\n"] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} { dict set bench $name $value }

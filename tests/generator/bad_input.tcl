@@ -24,7 +24,6 @@ set refused {
     "offset 0.093 past the bound"        0.093    {and2 -offset 0.093}
     "offset -0.01"                       -0.01    {and2 -offset -0.01}
     "offset not a number"                half     {and2 -offset half}
-    "grid auto"                          auto     {and2 -grid auto}
     "option with no value"               -drive   {and2 -drive}
 }
 
@@ -51,11 +50,29 @@ proc refused_case {label value arguments} {
 }
 
 foreach {label value arguments} $refused {
-    set message [refused_case $label $value $arguments]
-    if {$value eq "auto" && ![regexp -nocase {\m(yet|not available)\M} $message]} {
-        harness::report 0 "grid auto says it is not available yet" $message
-    } elseif {$value eq "auto"} {
-        harness::report 1 "grid auto says it is not available yet"
+    refused_case $label $value $arguments
+}
+
+# ============================================================================
+# -grid auto with and without the pitch study's choice
+# ============================================================================
+
+set chosen ""
+if {[info exists dcvs::grid_auto]} {
+    set chosen $dcvs::grid_auto
+    unset dcvs::grid_auto
+}
+set message [refused_case "grid auto before the study has chosen" auto {and2 -grid auto}]
+harness::report [regexp -nocase {\m(yet|not available)\M} $message] "grid auto says it is not available yet" $message
+if {$chosen eq ""} {
+    harness::report 0 "the pitch study's choice is loaded" "no dcvs::grid_auto; tcl/dcvs/grid_auto.tcl is missing"
+} else {
+    set dcvs::grid_auto $chosen
+    set out [harness::folder auto]
+    if {[catch {dcvs::cell and2 -drive 1 -grid auto -out $out} name]} {
+        harness::report 0 "grid auto builds dcvs_and2_1 on the chosen pair" $name
+    } else {
+        harness::report [file exists [file join $out gds $name.gds]] "grid auto builds dcvs_and2_1 on the chosen pair" $chosen
     }
 }
 

@@ -23,6 +23,11 @@ KLayout, netgen, ngspice, OpenROAD, the sky130A kit under `$PDK_ROOT` and
 | `make`      | builds every cell, gridded into `build/` and free into `build/free/` (GDS, .mag and LEF), extracts it and writes Liberty and Verilog |
 | `make test` | runs `.ci/run`: installs what is missing, builds from source, runs the project's own tests (`make check`) and sign-off |
 
+`make audit` checks every licon and mcon of the gridded cells against the
+grid with `audit/grid_audit.py`, and `make study` measures the contact
+pitches of the free cells and of sky130_fd_sc_hd and chooses the pair for
+`-grid auto` (`doc/grid_study.rst`).
+
 Other targets: `make check` runs the own tests in `tests/`, `make signoff`
 runs sign-off alone, `make views` copies the built LEF, Liberty and Verilog
 into `lef/`, `lib/` and `verilog/`, `make bench` writes the balance bench
@@ -39,8 +44,9 @@ The generator also works at the Magic prompt:
     % dcvs::cell xor2 -drive 1 -grid off
     % dcvs::library -out build
 
-`-grid` takes a pitch pair `{Px Py}` or `off`; `-grid auto` is refused until
-the pitch study has chosen a pair. `-offset` is the contact tolerance as a
+`-grid` takes a pitch pair `{Px Py}`, `off`, or `auto`, which takes the pair
+that the pitch study chose (`tcl/dcvs/grid_auto.tcl`, written by
+`dcvs::pitchstats` or `make study`). `-offset` is the contact tolerance as a
 fraction of the pitch. A bad cell type, option, drive, pitch pair or tolerance
 is an error that names the bad value and writes nothing.
 
@@ -121,6 +127,7 @@ in `doc/cells/`.
 |-------------|----------|
 | `tcl/dcvs/` | generator package, loaded by `gen.tcl` |
 | `char/`     | characteriser, balance bench writer, sizing sweep and kit comparison |
+| `audit/`    | grid audit, pitch study and area report |
 | `benches/`  | the balance bench deck |
 | `lib/`      | committed Liberty files |
 | `cells/`    | CDL schematics, written as source, and `library.tcl`, the generator call of every cell |
