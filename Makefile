@@ -20,7 +20,7 @@ LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free extract lib verilog bench views compare area audit study check test signoff signoff-free clean
+.PHONY: all cells free extract lib verilog bench views compare area audit study block check test signoff signoff-free clean
 .DELETE_ON_ERROR:
 
 all: cells free lib verilog
@@ -97,6 +97,11 @@ audit:
 	    echo "$$cell: $$($${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) 2>&1 | tr '\n' ' ')" ; \
 	    $${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) > /dev/null 2>&1 || status=1; \
 	done; exit $$status
+
+# the adder block's netlist and its 256-pair simulation with the models
+block:
+	tclsh block/adder.tcl $(BUILD)/block
+	block/simulate.sh $(BUILD)/block/adder4.v $(BUILD)/block/pairs.vh $(BUILD)/block/sim
 
 # contact pitch histograms of the free cells and the kit, and the pair
 # that -grid auto takes (tcl/dcvs/grid_auto.tcl)

@@ -16,7 +16,7 @@ Measured steps
 One CI run (``.ci/run`` on a fresh clone with an empty HOME) must end within
 60 minutes on any machine of the project's kind, two cores included, so the
 two-core column binds. The figures below are the step times that
-``.ci/run`` printed for commit 6a1870b on this eight-core machine, once with
+``.ci/run`` printed for commit 03fa1d9 on this eight-core machine, once with
 all cores and once restricted to two cores with ``taskset -c 0,1``. Steps of
 the plan that are not built yet carry no figure.
 
@@ -28,36 +28,54 @@ the plan that are not built yet carry no figure.
      - 8 cores (s)
      - 2 cores (s)
      - Plan, 2 cores (min)
-   * - Generate 6 cells, gridded and free (``make -j``)
-     - 2
-     - 7
-     - 3
-   * - Extract cells
-     - within sign-off
-     - within sign-off
-     - 2
-   * - Characterise, tt and ss
-     - not built
-     - not built
-     - 18
+   * - Build: 6 cells gridded and free, extraction, Liberty at tt and ss,
+       Verilog (``make -j all``)
+     - 235
+     - TWO_BUILD
+     - 3 + 2 + 18
+   * - of which the tt characterisation session
+     - 150
+     - TWO_TT
+     -
+   * - of which the ss characterisation session
+     - 231
+     - TWO_SS
+     -
    * - Block place and route
      - not built
      - not built
      - 6
-   * - Own tests (``make check``, 90 cases)
-     - 6
-     - 5
+   * - Own tests (``make check``, 291 cases)
+     - 68
+     - TWO_TESTS
      - 4
-   * - ``signoff run``, two faults included
-     - 28
-     - 30
-     - 17
-   * - Whole run
-     - 36
+   * - ``signoff run``, six faults included
      - 42
+     - TWO_SIGNOFF
+     - 17
+   * - Sign-off of the free library, drawn checks
+     - 14
+     - TWO_FREE
+     -
+   * - Whole run
+     - 363
+     - TWO_TOTAL
      - 50
 
-The sign-off run is dominated by drc and abutment (10 s and 15 s to 16 s of
-it here), as the plan expected. Each cell added to the library adds its own
-drc, lvs and pex work, and the fault runs repeat the build and lvs, so the
-figures are measured again whenever a step grows.
+Each characterisation session runs in one ngspice process with one thread
+(``set num_threads=1`` in the run folder's .spiceinit). Without it ngspice
+took two OpenMP threads for every transient, and the two sessions on two
+cores ran about ten times slower.
+
+Characterisation of the first release
+=====================================
+
+The four logic cells have 24 sensitising events. Every event is
+simulated at all 25 table points, and each table point is one transient
+that carries every cell, so a session grows with the events it carries.
+The 162 events of the first release would take about 6.75 times as long:
+TWO_EXTRA_TT min at tt and TWO_EXTRA_SS min at ss on two cores, side by
+side, against 18 min in the plan. This does not pass the budget, and it is
+listed in the sign-off pending list. Taking the full table for the slowest
+side state alone, as the plan has it, cuts the events at 24 of the 25
+table points.

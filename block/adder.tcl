@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------------
+# adder.tcl  structural netlist of the dual-rail 4-bit ripple adder
+# ----------------------------------------------------------------------------
+# tclsh block/adder.tcl OUT_FOLDER writes OUT/adder4.v and OUT/pairs.vh, the
+# complement checks of every cell's input pairs for the testbench. It
+# refuses to write a netlist that leaves out a row cell of the library.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+namespace eval adder {
+    variable instances {}
+    # cells the flow places itself
+    variable placed_by_flow {dcvs_tap_1}
+    # input pairs of each cell, true rail then complement
+    variable pairs {
+        dcvs_and2_1 {A A_N B B_N}
+        dcvs_xor2_1 {A A_N B B_N}
+        dcvs_ao21_1 {A1 A1_N A2 A2_N B1 B1_N}
+    }
+}
+
+proc adder::add {cell name connections} {
+    variable instances
+    lappend instances [list $cell $name $connections]
+}
+
+# The row cells that signoff/dcvs.toml lists in [library]
+proc adder::listed_cells {path} {
+    if {![file readable $path]} { error "adder: cannot read $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "adder: $path has no cells list in \[library\]"
+    }
+    set cells [regexp -all -inline {"([^"]+)"} $list]
+    return [lmap {whole cell} $cells { set cell }]
+}
+
+# Row cells of listed that the netlist leaves out
+proc adder::missing {listed} {
+    variable instances
+    variable placed_by_flow
+    set used [lsort -unique [lmap instance $instances { lindex $instance 0 }]]
+    set left {}
+    foreach cell $listed {
+        if {$cell ni $used && $cell ni $placed_by_flow} { lappend left $cell }
+    }
+    return $left
+}
+
+proc adder::build {} {
+    variable instances
+    set instances {}
+    add dcvs_conb_1 u_tie {HI c_n[0] LO c[0]}
+    for {set i 0} {$i < 4} {incr i} {
+        add dcvs_s2d_1 u_sa$i [list A A\[$i\] Q a\[$i\] Q_N a_n\[$i\]]
+        add dcvs_s2d_1 u_sb$i [list A B\[$i\] Q b\[$i\] Q_N b_n\[$i\]]
+        add dcvs_and2_1 u_g$i [list A a\[$i\] A_N a_n\[$i\] B b\[$i\] B_N b_n\[$i\] Q g\[$i\] Q_N g_n\[$i\]]
+        add dcvs_xor2_1 u_p$i [list A a\[$i\] A_N a_n\[$i\] B b\[$i\] B_N b_n\[$i\] Q p\[$i\] Q_N p_n\[$i\]]
+        add dcvs_xor2_1 u_s$i [list A p\[$i\] A_N p_n\[$i\] B c\[$i\] B_N c_n\[$i\] Q S\[$i\] Q_N S_N\[$i\]]
+        set next [expr {$i + 1}]
+        add dcvs_ao21_1 u_c$i [list A1 p\[$i\] A1_N p_n\[$i\] A2 c\[$i\] A2_N c_n\[$i\] B1 g\[$i\] B1_N g_n\[$i\] Q c\[$next\] Q_N c_n\[$next\]]
+    }
+}
+
+proc adder::verilog {} {
+    variable instances
+    set lines [list "// adder4.v  dual-rail 4-bit ripple adder, written by block/adder.tcl" \
+        "module adder4 (A, B, S, S_N, CO, CO_N);" \
+        "    input  \[3:0\] A, B;" "    output \[3:0\] S, S_N;" "    output CO, CO_N;" \
+        "    wire \[3:0\] a, a_n, b, b_n, g, g_n, p, p_n;" "    wire \[4:0\] c, c_n;"]
+    foreach instance $instances {
+        lassign $instance cell name connections
+        set ports [join [lmap {port net} $connections { string cat ".$port\($net\)" }] ", "]
+        lappend lines "    $cell $name ($ports);"
+    }
+    lappend lines "    assign CO = c\[4\];" "    assign CO_N = c_n\[4\];" "endmodule"
+    return [join $lines "\n"]
+}
+
+# Checks, for the testbench, that each input pair of every cell holds
+# complementary levels
+proc adder::pair_checks {} {
+    variable instances
+    variable pairs
+    set lines [list "// pairs.vh  complement checks of every input pair, written by block/adder.tcl"]
+    foreach instance $instances {
+        lassign $instance cell name
+        if {![dict exists $pairs $cell]} continue
+        foreach {true complement} [dict get $pairs $cell] {
+            lappend lines "if (dut.$name.$true !== ~dut.$name.$complement) begin errors = errors + 1; \$display(\"pair $name.$true/$complement not complementary at A=%0d B=%0d\", a_in, b_in); end"
+        }
+    }
+    return [join $lines "\n"]
+}
+
+proc adder::write {out listed} {
+    build
+    set left [missing $listed]
+    if {[llength $left] > 0} {
+        error "adder: the netlist leaves out listed row cells: [join $left {, }]"
+    }
+    file mkdir $out
+    foreach {name text} [list adder4.v [verilog] pairs.vh [pair_checks]] {
+        set channel [open [file join $out $name] w]
+        puts $channel $text
+        close $channel
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh block/adder.tcl OUT_FOLDER"
+        exit 2
+    }
+    if {[catch {adder::write [lindex $argv 0] [adder::listed_cells [file join $root signoff dcvs.toml]]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts "adder: wrote [lindex $argv 0]/adder4.v with [llength $adder::instances] cells"
+}

@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# test_block.sh  adder netlist writer and block simulation
+# ----------------------------------------------------------------------------
+set -u
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(dirname "$(dirname "$here")")
+cases=$root/tests/cases/block
+work=${DCVS_TEST_SCRATCH:-$(mktemp -d)}/block
+mkdir -p "$work"
+count=0
+
+report() {
+    count=$((count + 1))
+    echo "$1 block: $2"
+}
+
+# ============================================================================
+# Writer
+# ============================================================================
+
+if tclsh "$root/block/adder.tcl" "$work/out" > "$work/write.log" 2>&1; then
+    report PASS "writer writes the adder from the listed cells ($(tail -n 1 "$work/write.log"))"
+else
+    report FAIL "writer writes the adder from the listed cells ($(tail -n 1 "$work/write.log"))"
+fi
+
+cat > "$work/missing.tcl" <<TCL
+source $root/block/adder.tcl
+set listed [adder::listed_cells $root/signoff/dcvs.toml]
+if {[catch {adder::write $work/missing [concat \$listed dcvs_maj3_1]} message]} {
+    puts "REFUSED \$message"
+} else {
+    puts "WRITTEN"
+}
+if {[catch {adder::listed_cells $root/signoff/absent.toml} message]} { puts "REFUSED \$message" } else { puts "READ" }
+TCL
+out=$(tclsh "$work/missing.tcl" 2>&1)
+if grep -q "^REFUSED .*leaves out listed row cells: dcvs_maj3_1" <<<"$out" && [ ! -e "$work/missing/adder4.v" ]; then
+    report PASS "writer refuses a cell list with dcvs_maj3_1 missing from the netlist"
+else
+    report FAIL "writer refuses a cell list with dcvs_maj3_1 missing from the netlist ($out)"
+fi
+if grep -q "^REFUSED adder: cannot read" <<<"$out"; then
+    report PASS "writer refuses a missing sign-off file"
+else
+    report FAIL "writer refuses a missing sign-off file ($out)"
+fi
+
+# ============================================================================
+# Simulation
+# ============================================================================
+
+if "$root/block/simulate.sh" "$work/out/adder4.v" "$work/out/pairs.vh" "$work/sim" > "$work/sim.txt" 2>&1; then
+    report PASS "all 256 pairs of the written adder ($(grep '^adder:' "$work/sim.txt"))"
+else
+    report FAIL "all 256 pairs of the written adder ($(tail -n 3 "$work/sim.txt" | tr '\n' ' '))"
+fi
+for case in adder_rails_swapped adder_complement_miswired; do
+    if "$root/block/simulate.sh" "$cases/$case.v" "$work/out/pairs.vh" "$work/$case" > "$work/$case.txt" 2>&1; then
+        report FAIL "$case fails the simulation (it passed)"
+    else
+        report PASS "$case fails the simulation ($(grep '^adder:' "$work/$case.txt"))"
+    fi
+done
+
+echo "DONE block $count"

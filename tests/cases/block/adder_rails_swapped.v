@@ -1,0 +1,35 @@
+// adder_rails_swapped.v  the adder with the rails of S[2] exchanged, a test case
+module adder4 (A, B, S, S_N, CO, CO_N);
+    input  [3:0] A, B;
+    output [3:0] S, S_N;
+    output CO, CO_N;
+    wire [3:0] a, a_n, b, b_n, g, g_n, p, p_n;
+    wire [4:0] c, c_n;
+    dcvs_conb_1 u_tie (.HI(c_n[0]), .LO(c[0]));
+    dcvs_s2d_1 u_sa0 (.A(A[0]), .Q(a[0]), .Q_N(a_n[0]));
+    dcvs_s2d_1 u_sb0 (.A(B[0]), .Q(b[0]), .Q_N(b_n[0]));
+    dcvs_and2_1 u_g0 (.A(a[0]), .A_N(a_n[0]), .B(b[0]), .B_N(b_n[0]), .Q(g[0]), .Q_N(g_n[0]));
+    dcvs_xor2_1 u_p0 (.A(a[0]), .A_N(a_n[0]), .B(b[0]), .B_N(b_n[0]), .Q(p[0]), .Q_N(p_n[0]));
+    dcvs_xor2_1 u_s0 (.A(p[0]), .A_N(p_n[0]), .B(c[0]), .B_N(c_n[0]), .Q(S[0]), .Q_N(S_N[0]));
+    dcvs_ao21_1 u_c0 (.A1(p[0]), .A1_N(p_n[0]), .A2(c[0]), .A2_N(c_n[0]), .B1(g[0]), .B1_N(g_n[0]), .Q(c[1]), .Q_N(c_n[1]));
+    dcvs_s2d_1 u_sa1 (.A(A[1]), .Q(a[1]), .Q_N(a_n[1]));
+    dcvs_s2d_1 u_sb1 (.A(B[1]), .Q(b[1]), .Q_N(b_n[1]));
+    dcvs_and2_1 u_g1 (.A(a[1]), .A_N(a_n[1]), .B(b[1]), .B_N(b_n[1]), .Q(g[1]), .Q_N(g_n[1]));
+    dcvs_xor2_1 u_p1 (.A(a[1]), .A_N(a_n[1]), .B(b[1]), .B_N(b_n[1]), .Q(p[1]), .Q_N(p_n[1]));
+    dcvs_xor2_1 u_s1 (.A(p[1]), .A_N(p_n[1]), .B(c[1]), .B_N(c_n[1]), .Q(S[1]), .Q_N(S_N[1]));
+    dcvs_ao21_1 u_c1 (.A1(p[1]), .A1_N(p_n[1]), .A2(c[1]), .A2_N(c_n[1]), .B1(g[1]), .B1_N(g_n[1]), .Q(c[2]), .Q_N(c_n[2]));
+    dcvs_s2d_1 u_sa2 (.A(A[2]), .Q(a[2]), .Q_N(a_n[2]));
+    dcvs_s2d_1 u_sb2 (.A(B[2]), .Q(b[2]), .Q_N(b_n[2]));
+    dcvs_and2_1 u_g2 (.A(a[2]), .A_N(a_n[2]), .B(b[2]), .B_N(b_n[2]), .Q(g[2]), .Q_N(g_n[2]));
+    dcvs_xor2_1 u_p2 (.A(a[2]), .A_N(a_n[2]), .B(b[2]), .B_N(b_n[2]), .Q(p[2]), .Q_N(p_n[2]));
+    dcvs_xor2_1 u_s2 (.A(p[2]), .A_N(p_n[2]), .B(c[2]), .B_N(c_n[2]), .Q(S_N[2]), .Q_N(S[2]));
+    dcvs_ao21_1 u_c2 (.A1(p[2]), .A1_N(p_n[2]), .A2(c[2]), .A2_N(c_n[2]), .B1(g[2]), .B1_N(g_n[2]), .Q(c[3]), .Q_N(c_n[3]));
+    dcvs_s2d_1 u_sa3 (.A(A[3]), .Q(a[3]), .Q_N(a_n[3]));
+    dcvs_s2d_1 u_sb3 (.A(B[3]), .Q(b[3]), .Q_N(b_n[3]));
+    dcvs_and2_1 u_g3 (.A(a[3]), .A_N(a_n[3]), .B(b[3]), .B_N(b_n[3]), .Q(g[3]), .Q_N(g_n[3]));
+    dcvs_xor2_1 u_p3 (.A(a[3]), .A_N(a_n[3]), .B(b[3]), .B_N(b_n[3]), .Q(p[3]), .Q_N(p_n[3]));
+    dcvs_xor2_1 u_s3 (.A(p[3]), .A_N(p_n[3]), .B(c[3]), .B_N(c_n[3]), .Q(S[3]), .Q_N(S_N[3]));
+    dcvs_ao21_1 u_c3 (.A1(p[3]), .A1_N(p_n[3]), .A2(c[3]), .A2_N(c_n[3]), .B1(g[3]), .B1_N(g_n[3]), .Q(c[4]), .Q_N(c_n[4]));
+    assign CO = c[4];
+    assign CO_N = c_n[4];
+endmodule
