@@ -8,7 +8,8 @@ SIGNOFF  ?= signoff
 BUILD    := build
 
 # central cells first, so that a fault there shows first
-CELLS    := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1
+CELLS    := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1 \
+            dcvs_fill_1 dcvs_fill_2 dcvs_fill_4
 
 GENERATOR := gen.tcl cells/library.tcl tcl/make_cell.tcl $(wildcard tcl/dcvs/*.tcl)
 CHAR      := $(wildcard char/*.tcl)
@@ -20,10 +21,10 @@ LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free extract lib verilog bench views compare area audit study block check test signoff signoff-free clean
+.PHONY: all cells free extract lib verilog bench views compare area audit audit-routed study block route sta check test signoff signoff-free clean
 .DELETE_ON_ERROR:
 
-all: cells free lib verilog
+all: cells free lib verilog route
 
 cells: $(GDS)
 
@@ -99,14 +100,41 @@ audit:
 	done; exit $$status
 
 # the adder block's netlist and its 256-pair simulation with the models
-block:
-	tclsh block/adder.tcl $(BUILD)/block
+block: $(BUILD)/block/adder4.v
 	block/simulate.sh $(BUILD)/block/adder4.v $(BUILD)/block/pairs.vh $(BUILD)/block/sim
+
+$(BUILD)/block/adder4.v: block/adder.tcl signoff/dcvs.toml
+	tclsh block/adder.tcl $(BUILD)/block
+
+# the block placed and routed by OpenROAD-flow-scripts on the project's
+# platform; the flow reads the committed views and the built GDS
+FLOW_HOME ?= /opt/orfs/flow
+ROUTED    := $(BUILD)/block/orfs/results/dcvs/adder4/base
+route: $(ROUTED)/6_final.gds
+
+$(ROUTED)/6_final.gds: $(BUILD)/block/adder4.v $(wildcard block/*.mk block/*.sdc block/platform/*) \
+                       $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=lef/%.lef) lib/oscascodegrid__tt_025C_1v80.lib
+	rm -rf $(BUILD)/block/orfs
+	mkdir -p $(BUILD)/block/orfs
+	cd $(BUILD)/block/orfs && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL DCVS_ROOT=$(CURDIR) \
+	    $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BUILD)/block/orfs NUM_CORES=$$(nproc) > $(CURDIR)/$(BUILD)/logs/route.log 2>&1 \
+	    || { tail -30 $(CURDIR)/$(BUILD)/logs/route.log; exit 1; }
+	block/check_routed.sh $(ROUTED)/6_final.def $(BUILD)/block/adder4.v
+
+# worst path of the written block at both corners, from the Liberty files
+sta: $(BUILD)/block/adder4.v
+	sta -no_splash -exit block/sta.tcl
 
 # contact pitch histograms of the free cells and the kit, and the pair
 # that -grid auto takes (tcl/dcvs/grid_auto.tcl)
 study: free
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/make_study.tcl
+
+# the routed block: its cells' contacts must hold, and the router's mcons
+# off the grid are counted
+audit-routed: route
+	$${PYTHON_EXE:-python3} audit/grid_audit.py $(ROUTED)/6_final.gds $(GRID) --split | grep -E "^(cells|router): (grid audit|[0-9]+ mcons)"
 
 # gridded and free width, area and ratio of every cell
 area: cells free

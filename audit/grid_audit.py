@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # grid_audit.py  licon and mcon of a GDS against the virtual contact grid
 # ----------------------------------------------------------------------------
-# $PYTHON_EXE audit/grid_audit.py GDS PX PY X0 Y0 T [--cell NAME]
+# $PYTHON_EXE audit/grid_audit.py GDS PX PY X0 Y0 T [--cell NAME] [--split]
+# --split audits a routed block's cells and its router's contacts apart.
 # Exit 0 when every contact holds, 1 on any finding, 2 when the audit
 # cannot run (missing or unreadable file, no contact, bad argument, or a
 # tolerance outside the bound of the sub-lattice condition).
@@ -66,8 +67,10 @@ def tolerance_bound(px, py, rules):
 # Layout
 # ============================================================================
 
-def read_contacts(gds, cell=None):
-    """{layer: [(x1, y1, x2, y2), ...]} in um of the top cell, flattened."""
+def read_contacts(gds, cell=None, depth=None):
+    """{layer: [(x1, y1, x2, y2), ...]} in um of the top cell, flattened.
+    depth "cells" keeps the shapes of the placed cells alone, "top" the
+    router's: the top cell's own shapes and its via cells."""
     import klayout.db as db
     if not os.path.isfile(gds):
         raise AuditError(f"no GDS file {gds}")
@@ -92,12 +95,19 @@ def read_contacts(gds, cell=None):
         if index is not None:
             iterator = top.begin_shapes_rec(index)
             while not iterator.at_end():
-                box = iterator.shape().bbox().transformed(iterator.trans())
-                boxes.append((box.left * layout.dbu, box.bottom * layout.dbu,
-                              box.right * layout.dbu, box.top * layout.dbu))
+                # the first cell below the top decides who drew the shape;
+                # the router's vias are cells named VIA...
+                path = iterator.path()
+                owner = "top" if not path else layout.cell(path[0].cell_inst().cell_index).name
+                routed = owner == "top" or owner.startswith("VIA")
+                if depth is None or (depth == "top") == routed:
+                    box = iterator.shape().bbox().transformed(iterator.trans())
+                    boxes.append((box.left * layout.dbu, box.bottom * layout.dbu,
+                                  box.right * layout.dbu, box.top * layout.dbu))
                 iterator.next()
-        contacts[name] = sorted(boxes)
-    if not any(contacts.values()):
+        # abutted cells and flipped rows stack identical cuts on their rails
+        contacts[name] = sorted(set(boxes))
+    if not any(contacts.values()) and depth != "top":
         raise AuditError(f"{gds} holds no licon or mcon")
     return contacts
 
@@ -169,6 +179,9 @@ def number(text, name):
 def main(argv):
     args = list(argv)
     cell = None
+    split = "--split" in args
+    if split:
+        args.remove("--split")
     if "--cell" in args:
         at = args.index("--cell")
         if at + 1 >= len(args):
@@ -176,7 +189,7 @@ def main(argv):
         cell = args[at + 1]
         del args[at:at + 2]
     if len(args) != 6:
-        raise AuditError("usage: grid_audit.py GDS PX PY X0 Y0 T [--cell NAME]")
+        raise AuditError("usage: grid_audit.py GDS PX PY X0 Y0 T [--cell NAME] [--split]")
     gds = args[0]
     px, py, x0, y0, tol = (number(value, name) for value, name in zip(args[1:], ("Px", "Py", "x0", "y0", "tolerance")))
     if px <= 0 or py <= 0:
@@ -185,10 +198,25 @@ def main(argv):
     bound = tolerance_bound(px, py, rules)
     if tol < 0 or tol >= bound:
         raise AuditError(f"tolerance {tol} is outside [0, {bound:.4f}) for the pitch pair ({px}, {py})")
-    findings, summary = audit(read_contacts(gds, cell), px, py, x0, y0, tol, rules)
+    if not split:
+        findings, summary = audit(read_contacts(gds, cell), px, py, x0, y0, tol, rules)
+        for line in findings:
+            print(line)
+        print(summary)
+        return 1 if findings else 0
+
+    # a routed block: the cells' contacts must all hold; the router's are
+    # counted apart, and only reported
+    findings, summary = audit(read_contacts(gds, cell, "cells"), px, py, x0, y0, tol, rules)
     for line in findings:
-        print(line)
-    print(summary)
+        print(f"cells: {line}")
+    print(f"cells: {summary}")
+    router, router_summary = audit(read_contacts(gds, cell, "top"), px, py, x0, y0, tol, rules)
+    off = sum(1 for line in router if "past the tolerance" in line)
+    for line in router:
+        print(f"router: {line}")
+    print(f"router: {router_summary}")
+    print(f"router: {off} mcons off the grid")
     return 1 if findings else 0
 
 

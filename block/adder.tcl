@@ -10,7 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval adder {
     variable instances {}
     # cells the flow places itself
-    variable placed_by_flow {dcvs_tap_1}
+    variable placed_by_flow {dcvs_tap_1 dcvs_fill_1 dcvs_fill_2 dcvs_fill_4}
     # input pairs of each cell, true rail then complement
     variable pairs {
         dcvs_and2_1 {A A_N B B_N}
@@ -49,15 +49,17 @@ proc adder::missing {listed} {
     return $left
 }
 
+# Internal nets keep apart from the port names in any case (ra, not a),
+# because the layout netlists of LVS are case-blind.
 proc adder::build {} {
     variable instances
     set instances {}
     add dcvs_conb_1 u_tie {HI c_n[0] LO c[0]}
     for {set i 0} {$i < 4} {incr i} {
-        add dcvs_s2d_1 u_sa$i [list A A\[$i\] Q a\[$i\] Q_N a_n\[$i\]]
-        add dcvs_s2d_1 u_sb$i [list A B\[$i\] Q b\[$i\] Q_N b_n\[$i\]]
-        add dcvs_and2_1 u_g$i [list A a\[$i\] A_N a_n\[$i\] B b\[$i\] B_N b_n\[$i\] Q g\[$i\] Q_N g_n\[$i\]]
-        add dcvs_xor2_1 u_p$i [list A a\[$i\] A_N a_n\[$i\] B b\[$i\] B_N b_n\[$i\] Q p\[$i\] Q_N p_n\[$i\]]
+        add dcvs_s2d_1 u_sa$i [list A A\[$i\] Q ra\[$i\] Q_N ra_n\[$i\]]
+        add dcvs_s2d_1 u_sb$i [list A B\[$i\] Q rb\[$i\] Q_N rb_n\[$i\]]
+        add dcvs_and2_1 u_g$i [list A ra\[$i\] A_N ra_n\[$i\] B rb\[$i\] B_N rb_n\[$i\] Q g\[$i\] Q_N g_n\[$i\]]
+        add dcvs_xor2_1 u_p$i [list A ra\[$i\] A_N ra_n\[$i\] B rb\[$i\] B_N rb_n\[$i\] Q p\[$i\] Q_N p_n\[$i\]]
         add dcvs_xor2_1 u_s$i [list A p\[$i\] A_N p_n\[$i\] B c\[$i\] B_N c_n\[$i\] Q S\[$i\] Q_N S_N\[$i\]]
         set next [expr {$i + 1}]
         add dcvs_ao21_1 u_c$i [list A1 p\[$i\] A1_N p_n\[$i\] A2 c\[$i\] A2_N c_n\[$i\] B1 g\[$i\] B1_N g_n\[$i\] Q c\[$next\] Q_N c_n\[$next\]]
@@ -69,7 +71,7 @@ proc adder::verilog {} {
     set lines [list "// adder4.v  dual-rail 4-bit ripple adder, written by block/adder.tcl" \
         "module adder4 (A, B, S, S_N, CO, CO_N);" \
         "    input  \[3:0\] A, B;" "    output \[3:0\] S, S_N;" "    output CO, CO_N;" \
-        "    wire \[3:0\] a, a_n, b, b_n, g, g_n, p, p_n;" "    wire \[4:0\] c, c_n;"]
+        "    wire \[3:0\] ra, ra_n, rb, rb_n, g, g_n, p, p_n;" "    wire \[4:0\] c, c_n;"]
     foreach instance $instances {
         lassign $instance cell name connections
         set ports [join [lmap {port net} $connections { string cat ".$port\($net\)" }] ", "]

@@ -10,4 +10,7 @@ set dcvs::library {
     dcvs_s2d_1   {s2d  -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_conb_1  {conb -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_tap_1   {tap  -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_fill_1  {fill -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_fill_2  {fill -drive 2 -grid {0.24 0.37} -offset 0.05}
+    dcvs_fill_4  {fill -drive 4 -grid {0.24 0.37} -offset 0.05}
 }

@@ -23,6 +23,9 @@ namespace eval char {
     variable ties {
         dcvs_conb_1 {ports {VGND VNB VPB VPWR HI LO} outputs {HI 1 LO 0}}
         dcvs_tap_1  {ports {VGND VPWR} outputs {}}
+        dcvs_fill_1 {ports {VGND VPWR} outputs {}}
+        dcvs_fill_2 {ports {VGND VPWR} outputs {}}
+        dcvs_fill_4 {ports {VGND VPWR} outputs {}}
     }
     variable logic_cells {dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1}
 }

@@ -88,7 +88,11 @@ that covers it and its status in the present build.
      - The stand-in block uses all central cells in all three drives, and
        its writer refuses a netlist missing a listed row cell.
      - Sign-off routed check, and a writer test with one cell missing
-     - Open (block issue).
+     - Partly built. block/adder.tcl refuses a netlist that leaves out a
+       listed row cell (tests/block/test_block.sh with dcvs_maj3_1), and the
+       routed adder passes sign-off's routed check. Drives 2 and 4 are not
+       drawn yet, so the block holds drive 1 of every central cell; they
+       are listed in the sign-off pending list.
    * - 6
      - With y0 = 0.185 um no grid row lies near the rail centre where a
        rail mcon must sit, and with met1 tracks offset by 0.185 um the
@@ -208,7 +212,8 @@ that covers it and its status in the present build.
        with the sky130_fd_sc_hd technology LEF, and with the sky130hs one
        the test sees VPB and VNB dropped and a well-first case pin lost.
        tests/generator/lef.tcl checks the met1-first order in every LEF.
-     - Fixed for the cell views. The block's flow is open (block issue).
+     - Fixed. The block's platform reads the sky130_fd_sc_hd technology
+       LEF, and every CDL port keeps its shapes in the routed database.
    * - 14
      - Without filler cells the routed block had 24 well and tap errors at
        empty sites, and the block writer cannot see the fillers, which
@@ -219,8 +224,10 @@ that covers it and its status in the present build.
        listed filler.
      - Sign-off's routed check, and a check of the routed database for each
        filler
-     - Open (block issue). The fillers are listed in the sign-off pending
-       list.
+     - Fixed. dcvs_fill_1, _2 and _4 are drawn and listed, the flow's fill
+       step places them, the routed DRC is clean, and
+       block/check_routed.sh fails when a listed cell, filler or tap, has
+       no instance in the routed DEF (tests/block/test_block.sh).
    * - Case 1
      - The block simulation cannot detect a complement rail wired to the
        wrong net.
@@ -228,7 +235,9 @@ that covers it and its status in the present build.
      - After each vector of the block simulation the input pairs of every
        cell must be complementary.
      - A test netlist with one complement rail miswired, which must fail
-     - Not built yet (block issue). Listed in the sign-off pending list.
+     - Fixed. The testbench checks every input pair of every cell after
+       each of the 256 vectors, and tests/block/test_block.sh fails the
+       case netlist with A_N of u_g1 wired to ra[1].
    * - Case 2
      - The internal energy of an event is counted twice, on Q and on Q_N.
      - medium

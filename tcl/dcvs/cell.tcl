@@ -104,7 +104,10 @@ proc dcvs::draw_plan {type drive gridded} {
     variable levels
     set plan [plan $type]
     set levels [row_levels]
-    set width [expr {[dict get $plan sites] * $dcvs::site_width}]
+    set sites [dict get $plan sites]
+    # a filler is as many sites wide as its drive number
+    if {$sites eq "drive"} { set sites $drive }
+    set width [expr {$sites * $dcvs::site_width}]
     set dcvs::grid::colmap {}
     set dcvs::free [expr {!$gridded}]
     if {!$gridded && [llength [dict get $plan strips]] > 0} {

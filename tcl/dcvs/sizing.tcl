@@ -24,6 +24,11 @@ namespace eval dcvs {
         tap {
             1 {}
         }
+        fill {
+            1 {}
+            2 {}
+            4 {}
+        }
     }
 }
 

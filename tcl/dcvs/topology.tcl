@@ -138,6 +138,15 @@ namespace eval dcvs {
             mcon {2 2  5 4}
             pins {HI {7 channel 7 pcut} LO {1 ncut 1 5}}
         }
+        fill {
+            sites drive
+            ports {VGND ground VPWR power}
+            strips {}
+            li {}
+            m1 {}
+            mcon {}
+            pins {}
+        }
         tap {
             sites 2
             ports {VGND ground VPWR power}

@@ -64,4 +64,28 @@ for case in adder_rails_swapped adder_complement_miswired; do
     fi
 done
 
+# ============================================================================
+# Routed database
+# ============================================================================
+
+out=$("$root/block/check_routed.sh" "$cases/routed_no_fill.def" "$cases/netlist_two.v" 2>&1); code=$?
+if [ "$code" -eq 1 ] && grep -q "dcvs_fill_1 0" <<<"$out" && grep -q "2 of 2 written instances kept" <<<"$out"; then
+    report PASS "routed check finds the fillers missing and the written instances kept"
+else
+    report FAIL "routed check finds the fillers missing and the written instances kept (exit $code: $(tail -n 2 <<<"$out" | tr '\n' ' '))"
+fi
+sed 's/u_g0 dcvs_and2_1/u_g0 dcvs_xor2_1/' "$cases/routed_no_fill.def" > "$work/resized.def"
+out=$("$root/block/check_routed.sh" "$work/resized.def" "$cases/netlist_two.v" 2>&1); code=$?
+if [ "$code" -eq 1 ] && grep -q "u_g0 (dcvs_and2_1) is not in" <<<"$out"; then
+    report PASS "routed check finds an instance whose master changed"
+else
+    report FAIL "routed check finds an instance whose master changed (exit $code)"
+fi
+out=$("$root/block/check_routed.sh" "$work/absent.def" "$cases/netlist_two.v" 2>&1); code=$?
+if [ "$code" -eq 2 ]; then
+    report PASS "routed check refuses a missing DEF"
+else
+    report FAIL "routed check refuses a missing DEF (exit $code)"
+fi
+
 echo "DONE block $count"

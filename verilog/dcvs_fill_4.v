@@ -1,0 +1,15 @@
+// ----------------------------------------------------------------------------
+// dcvs_fill_4.v  filler, 4 sites
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`default_nettype none
+
+module dcvs_fill_4 (
+`ifdef USE_POWER_PINS
+    inout wire VGND,
+    inout wire VPWR
+`endif
+);
+endmodule
+
+`default_nettype wire

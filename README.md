@@ -52,7 +52,8 @@ is an error that names the bad value and writes nothing.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It is run as
+The project needs the `signoff` command of this machine, and
+OpenROAD-flow-scripts under `$FLOW_HOME`, OpenSTA and Icarus Verilog. It is run as
 `signoff run signoff/dcvs.toml`, and its last line decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed, with its reason, in `signoff/pending`, which also lists every cell,
@@ -80,6 +81,7 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 | dcvs_s2d_1  | Q = A, Q_N = !A           | 11    | 5.28       | 17.58      | none                  |
 | dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       | conb_1 (3.75)         |
 | dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
+| dcvs_fill_1, _2, _4 | filler            | 1, 2, 4 | 0.48 to 1.92 | 1.60 to 6.39 | fill_1 to fill_4 |
 
 Neighbouring devices of a row share their source or drain diffusion, and
 every input pad and output pin sits on a pin column. The free build
@@ -121,6 +123,25 @@ runs the central cells and their nearest kit cells through the bench's
 standard point outside CI, and writes `doc/compare.rst` and the datasheets
 in `doc/cells/`.
 
+## Block
+
+`make route` places and routes a dual-rail 4-bit ripple adder of the
+central cells with OpenROAD-flow-scripts and the platform in
+`block/platform/`. `block/adder.tcl` writes its netlist from drive 1 of
+every central cell (single-rail inputs through dcvs_s2d_1, the carry-in
+tied by dcvs_conb_1, dual-rail sum and carry-out), and refuses one that
+leaves out a listed row cell. The flow adds dcvs_tap_1 every 14 um and the
+fillers, keeps every written instance, and puts its met1 tracks on the
+0.37 um rows of the contact grid. Sign-off judges the routed block as
+`[routed]`.
+
+| Target              | Does |
+|---------------------|------|
+| `make block`        | writes the netlist and simulates all 256 input pairs in Icarus with the cells' models, checking every cell's input pairs for complementary levels |
+| `make route`        | runs the flow and checks that every listed cell is in the routed database |
+| `make audit-routed` | audits the routed GDS, the cells' contacts and the router's mcons apart |
+| `make sta`          | reports the block's worst path at tt and ss from the Liberty files |
+
 ## Repository
 
 | Folder      | Contents |
@@ -133,6 +154,7 @@ in `doc/cells/`.
 | `cells/`    | CDL schematics, written as source, and `library.tcl`, the generator call of every cell |
 | `lef/`      | committed LEF of every cell and the `dcvs` site |
 | `verilog/`  | functional models |
+| `block/`    | adder netlist writer, testbench, flow configuration and platform |
 | `signoff/`  | sign-off configuration, locked limits and the pending list |
 | `tests/`    | the project's own tests, their cases in `tests/cases/`, and the planted faults |
 | `doc/`      | template and design review |
