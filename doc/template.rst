@@ -432,6 +432,14 @@ the other implant across the whole cell width around each tie. All band
 edges therefore stay horizontal, and no corner of a band in one cell meets
 a band of a neighbour at a point.
 
+Fillers
+=======
+
+dcvs_fill_1, dcvs_fill_2 and dcvs_fill_4 are 1, 2 and 4 sites wide and hold
+only the bands of Section 3: rails with their mcons, nwell, the implant
+bands and areaid.standardc. The flow's fill step puts them in the empty
+sites of a row, so that the wells and implants of the row stay continuous.
+
 Cell sizes
 ==========
 
@@ -486,6 +494,12 @@ that the row test (``make check``) counts in the same build.
      - 2
      - 0.96
      - 3.20
+     - none
+     - none
+   * - dcvs_fill_1, _2, _4
+     - 1, 2, 4
+     - 0.48 to 1.92
+     - 1.60 to 6.39
      - none
      - none
 
