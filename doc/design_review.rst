@@ -46,9 +46,9 @@ that covers it and its status in the present build.
        1.0 um, widths and licon positions checked in the test), the
        read-back check of the generator on all cells, and the grid audit
        on all cells
-     - Devices and read-back check built. A 0.36 um pfet is refused as
-       under the 0.42 um minimum. The grid audit is open (grid study
-       issue).
+     - Fixed. A 0.36 um pfet is refused as under the 0.42 um minimum.
+       The grid audit passes on every gridded cell in CI
+       (``make audit``).
    * - 2
      - Full 5 by 5 tables need 4,050 transients a corner, about 27 min at
        0.4 s each, against a 15 min budget.
@@ -103,8 +103,11 @@ that covers it and its status in the present build.
        a row.
      - Sign-off abutment, and the grid audit of the routed block
      - y0 = 0 and the rail mcons are built, sign-off abutment passes, and
-       the grid audit passes on every gridded cell in CI (``make audit``).
-       The routed-block audit is open (block issue).
+       the grid audit passes on every gridded cell (``make audit``) and on
+       the 1,700 contacts of the cells in the routed adder
+       (``make audit-routed``). The flow's met1 tracks lie on the 0.37 um
+       rows, yet 3 of the router's 131 mcons sit 0.08 um off a row; they
+       are listed in the sign-off pending list.
    * - 7
      - At t = 0.05 two diagonal mcons offset toward each other are
        0.169 um apart, under ct.2 (0.19 um), and at t = 0.5 every point is
