@@ -95,8 +95,8 @@ signoff-free: free
 GRID := 0.24 0.37 0 0 0.05
 audit:
 	@status=0; for cell in $(CELLS); do \
-	    echo "$$cell: $$($${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) 2>&1 | tr '\n' ' ')" ; \
-	    $${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) > /dev/null 2>&1 || status=1; \
+	    out=$$($${PYTHON_EXE:-python3} audit/grid_audit.py $(BUILD)/gds/$$cell.gds $(GRID) 2>&1) || status=1; \
+	    echo "$$cell: $$(printf '%s\n' "$$out" | tr '\n' ' ')"; \
 	done; exit $$status
 
 # the adder block's netlist and its 256-pair simulation with the models
@@ -132,9 +132,10 @@ study: free
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/make_study.tcl
 
 # the routed block: its cells' contacts must hold, and the router's mcons
-# off the grid are counted
+# off the grid are counted; the audit's own exit status is the target's
 audit-routed: route
-	$${PYTHON_EXE:-python3} audit/grid_audit.py $(ROUTED)/6_final.gds $(GRID) --split | grep -E "^(cells|router): (grid audit|[0-9]+ mcons)"
+	@out=$$($${PYTHON_EXE:-python3} audit/grid_audit.py $(ROUTED)/6_final.gds $(GRID) --split 2>&1); status=$$?; \
+	    printf '%s\n' "$$out" | grep -E "^(cells|router): (grid audit|[0-9]+ mcons)|^grid audit:"; exit $$status
 
 # gridded and free width, area and ratio of every cell
 area: cells free
