@@ -57,7 +57,11 @@ else
     report FAIL "all 256 pairs of the written adder ($(tail -n 3 "$work/sim.txt" | tr '\n' ' '))"
 fi
 for case in adder_rails_swapped adder_complement_miswired; do
-    if "$root/block/simulate.sh" "$cases/$case.v" "$work/out/pairs.vh" "$work/$case" > "$work/$case.txt" 2>&1; then
+    mkdir -p "$work/$case.src"
+    cp "$work/out/adder4.v" "$work/$case.src/adder4.v"
+    if ! patch -s -p1 -d "$work/$case.src" < "$cases/$case.patch" > "$work/$case.patch.txt" 2>&1; then
+        report FAIL "$case fails the simulation (the patch does not apply: $(head -n 1 "$work/$case.patch.txt"))"
+    elif "$root/block/simulate.sh" "$work/$case.src/adder4.v" "$work/out/pairs.vh" "$work/$case" > "$work/$case.txt" 2>&1; then
         report FAIL "$case fails the simulation (it passed)"
     else
         report PASS "$case fails the simulation ($(grep '^adder:' "$work/$case.txt"))"
