@@ -24,15 +24,26 @@ class AuditError(Exception):
 # Rules
 # ============================================================================
 
+def tech_path():
+    """The kit's Magic tech file under PDK_ROOT."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.tech")
+
+
+def tech_text(path, error=AuditError):
+    """The Magic tech file's text with its continued lines joined; raises
+    error when the file cannot be read."""
+    try:
+        with open(path) as handle:
+            return handle.read().replace("\\\n", " ")
+    except OSError as problem:
+        raise error(f"cannot read the tech file {path}: {problem.strerror}")
+
+
 def tech_rules(path=None):
     """Width and spacing of each contact layer in um from the Magic tech file."""
     if path is None:
-        path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.tech")
-    try:
-        with open(path) as handle:
-            text = handle.read().replace("\\\n", " ")
-    except OSError as error:
-        raise AuditError(f"cannot read the tech file {path}: {error.strerror}")
+        path = tech_path()
+    text = tech_text(path)
     found = {}
     for line in text.split("\n"):
         for layer, (width_rule, space_rule) in RULES.items():

@@ -13,6 +13,8 @@ import struct
 import sys
 import zlib
 
+from grid_audit import tech_path, tech_text
+
 BIN = 0.005
 LAYERS = {"licon": (66, 44), "mcon": (67, 44)}
 POLY = (66, 20)
@@ -174,12 +176,8 @@ def contacted_pitch(techfile=None):
     """P = 2 S + Lg + Wc from the Magic tech file, outside and inside
     areaid.standardc: {name: (S, Lg, Wc, P)}."""
     if techfile is None:
-        techfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.tech")
-    try:
-        with open(techfile) as handle:
-            text = handle.read().replace("\\\n", " ")
-    except OSError as error:
-        raise StudyError(f"cannot read the tech file {techfile}: {error.strerror}")
+        techfile = tech_path()
+    text = tech_text(techfile, StudyError)
 
     def rule(pattern, name):
         match = re.search(pattern, text)

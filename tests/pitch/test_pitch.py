@@ -78,6 +78,13 @@ check(abs(sums["outside areaid.standardc"][3] - (2 * 0.055 + 0.15 + 0.17)) < 1e-
 check(abs(sums["inside areaid.standardc"][3] - (2 * 0.05 + 0.15 + 0.17)) < 1e-9, "contacted pitch 0.42 um inside areaid.standardc",
       sums["inside areaid.standardc"])
 
+# a missing tech file stops the study
+try:
+    pitchstats.contacted_pitch(os.path.join(root, "tests", "cases", "pitch", "absent.tech"))
+    check(False, "contacted pitch refuses a missing tech file", "it returned")
+except pitchstats.StudyError as error:
+    check("cannot read the tech file" in str(error), "contacted pitch refuses a missing tech file", str(error))
+
 # the committed choice is the one the study makes on this build
 built = os.environ.get("DCVS_BUILD", os.path.join(root, "build"))
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds")
