@@ -103,7 +103,7 @@ audit:
 block: $(BUILD)/block/adder4.v
 	block/simulate.sh $(BUILD)/block/adder4.v $(BUILD)/block/pairs.vh $(BUILD)/block/sim
 
-$(BUILD)/block/adder4.v: block/adder.tcl signoff/dcvs.toml
+$(BUILD)/block/adder4.v: block/adder.tcl char/cells.tcl signoff/dcvs.toml
 	tclsh block/adder.tcl $(BUILD)/block
 
 # the block placed and routed by OpenROAD-flow-scripts on the project's

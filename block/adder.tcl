@@ -6,17 +6,13 @@
 # refuses to write a netlist that leaves out a row cell of the library.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+# the cells' input pairs come from their descriptions for characterisation
+source [file join $root char cells.tcl]
 
 namespace eval adder {
     variable instances {}
     # cells the flow places itself
     variable placed_by_flow {dcvs_tap_1 dcvs_fill_1 dcvs_fill_2 dcvs_fill_4}
-    # input pairs of each cell, true rail then complement
-    variable pairs {
-        dcvs_and2_1 {A A_N B B_N}
-        dcvs_xor2_1 {A A_N B B_N}
-        dcvs_ao21_1 {A1 A1_N A2 A2_N B1 B1_N}
-    }
 }
 
 proc adder::add {cell name connections} {
@@ -85,12 +81,12 @@ proc adder::verilog {} {
 # complementary levels
 proc adder::pair_checks {} {
     variable instances
-    variable pairs
     set lines [list "// pairs.vh  complement checks of every input pair, written by block/adder.tcl"]
     foreach instance $instances {
         lassign $instance cell name
-        if {![dict exists $pairs $cell]} continue
-        foreach {true complement} [dict get $pairs $cell] {
+        if {![dict exists $char::cells $cell]} continue
+        foreach {true complement} [dict get [char::cell $cell] inputs] {
+            if {$complement eq ""} continue
             lappend lines "if (dut.$name.$true !== ~dut.$name.$complement) begin errors = errors + 1; \$display(\"pair $name.$true/$complement not complementary at A=%0d B=%0d\", a_in, b_in); end"
         }
     }
