@@ -36,15 +36,6 @@ proc char::rail_pwl {name input invert ramp_ns} {
     return "PWL([join $points { }])"
 }
 
-# Node of a cell's port in the bench
-proc char::node {tag port} {
-    switch -- $port {
-        VGND - VNB { return 0 }
-        VPWR - VPB { return ${tag}_vdd }
-    }
-    return [string tolower ${tag}_$port]
-}
-
 # Sources, instance and loads of one cell, drawn from subckt
 proc char::bench_circuit {name tag ramp_ns load_ff {subckt ""}} {
     if {$subckt eq ""} { set subckt $name }

@@ -97,6 +97,16 @@ proc char::cell {name} {
     error "char: no description of cell '$name'"
 }
 
+# Node of a cell's port in a deck: the supply pins on ground or the
+# instance's own supply, any other pin on a node named by tag and pin
+proc char::node {tag port} {
+    switch -- $port {
+        VGND - VNB { return 0 }
+        VPWR - VPB { return ${tag}_vdd }
+    }
+    return [string tolower ${tag}_$port]
+}
+
 # Output levels {Q 0/1 ...} for input levels {A 0/1 ...}
 proc char::evaluate {name levels} {
     set result {}

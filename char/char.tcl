@@ -66,20 +66,13 @@ proc char::char_circuit {name tag} {
                 lappend points "{0.5n+[expr {$index - 1}]*slot+ramp}" [expr {$value ? "{vdd}" : 0}]
                 set level $value
             }
-            lappend lines "V${tag}_$rail ${tag}_[string tolower $rail] 0 PWL([join $points { }])"
+            lappend lines "V${tag}_$rail [node $tag $rail] 0 PWL([join $points { }])"
         }
     }
-    set nodes {}
-    foreach port [dict get $info ports] {
-        switch -- $port {
-            VGND - VNB { lappend nodes 0 }
-            VPWR - VPB { lappend nodes ${tag}_vdd }
-            default    { lappend nodes ${tag}_[string tolower $port] }
-        }
-    }
+    set nodes [lmap port [dict get $info ports] { node $tag $port }]
     lappend lines "X$tag [join $nodes { }] $name"
     foreach output [dict get $info outputs] {
-        lappend lines "C${tag}_$output ${tag}_[string tolower $output] 0 {load}"
+        lappend lines "C${tag}_$output [node $tag $output] 0 {load}"
     }
     return $lines
 }
@@ -118,7 +111,7 @@ proc char::leak_circuit {name tag} {
                         if {$port eq $complement} { set level [expr {![dict get $state $input]}] }
                     }
                     if {$level eq ""} {
-                        lappend nodes ${leak}_[string tolower $port]
+                        lappend nodes [node $leak $port]
                     } else {
                         lappend nodes [expr {$level ? "${leak}_vdd" : 0}]
                     }
@@ -154,10 +147,10 @@ proc char::point_measures {corner point slew load tags} {
             set to [expr {$from + $slot}]
             set td [format %.4f [expr {$from - 0.01}]]
             set input [dict get $event input]
-            set in ${tag}_[string tolower $input]
+            set in [node $tag $input]
             set id p${point}_${tag}_e$index
             foreach output [dict get $info outputs] {
-                set out ${tag}_[string tolower $output]
+                set out [node $tag $output]
                 set edge [expr {[dict get $event moves $output] ? "rise" : "fall"}]
                 lappend lines "meas tran ${id}_[string tolower $output]_d trig v($in) val=\$&half td=${td}n cross=1 targ v($out) val=\$&half td=${td}n cross=1"
                 lappend lines "meas tran ${id}_[string tolower $output]_t trig v($out) val=\$&[expr {$edge eq "rise" ? "low" : "high"}] td=${td}n $edge=1 targ v($out) val=\$&[expr {$edge eq "rise" ? "high" : "low"}] td=${td}n $edge=1"
