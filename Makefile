@@ -9,13 +9,17 @@ BUILD    := build
 
 # central cells first, so that a fault there shows first
 CELLS    := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1 \
+            dcvs_and2_2 dcvs_xor2_2 dcvs_ao21_2 dcvs_s2d_2 \
+            dcvs_and2_4 dcvs_xor2_4 dcvs_ao21_4 dcvs_s2d_4 \
             dcvs_fill_1 dcvs_fill_2 dcvs_fill_4
 
 GENERATOR := gen.tcl cells/library.tcl tcl/make_cell.tcl $(wildcard tcl/dcvs/*.tcl)
 CHAR      := $(wildcard char/*.tcl)
 
 # cells with devices, extracted for characterisation
-EXTRACTED := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1
+EXTRACTED := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 \
+             dcvs_and2_2 dcvs_xor2_2 dcvs_ao21_2 dcvs_s2d_2 \
+             dcvs_and2_4 dcvs_xor2_4 dcvs_ao21_4 dcvs_s2d_4
 LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
 
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)

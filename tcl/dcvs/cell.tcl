@@ -102,7 +102,7 @@ proc dcvs::points_um {points} {
 
 proc dcvs::draw_plan {type drive gridded} {
     variable levels
-    set plan [plan $type]
+    set plan [plan $type $drive]
     set levels [row_levels]
     set sites [dict get $plan sites]
     # a filler is as many sites wide as its drive number

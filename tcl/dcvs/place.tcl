@@ -74,7 +74,7 @@ proc dcvs::place::path_features {layer group points half {tall {}} {contact_half
 # Every feature of a cell type's plan at a drive, with the free build's
 # device extents and cut rows.
 proc dcvs::place::features {type drive} {
-    set plan [dcvs::plan $type]
+    set plan [dcvs::plan $type $drive]
     set features {}
     set gates [dict create]
     set index 0

@@ -8,6 +8,9 @@
 # level is a row number, a name from the row plan or y<um>.
 
 namespace eval dcvs {
+    # columns of fingers that drives 2 and 4 add beside each output pin
+    variable fold_columns {2 4 4 8}
+
     variable topology {
         and2 {
             sites 10
@@ -32,6 +35,7 @@ namespace eval dcvs {
             }
             mcon {3 4  8 7  11 4  8 2  14 2  17 4}
             pins {Q {1 ncut 1 pcut} Q_N {19 ncut 19 pcut}}
+            fold {Q {left 1 li} Q_N {right 19 m1}}
         }
         xor2 {
             sites 16
@@ -65,6 +69,7 @@ namespace eval dcvs {
             }
             mcon {2 2  10 2  14 2  6 3  18 7  21 4  27 4  22 7  29 4}
             pins {Q {25 ncut 25 pcut} Q_N {31 ncut 31 pcut}}
+            fold {Q {left 25 li} Q_N {right 31 m1}}
         }
         ao21 {
             sites 12
@@ -90,6 +95,7 @@ namespace eval dcvs {
             }
             mcon {3 4  8 7  11 4  18 2  6 2  12 2}
             pins {Q {1 ncut 1 pcut} Q_N {23 ncut 23 pcut}}
+            fold {Q {left 1 li} Q_N {right 23 m1}}
         }
         s2d {
             sites 11
@@ -120,6 +126,7 @@ namespace eval dcvs {
             }
             mcon {6 7  13 4  5 4  15 4  14 7  19 4  12 2  17 4}
             pins {Q {1 ncut 1 pcut} Q_N {21 ncut 21 pcut}}
+            fold {Q {left 1 m1} Q_N {right 21 m1}}
         }
         conb {
             sites 4
@@ -160,10 +167,198 @@ namespace eval dcvs {
     }
 }
 
-proc dcvs::plan {type} {
+# Plan of a cell type at a drive. Drives 2 and 4 fold each output inverter
+# of the drive 1 plan into 3 and 5 fingers (see dcvs::fold).
+proc dcvs::plan {type {drive 1}} {
     variable topology
+    variable fold_columns
     if {![dict exists $topology $type]} {
         error "dcvs: unknown cell type '$type' (known: [join [dict keys $topology] {, }])"
     }
-    return [dict get $topology $type]
+    set plan [dict get $topology $type]
+    if {![dict exists $plan fold] || $drive == 1} {
+        return $plan
+    }
+    if {![dict exists $fold_columns $drive]} {
+        error "dcvs: $type has no fold for drive '$drive'"
+    }
+    set delta [dict get $fold_columns $drive]
+    set folds [dict get $plan fold]
+    dict unset plan fold
+    # the left fold first, so that the right pin is found where it moved to
+    set moved 0
+    dict for {net how} $folds {
+        lassign $how side pin join
+        if {$side eq "left"} {
+            set plan [fold $plan $net left $pin $join $delta]
+            set moved $delta
+        }
+    }
+    dict for {net how} $folds {
+        lassign $how side pin join
+        if {$side eq "right"} {
+            set plan [fold $plan $net right [expr {$pin + $moved}] $join $delta]
+        }
+    }
+    dict set plan sites [expr {[dict get $plan sites] + [dict size $folds] * $delta / 2}]
+    return $plan
+}
+
+# ============================================================================
+# Folded output inverters
+# ============================================================================
+# An output inverter sits at a cell edge as node out, gate g, node supply,
+# with its output pin column just outside the node. A fold adds delta
+# columns of fingers on the pin side: g supply g out, repeated, so that out
+# stays the outermost node and every finger shares its diffusion. A gate
+# column beside an inner output node carries no pad, so the fingers' gates
+# join by a poly bar on the pad row and one pad serves them all. The inner
+# output nodes join the pin in one of two ways:
+#   li   the pad moves to the outermost gate column and every inner output
+#        node runs up in li1 on its own column to a channel run to the pin;
+#        the net to the pad must reach it in met1 from the pad's own column.
+#   m1   the pad stays beside the drive 1 output node, and every inner output
+#        node joins the pin by mcons on the cut rows and met1 along them.
+
+# Column map of a fold: every column of the drive 1 plan to its new column.
+proc dcvs::fold_map {side pin join delta column} {
+    if {$side eq "left"} {
+        set keep [expr {$join eq "li" ? $pin + 2 : $pin + 1}]
+        return [expr {$column <= $keep ? $column : $column + $delta}]
+    }
+    return [expr {$column >= $pin - 1 ? $column + $delta : $column}]
+}
+
+proc dcvs::fold_points {points side pin join delta} {
+    set out {}
+    foreach {column level} $points {
+        lappend out [fold_map $side $pin $join $delta $column] $level
+    }
+    return $out
+}
+
+proc dcvs::fold {plan net side pin join delta} {
+    if {$side ni {left right} || $join ni {li m1} || ($side eq "right" && $join ne "m1")} {
+        error "dcvs: fold of $net is '$side $join'; a left fold joins by li or m1, a right one by m1"
+    }
+    if {$delta % 4 != 0} {
+        error "dcvs: fold of $net by $delta columns is not a whole number of finger pairs"
+    }
+    set map [list fold_map $side $pin $join $delta]
+    # the output node and the pad's gate column of the drive 1 plan
+    if {$side eq "left"} {
+        set node [expr {$pin + 1}]
+        set pad [expr {$pin + 2}]
+    } else {
+        set node [expr {$pin - 1}]
+        set pad [expr {$pin - 2}]
+    }
+
+    # pads of the drive 1 plan, one on every gate column unless it names them
+    if {[dict exists $plan pads]} {
+        set pads [dict get $plan pads]
+    } else {
+        set pads {}
+        foreach strip [dict get $plan strips] {
+            lassign $strip kind col0 roles sequence
+            for {set k 1} {$k < [llength $sequence]} {incr k 2} {
+                dict set pads [expr {$col0 + $k}] [lindex $sequence $k]
+            }
+        }
+    }
+    if {![dict exists $pads $pad]} {
+        error "dcvs: fold of $net finds no pad on column $pad"
+    }
+    set gate [dict get $pads $pad]
+
+    # strips: the inverter strips take the fingers, the others move
+    set strips {}
+    set folded 0
+    foreach strip [dict get $plan strips] {
+        lassign $strip kind col0 roles sequence bottom
+        set count [expr {([llength $sequence] - 1) / 2}]
+        if {[llength $roles] == 1} { set roles [lrepeat $count $roles] }
+        set last [expr {$col0 + [llength $sequence] - 1}]
+        if {$side eq "left" && $col0 == $node && [lindex $sequence 0] eq $net} {
+            set supply [lindex $sequence 2]
+            set extra {}
+            for {set k 0} {$k < $delta / 4} {incr k} { lappend extra $net $gate $supply $gate }
+            set sequence [concat $extra $sequence]
+            set roles [concat [lrepeat [expr {$delta / 2}] [lindex $roles 0]] $roles]
+            incr folded
+        } elseif {$side eq "right" && $last == $node && [lindex $sequence end] eq $net} {
+            set supply [lindex $sequence end-2]
+            set extra {}
+            for {set k 0} {$k < $delta / 4} {incr k} { lappend extra $gate $supply $gate $net }
+            set sequence [concat $sequence $extra]
+            set roles [concat $roles [lrepeat [expr {$delta / 2}] [lindex $roles end]]]
+            incr folded
+        } else {
+            set col0 [{*}$map $col0]
+        }
+        lappend strips [list $kind $col0 $roles $sequence {*}[lrange $strip 4 end]]
+    }
+    if {$folded != 2} {
+        error "dcvs: fold of $net finds $folded inverter strips at column $node, not an n and a p one"
+    }
+    dict set plan strips $strips
+
+    # pads, wiring and pins move with their columns
+    set moved {}
+    dict for {column name} $pads { dict set moved [{*}$map $column] $name }
+    dict set plan pads $moved
+    foreach key {li m1 poly} {
+        if {![dict exists $plan $key]} continue
+        set paths {}
+        foreach {name points} [dict get $plan $key] {
+            lappend paths $name [fold_points $points $side $pin $join $delta]
+        }
+        dict set plan $key $paths
+    }
+    dict set plan mcon [fold_points [dict get $plan mcon] $side $pin $join $delta]
+    set pins {}
+    dict for {name points} [dict get $plan pins] {
+        dict set pins $name [fold_points $points $side $pin $join $delta]
+    }
+    dict set plan pins $pins
+
+    # the poly bar over the fingers' gate columns and the pad's
+    if {$side eq "left"} {
+        set first [expr {$pin + 2}]
+    } else {
+        set first $pad
+    }
+    set bar_pad [{*}$map $pad]
+    dict lappend plan poly $gate [list $first pad [expr {$first + $delta}] pad]
+    for {set column $first} {$column <= $first + $delta} {incr column 2} {
+        if {$column != $bar_pad} {
+            dict lappend plan poly $gate [list $column ncut $column pcut]
+        }
+    }
+
+    # inner output nodes to the pin
+    if {$side eq "left"} {
+        set inner {}
+        for {set column [expr {$node + 4}]} {$column <= $node + $delta} {incr column 4} { lappend inner $column }
+        set outer_pin $pin
+    } else {
+        set inner {}
+        for {set column $node} {$column < $node + $delta} {incr column 4} { lappend inner $column }
+        set outer_pin [expr {$pin + $delta}]
+    }
+    if {$join eq "li"} {
+        foreach column $inner {
+            dict lappend plan li $net [list $column ncut $column pcut]
+        }
+        dict lappend plan li $net [list $outer_pin channel [lindex $inner end] channel]
+    } else {
+        set far [expr {$side eq "left" ? [lindex $inner end] : [lindex $inner 0]}]
+        foreach level {ncut pcut} {
+            foreach column [concat $inner $outer_pin] {
+                dict lappend plan mcon $column $level
+            }
+            dict lappend plan m1 $net [list $outer_pin $level $far $level]
+        }
+    }
+    return $plan
 }

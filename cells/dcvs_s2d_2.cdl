@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------------
+* dcvs_s2d_2.cdl  single-rail to dual-rail converter, drive 2
+* ----------------------------------------------------------------------------
+.SUBCKT dcvs_s2d_2 A VGND VNB VPB VPWR Q Q_N
+* input inverter
+XIN a_n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+XIP a_n A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* tree T: Q = A pulls x_n low
+XT1 x_n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+* tree F
+XF1 x a_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+* cross-coupled loads
+XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.20 l=0.15
+XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.20 l=0.15
+* output inverters, 3 fingers each
+XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.45 l=0.15
+XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.45 l=0.15
+XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.45 l=0.15
+XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.45 l=0.15
+XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.45 l=0.15
+XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.45 l=0.15
+.ENDS
