@@ -47,18 +47,30 @@ proc adder::missing {listed} {
 
 # Internal nets keep apart from the port names in any case (ra, not a),
 # because the layout netlists of LVS are case-blind.
+# Every central cell comes in drives 1, 2 and 4: a cell of bit i takes the
+# drive of column i of its row below, so that each drive appears at least
+# once. The input converters and the propagate cells drive two gates each,
+# the sums only the block's outputs.
 proc adder::build {} {
     variable instances
     set instances {}
+    set drives {
+        s2d  {2 4 1 2}
+        and2 {1 2 4 1}
+        xor2 {2 4 1 2}
+        sum  {1 1 2 4}
+        ao21 {4 2 1 2}
+    }
     add dcvs_conb_1 u_tie {HI c_n[0] LO c[0]}
     for {set i 0} {$i < 4} {incr i} {
-        add dcvs_s2d_1 u_sa$i [list A A\[$i\] Q ra\[$i\] Q_N ra_n\[$i\]]
-        add dcvs_s2d_1 u_sb$i [list A B\[$i\] Q rb\[$i\] Q_N rb_n\[$i\]]
-        add dcvs_and2_1 u_g$i [list A ra\[$i\] A_N ra_n\[$i\] B rb\[$i\] B_N rb_n\[$i\] Q g\[$i\] Q_N g_n\[$i\]]
-        add dcvs_xor2_1 u_p$i [list A ra\[$i\] A_N ra_n\[$i\] B rb\[$i\] B_N rb_n\[$i\] Q p\[$i\] Q_N p_n\[$i\]]
-        add dcvs_xor2_1 u_s$i [list A p\[$i\] A_N p_n\[$i\] B c\[$i\] B_N c_n\[$i\] Q S\[$i\] Q_N S_N\[$i\]]
+        set d [dict map {kind row} $drives { lindex $row $i }]
+        add dcvs_s2d_[dict get $d s2d] u_sa$i [list A A\[$i\] Q ra\[$i\] Q_N ra_n\[$i\]]
+        add dcvs_s2d_[dict get $d s2d] u_sb$i [list A B\[$i\] Q rb\[$i\] Q_N rb_n\[$i\]]
+        add dcvs_and2_[dict get $d and2] u_g$i [list A ra\[$i\] A_N ra_n\[$i\] B rb\[$i\] B_N rb_n\[$i\] Q g\[$i\] Q_N g_n\[$i\]]
+        add dcvs_xor2_[dict get $d xor2] u_p$i [list A ra\[$i\] A_N ra_n\[$i\] B rb\[$i\] B_N rb_n\[$i\] Q p\[$i\] Q_N p_n\[$i\]]
+        add dcvs_xor2_[dict get $d sum] u_s$i [list A p\[$i\] A_N p_n\[$i\] B c\[$i\] B_N c_n\[$i\] Q S\[$i\] Q_N S_N\[$i\]]
         set next [expr {$i + 1}]
-        add dcvs_ao21_1 u_c$i [list A1 p\[$i\] A1_N p_n\[$i\] A2 c\[$i\] A2_N c_n\[$i\] B1 g\[$i\] B1_N g_n\[$i\] Q c\[$next\] Q_N c_n\[$next\]]
+        add dcvs_ao21_[dict get $d ao21] u_c$i [list A1 p\[$i\] A1_N p_n\[$i\] A2 c\[$i\] A2_N c_n\[$i\] B1 g\[$i\] B1_N g_n\[$i\] Q c\[$next\] Q_N c_n\[$next\]]
     }
 }
 

@@ -52,6 +52,16 @@ namespace eval char {
     }
 }
 
+# Drives 2 and 4 switch as drive 1 does; only their drive differs.
+namespace eval char {
+    foreach type {and2 xor2 ao21 s2d} {
+        foreach drive {2 4} {
+            dict set cells dcvs_${type}_$drive [dict replace [dict get $cells dcvs_${type}_1] drive $drive]
+        }
+    }
+    unset type drive
+}
+
 # The nearest cells of sky130_fd_sc_hd, for the comparison outside CI
 namespace eval char {
     variable kit_cells {
@@ -176,4 +186,23 @@ proc char::ngspice {deck log} {
     close $channel
     set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '[file normalize $deck]'" >& $log}]
     return $status
+}
+
+# Runs ngspice on decks of one folder side by side, each with one thread
+# and its log beside it as DECK.log with the .sp dropped. The logs say
+# whether each run finished.
+proc char::ngspice_all {decks} {
+    set folders [lsort -unique [lmap deck $decks { file dirname [file normalize $deck] }]]
+    if {[llength $folders] != 1} { error "char: decks of one run must share a folder" }
+    set folder [lindex $folders 0]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set script ""
+    foreach deck $decks {
+        set deck [file normalize $deck]
+        append script "ngspice -b '$deck' > '[file rootname $deck].log' 2>&1 &\n"
+    }
+    append script "wait\n"
+    catch {exec sh -c "cd '$folder' && $script"}
 }

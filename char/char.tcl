@@ -2,7 +2,8 @@
 # char.tcl  Liberty characterisation of the library at one corner
 # ----------------------------------------------------------------------------
 # tclsh char/char.tcl CORNER OUT writes OUT/oscascodegrid__<corner>.lib from
-# the netlists of signoff extract, in one ngspice session with one thread.
+# the netlists of signoff extract. The cells of each drive go into one
+# ngspice session with one thread, and the sessions run side by side.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cells liberty} {
@@ -27,7 +28,7 @@ namespace eval char {
         dcvs_fill_2 {ports {VGND VPWR} outputs {}}
         dcvs_fill_4 {ports {VGND VPWR} outputs {}}
     }
-    variable logic_cells {dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1}
+    variable logic_cells [dict keys $cells]
 }
 
 # ============================================================================
@@ -168,11 +169,10 @@ proc char::point_measures {corner point slew load tags} {
     return $lines
 }
 
-proc char::write_deck {corner path netlists} {
+proc char::write_deck {corner path names netlists} {
     variable corners
     variable slews
     variable loads
-    variable logic_cells
     set info [dict get $corners $corner]
     set lines [list "* characterisation deck, corner $corner" \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $info process]" \
@@ -184,7 +184,7 @@ proc char::write_deck {corner path netlists} {
     set leak $lines
     lset leak 0 "* leakage deck, corner $corner"
     set tags {}
-    foreach name $logic_cells {
+    foreach name $names {
         set tag c[expr {[llength $tags] / 2}]
         lappend tags $name $tag
         lappend lines "* $name" {*}[char_circuit $name $tag]
@@ -325,27 +325,37 @@ proc char::run {corner out} {
     set folder [file join $::root build char $corner]
     file delete -force $folder
     file mkdir $folder
-    set netlists {}
+    # one session a drive
+    set groups [dict create]
     foreach name $logic_cells {
-        set netlist [file join $::root build extracted $name.spice]
-        if {![file readable $netlist]} { error "char: no extracted netlist $netlist; run signoff extract first" }
-        lappend netlists $netlist
+        dict lappend groups [dict get [cell $name] drive] $name
     }
-    set deck [file join $folder char.sp]
-    set log [file join $folder char.log]
-    set tags [write_deck $corner $deck $netlists]
+    set decks {}
+    dict for {drive names} $groups {
+        set netlists {}
+        foreach name $names {
+            set netlist [file join $::root build extracted $name.spice]
+            if {![file readable $netlist]} { error "char: no extracted netlist $netlist; run signoff extract first" }
+            lappend netlists $netlist
+        }
+        set deck [file join $folder char_$drive.sp]
+        lappend decks $deck [write_deck $corner $deck $names $netlists]
+    }
     set started [clock milliseconds]
-    char::ngspice $deck $log
+    char::ngspice_all [dict keys $decks]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set values [read_log $log]
     set cells [dict create]
-    foreach {name tag} $tags {
-        dict set cells $name [cell_results $corner $name $tag $values]
+    foreach name $logic_cells {
+        dict for {deck tags} $decks {
+            if {![dict exists $tags $name]} continue
+            set values [read_log [file rootname $deck].log]
+            dict set cells $name [cell_results $corner $name [dict get $tags $name] $values]
+        }
     }
     set path [file join $out [dict get $corners $corner lib].lib]
     write_liberty $path $corner $cells
-    puts [format "char: corner %s, %d cells, ngspice session %.1f s, wrote %s" \
-        $corner [dict size $cells] $seconds [file tail $path]]
+    puts [format "char: corner %s, %d cells in %d sessions side by side, %.1f s, wrote %s" \
+        $corner [dict size $cells] [dict size $decks] $seconds [file tail $path]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
 # sweep.tcl  sizing sweep of the central cells for output balance
 # ----------------------------------------------------------------------------
-# tclsh char/sweep.tcl schematic   grid of widths on the schematics, tt and ss
-# tclsh char/sweep.tcl extracted   the best schematic points, built and
-#                                  extracted by sign-off, tt and ss
-# The last table goes to char/sweep_<stage>.txt.
+# tclsh char/sweep.tcl schematic ?DRIVE?   grid of widths on the schematics,
+#                                          tt and ss
+# tclsh char/sweep.tcl extracted ?DRIVE?   the best schematic points, built
+#                                          and extracted by sign-off, tt and ss
+# tclsh char/sweep.tcl apply ?DRIVE?       the best extracted point of each
+#                                          type into sizing.tcl and the CDL
+# DRIVE is 1 (the default), 2 or 4. The last table goes to
+# char/sweep_<stage>.txt at drive 1 and char/sweep_<stage>_<drive>.txt else.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cells balance sizing} {
@@ -17,15 +21,36 @@ namespace eval sweep {
     variable jobs 8
     if {[info exists ::env(SWEEP_JOBS)]} { set jobs $::env(SWEEP_JOBS) }
 
-    # widths tried on the schematic, by type; roles not named keep the
-    # present widths. n widths stay within one finger (0.97 um).
+    variable drive 1
+
+    # widths tried on the schematic, by drive and type; roles not named keep
+    # the present widths. n widths stay within one finger (0.97 um); at
+    # drives 2 and 4 an inverter width is that of each of its 3 or 5 fingers.
     variable grids {
-        and2 {tree_t {0.84 0.97} tree_f {0.42 0.55 0.65 0.84} load {0.42 0.50 0.55}
-              inv_n {0.75 0.84 0.97} inv_p {0.42}}
-        ao21 {tree_t {0.65 0.84 0.97} tree_f {0.65 0.84 0.97} load {0.42 0.50 0.55}
-              inv_n {0.75 0.84 0.97} inv_p {0.42}}
-        xor2 {load {0.55 0.65 0.84} inv_n {0.65 0.75 0.84 0.97} inv_p {0.42 0.55 0.65}}
-        s2d  {load {0.84 1.00 1.20} inv_n {0.65 0.75 0.84 0.97} inv_p {0.42 0.55 0.65}}
+        1 {
+            and2 {tree_t {0.84 0.97} tree_f {0.42 0.55 0.65 0.84} load {0.42 0.50 0.55}
+                  inv_n {0.75 0.84 0.97} inv_p {0.42}}
+            ao21 {tree_t {0.65 0.84 0.97} tree_f {0.65 0.84 0.97} load {0.42 0.50 0.55}
+                  inv_n {0.75 0.84 0.97} inv_p {0.42}}
+            xor2 {load {0.55 0.65 0.84} inv_n {0.65 0.75 0.84 0.97} inv_p {0.42 0.55 0.65}}
+            s2d  {load {0.84 1.00 1.20} inv_n {0.65 0.75 0.84 0.97} inv_p {0.42 0.55 0.65}}
+        }
+        2 {
+            and2 {tree_f {0.55 0.65 0.84} load {0.50 0.65 0.84 1.00} inv_n {0.45 0.56 0.67}
+                  inv_p {0.42}}
+            ao21 {tree_t {0.84 0.97} load {0.55 0.65 0.84 1.00} inv_n {0.42 0.50 0.60}
+                  inv_p {0.42}}
+            xor2 {load {0.84 1.00 1.20} inv_n {0.42 0.45 0.52 0.60} inv_p {0.42 0.50}}
+            s2d  {load {1.00 1.20} inv_n {0.45 0.56 0.67} inv_p {0.42 0.45 0.52}}
+        }
+        4 {
+            and2 {tree_f {0.55 0.65 0.84} load {0.65 0.84 1.00 1.20} inv_n {0.56 0.67 0.80}
+                  inv_p {0.42}}
+            ao21 {tree_t {0.84 0.97} load {0.65 0.84 1.00 1.20} inv_n {0.50 0.60 0.70}
+                  inv_p {0.42}}
+            xor2 {load {0.84 1.00 1.20} inv_n {0.45 0.52 0.60 0.70} inv_p {0.42 0.50}}
+            s2d  {load {1.00 1.20} inv_n {0.56 0.67 0.80} inv_p {0.42 0.52 0.65}}
+        }
     }
     variable keep 4
 }
@@ -43,21 +68,34 @@ proc sweep::write_file {path text} {
     close $channel
 }
 
-# Present widths {role w ...} of a type at drive 1
+# Present widths {role w ...} of a type at the sweep's drive
 proc sweep::present {type} {
+    variable drive
     set text [read_file [file join $::root tcl dcvs sizing.tcl]]
-    if {![regexp "\n        $type \{\n            1 \{(\[^\}\]*)\}" $text -> entry]} {
-        error "sweep: no drive 1 entry for $type in sizing.tcl"
+    if {![regexp "\n        $type \{\n(?:\[^\n\]*\n)*?            $drive \{(\[^\}\]*)\}" $text -> entry]} {
+        error "sweep: no drive $drive entry for $type in sizing.tcl"
     }
     return $entry
+}
+
+proc sweep::cell {type} {
+    variable drive
+    return dcvs_${type}_$drive
+}
+
+proc sweep::table {stage} {
+    variable drive
+    if {$drive == 1} { return [file join $::root char sweep_$stage.txt] }
+    return [file join $::root char sweep_${stage}_$drive.txt]
 }
 
 # Every point of the type's grid, as widths {role w ...} over the present ones
 proc sweep::points {type} {
     variable grids
+    variable drive
     set points [list [present $type]]
     set partial {{}}
-    dict for {role values} [dict get $grids $type] {
+    dict for {role values} [dict get $grids $drive $type] {
         set grown {}
         foreach point $partial {
             foreach value $values { lappend grown [concat $point [list $role $value]] }
@@ -114,7 +152,7 @@ proc sweep::rows {figures keys_of} {
     variable types
     set rows {}
     foreach type $types {
-        set cell dcvs_${type}_1
+        set cell [cell $type]
         set typed {}
         dict for {point keys} [dict get $keys_of $type] {
             set values {}
@@ -165,7 +203,7 @@ proc sweep::schematic {scratch} {
     set netlists {}
     set index 0
     foreach type $types {
-        set cell dcvs_${type}_1
+        set cell [cell $type]
         set cdl [read_file [file join $::root cells $cell.cdl]]
         foreach point [points $type] {
             incr index
@@ -195,7 +233,7 @@ proc sweep::schematic {scratch} {
     }
     puts "sweep: [llength $entries] points in $decks schematic decks"
     set rows [rows [run_decks $scratch] $keys_of]
-    write_table [file join $::root char sweep_schematic.txt] "schematic stage" $rows
+    write_table [table schematic] "schematic stage, drive $sweep::drive" $rows
     return $rows
 }
 
@@ -203,7 +241,8 @@ proc sweep::extracted {scratch} {
     variable types
     variable keep
     set best [dict create]
-    foreach row [read_table [file join $::root char sweep_schematic.txt]] {
+    variable drive
+    foreach row [read_table [table schematic]] {
         set type [lindex $row 0]
         if {[dict exists $best $type] && [llength [dict get $best $type]] >= $keep} continue
         dict lappend best $type [lindex $row 1]
@@ -224,20 +263,20 @@ proc sweep::extracted {scratch} {
         foreach type $types {
             set points [dict get $best $type]
             if {$rank >= [llength $points]} continue
-            char::apply_widths $copy $type 1 [lindex $points $rank]
-            lappend cells dcvs_${type}_1
+            char::apply_widths $copy $type $drive [lindex $points $rank]
+            lappend cells [cell $type]
         }
         exec make -C $copy -j8 cells >& [file join $copy build.log]
         exec sh -c "cd $copy && signoff extract signoff/dcvs.toml $cells" >& [file join $copy extract.log]
         foreach type $types {
             set points [dict get $best $type]
             if {$rank >= [llength $points]} continue
-            set netlist [file join $copy build extracted dcvs_${type}_1.spice]
+            set netlist [file join $copy build extracted [cell $type].spice]
             if {![file exists $netlist]} { error "sweep: no extracted netlist $netlist" }
-            lappend entries($rank) [list dcvs_${type}_1 dcvs_${type}_1 dcvs_${type}_r$rank]
+            lappend entries($rank) [list [cell $type] [cell $type] [cell $type]_r$rank]
             lappend netlists($rank) $netlist
             foreach corner {tt ss} {
-                dict set keys_of $type [lindex $points $rank] $corner [list $corner dcvs_${type}_r$rank]
+                dict set keys_of $type [lindex $points $rank] $corner [list $corner [cell $type]_r$rank]
             }
         }
         foreach corner {tt ss} {
@@ -246,17 +285,18 @@ proc sweep::extracted {scratch} {
         }
     }
     set rows [rows [run_decks $scratch] $keys_of]
-    write_table [file join $::root char sweep_extracted.txt] "extracted stage" $rows
+    write_table [table extracted] "extracted stage, drive $sweep::drive" $rows
     return $rows
 }
 
 # Writes the best extracted point of each type into sizing.tcl and the CDL
 proc sweep::apply {} {
+    variable drive
     set done {}
-    foreach row [read_table [file join $::root char sweep_extracted.txt]] {
+    foreach row [read_table [table extracted]] {
         set type [lindex $row 0]
         if {$type in $done} continue
-        char::apply_widths $::root $type 1 [lindex $row 1]
+        char::apply_widths $::root $type $drive [lindex $row 1]
         lappend done $type
         puts "sweep: $type takes [lindex $row 1] (worst [lindex $row 6] %)"
     }
@@ -267,15 +307,17 @@ proc sweep::apply {} {
 # ============================================================================
 
 set stage [lindex $argv 0]
-if {$stage ni {schematic extracted apply}} {
-    puts stderr "usage: tclsh char/sweep.tcl schematic|extracted|apply"
+set sweep::drive [expr {[llength $argv] > 1 ? [lindex $argv 1] : 1}]
+if {$stage ni {schematic extracted apply} || [llength $argv] > 2
+    || ![dict exists $sweep::grids $sweep::drive]} {
+    puts stderr "usage: tclsh char/sweep.tcl schematic|extracted|apply ?1|2|4?"
     exit 2
 }
 if {$stage eq "apply"} {
     sweep::apply
     exit 0
 }
-set scratch [file join $root build sweep $stage]
+set scratch [file join $root build sweep $stage$sweep::drive]
 file delete -force $scratch
 file mkdir $scratch
 set started [clock seconds]

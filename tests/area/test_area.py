@@ -36,7 +36,9 @@ for folder, what in [("garbled", "an unreadable SIZE"), ("absent", "a missing LE
 
 # the library as built, when it is
 built = os.environ.get("DCVS_BUILD", os.path.join(root, "build"))
-cells = ["dcvs_and2_1", "dcvs_xor2_1", "dcvs_ao21_1", "dcvs_s2d_1", "dcvs_conb_1", "dcvs_tap_1"]
+cells = ["dcvs_and2_1", "dcvs_xor2_1", "dcvs_ao21_1", "dcvs_s2d_1", "dcvs_conb_1", "dcvs_tap_1",
+         "dcvs_and2_2", "dcvs_xor2_2", "dcvs_ao21_2", "dcvs_s2d_2",
+         "dcvs_and2_4", "dcvs_xor2_4", "dcvs_ao21_4", "dcvs_s2d_4"]
 try:
     library = area.rows(cells, os.path.join(built, "lef"), os.path.join(built, "free", "lef"))
     check(all(r[5] >= 1.0 - 1e-9 for r in library), "no free cell is wider than its gridded twin",
