@@ -306,3 +306,19 @@ that covers it and its status in the present build.
        cuts sit, takes the full height of the mcon pad.
      - Sign-off drc of dcvs_xor2_1 and dcvs_s2d_1
      - Fixed.
+   * - Own 6
+     - Folding an output inverter of drive 2 or 4 in place leaves an inner
+       output node between two gate columns. Its li1 must run up its own
+       column or the one beside it, and either lies 0.24 um from a pad or a
+       supply cut's li1, against 0.34 um for two li1 wires of 0.17 um at
+       their 0.17 um spacing (li.1, li.3).
+     - medium
+     - The fingers are added beside the output pin, and their gates join
+       by a poly bar on the pad row under one pad. No gate column beside
+       an inner output node has a pad. Inner output nodes run up in li1
+       on their own column to a channel run, or reach the pin through
+       mcons on the cut rows and met1 along them.
+     - tests/generator/fold.tcl (finger counts, no pad beside an output
+       node's li1 column, refused folds), and sign-off drc, lvs and
+       abutment of the eight cells of drives 2 and 4
+     - Fixed.

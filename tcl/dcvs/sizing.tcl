@@ -8,23 +8,23 @@ namespace eval dcvs {
     variable sizing {
         and2 {
             1 {tree_t 0.84 tree_f 0.55 load 0.50 inv_n 0.84 inv_p 0.42}
-            2 {tree_t 0.84 tree_f 0.55 load 0.65 inv_n 0.56 inv_p 0.42}
-            4 {tree_t 0.84 tree_f 0.55 load 0.84 inv_n 0.67 inv_p 0.42}
+            2 {tree_t 0.84 tree_f 0.55 load 1.00 inv_n 0.97 inv_p 0.42}
+            4 {tree_t 0.84 tree_f 0.55 load 1.20 inv_n 0.97 inv_p 0.42}
         }
         xor2 {
             1 {tree 0.60 load 0.84 inv_n 0.65 inv_p 0.55}
-            2 {tree 0.60 load 0.84 inv_n 0.45 inv_p 0.42}
-            4 {tree 0.60 load 0.84 inv_n 0.52 inv_p 0.44}
+            2 {tree 0.60 load 0.84 inv_n 0.84 inv_p 0.42}
+            4 {tree 0.60 load 0.84 inv_n 0.97 inv_p 0.42}
         }
         ao21 {
             1 {tree_t 0.84 tree_f 0.97 load 0.55 inv_n 0.75 inv_p 0.42}
-            2 {tree_t 0.84 tree_f 0.97 load 0.65 inv_n 0.50 inv_p 0.42}
-            4 {tree_t 0.84 tree_f 0.97 load 0.84 inv_n 0.60 inv_p 0.42}
+            2 {tree_t 0.84 tree_f 0.97 load 1.00 inv_n 0.75 inv_p 0.42}
+            4 {tree_t 0.84 tree_f 0.97 load 1.00 inv_n 0.80 inv_p 0.42}
         }
         s2d {
             1 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.20 inv_n 0.84 inv_p 0.65}
-            2 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.20 inv_n 0.56 inv_p 0.45}
-            4 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.20 inv_n 0.67 inv_p 0.52}
+            2 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.20 inv_n 0.97 inv_p 0.42}
+            4 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.25 inv_n 0.97 inv_p 0.42}
         }
         conb {
             1 {tie_n 0.42 tie_p 0.42}

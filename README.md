@@ -79,6 +79,14 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 | dcvs_xor2_1 | Q = A ^ B                 | 16    | 7.68       | 25.57      | xor2_1 (8.76)         |
 | dcvs_ao21_1 | Q = (A1 & A2) \| B1       | 12    | 5.76       | 19.18      | a21o_1 (7.51)         |
 | dcvs_s2d_1  | Q = A, Q_N = !A           | 11    | 5.28       | 17.58      | none                  |
+| dcvs_and2_2 | Q = A & B                 | 14    | 6.72       | 22.38      | and2_2 (7.51)         |
+| dcvs_xor2_2 | Q = A ^ B                 | 20    | 9.60       | 31.97      | xor2_2 (16.27)        |
+| dcvs_ao21_2 | Q = (A1 & A2) \| B1       | 16    | 7.68       | 25.57      | a21o_2 (8.76)         |
+| dcvs_s2d_2  | Q = A, Q_N = !A           | 15    | 7.20       | 23.98      | none                  |
+| dcvs_and2_4 | Q = A & B                 | 18    | 8.64       | 28.77      | and2_4 (8.76)         |
+| dcvs_xor2_4 | Q = A ^ B                 | 24    | 11.52      | 38.36      | xor2_4 (27.53)        |
+| dcvs_ao21_4 | Q = (A1 & A2) \| B1       | 20    | 9.60       | 31.97      | a21o_4 (15.01)        |
+| dcvs_s2d_4  | Q = A, Q_N = !A           | 19    | 9.12       | 30.37      | none                  |
 | dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       | conb_1 (3.75)         |
 | dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
 | dcvs_fill_1, _2, _4 | filler            | 1, 2, 4 | 0.48 to 1.92 | 1.60 to 6.39 | fill_1 to fill_4 |
@@ -91,6 +99,15 @@ dcvs_s2d_1, two in dcvs_xor2_1 and none in the others (`doc/grid_study.rst`). dc
 site over the 15 sites planned for it, and the pending list gives the
 reason.
 
+Drives 2 and 4 keep the drive 1 plan and fold each output inverter into 3
+and 5 fingers that share their diffusion, added beside the output pin
+(`dcvs::fold` in `tcl/dcvs/topology.tcl`), so each costs 2 and 4 sites a
+side. The fingers' gates join by a poly bar on the pad row under one pad,
+because a pad beside an inner output node would leave no room for its li1.
+Inner output nodes reach the pin either in li1 on their own column and a
+channel run, or through mcons on the cut rows and met1 along them. The
+sizing sweep sets the fingers' width and the loads of each drive.
+
 The row template and its rules are in `doc/template.rst`, and the findings of
 the design review with the tests that cover them are in
 `doc/design_review.rst`.
@@ -99,7 +116,8 @@ the design review with the tests that cover them are in
 
 `make` also characterises the cells with devices at two corners, from the
 netlists that `signoff extract` writes. The characteriser in `char/` runs one
-ngspice session with one thread for each corner, and both run side by side.
+ngspice session with one thread for each drive at each corner, and all six
+run side by side.
 
 | Corner | Process | VDD    | Temperature | Liberty file |
 |--------|---------|--------|-------------|--------------|
@@ -118,7 +136,9 @@ The balance bench `benches/balance.sp`, written by `char/write_bench.tcl`,
 gives sign-off the skew and rise/fall mismatch of every cell at the standard
 point. The widths come from the sizing sweep `char/sweep.tcl`, whose last
 stage builds, extracts and measures its best points, and whose tables are
-`char/sweep_schematic.txt` and `char/sweep_extracted.txt`. `make compare`
+`char/sweep_schematic.txt` and `char/sweep_extracted.txt` for drive 1 and
+`char/sweep_<stage>_2.txt` and `char/sweep_<stage>_4.txt` for drives 2 and
+4 (`tclsh char/sweep.tcl STAGE DRIVE`). `make compare`
 runs the central cells and their nearest kit cells through the bench's
 standard point outside CI, and writes `doc/compare.rst` and the datasheets
 in `doc/cells/`.
@@ -127,9 +147,9 @@ in `doc/cells/`.
 
 `make route` places and routes a dual-rail 4-bit ripple adder of the
 central cells with OpenROAD-flow-scripts and the platform in
-`block/platform/`. `block/adder.tcl` writes its netlist from drive 1 of
-every central cell (single-rail inputs through dcvs_s2d_1, the carry-in
-tied by dcvs_conb_1, dual-rail sum and carry-out), and refuses one that
+`block/platform/`. `block/adder.tcl` writes its netlist from drives 1, 2
+and 4 of every central cell (single-rail inputs through dcvs_s2d, the
+carry-in tied by dcvs_conb_1, dual-rail sum and carry-out), and refuses one that
 leaves out a listed row cell. The flow adds dcvs_tap_1 every 14 um and the
 fillers, keeps every written instance, and puts its met1 tracks on the
 0.37 um rows of the contact grid. Sign-off judges the routed block as
