@@ -187,7 +187,14 @@ that covers it and its status in the present build.
        (char/sweep_extracted.txt). Extraction added 5 to 20 points. Skew is
        within its limit at both corners for dcvs_xor2_1 and dcvs_s2d_1, and
        the skew fault is built on dcvs_xor2_1. The other figures are pending
-       with their measured values.
+       with their measured values. The sweeps of drives 2 and 4
+       (char/sweep_extracted_2.txt and char/sweep_extracted_4.txt) give
+       skew within its limit at both corners for dcvs_s2d_2, dcvs_s2d_4 and
+       dcvs_and2_4, and end with the fingers at the 0.97 um limit of one
+       nfet finger in most cells. On the schematic a load of 0.92 um was
+       best for dcvs_xor2 at both drives; extracted at ss it no longer
+       switched cleanly (rise/fall mismatch over 200 %), which only the
+       extracted stage showed.
    * - 12
      - Free cells with their cuts on the 0.37 um rows make the y histogram
        pick 0.37 um by construction, and if the study ranked (0.24, 0.555)
