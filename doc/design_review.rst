@@ -88,11 +88,11 @@ that covers it and its status in the present build.
      - The stand-in block uses all central cells in all three drives, and
        its writer refuses a netlist missing a listed row cell.
      - Sign-off routed check, and a writer test with one cell missing
-     - Partly built. block/adder.tcl refuses a netlist that leaves out a
-       listed row cell (tests/block/test_block.sh with dcvs_maj3_1), and the
-       routed adder passes sign-off's routed check. Drives 2 and 4 are not
-       drawn yet, so the block holds drive 1 of every central cell; they
-       are listed in the sign-off pending list.
+     - Built. block/adder.tcl refuses a netlist that leaves out a listed
+       row cell (tests/block/test_block.sh with dcvs_maj3_1). The adder
+       holds drives 1, 2 and 4 of every central cell, keeps all 25
+       written instances through the flow, passes the 256-pair simulation
+       and sign-off's routed check (build of commit 609c0e2).
    * - 6
      - With y0 = 0.185 um no grid row lies near the rail centre where a
        rail mcon must sit, and with met1 tracks offset by 0.185 um the
@@ -104,10 +104,10 @@ that covers it and its status in the present build.
      - Sign-off abutment, and the grid audit of the routed block
      - y0 = 0 and the rail mcons are built, sign-off abutment passes, and
        the grid audit passes on every gridded cell (``make audit``) and on
-       the 1,700 contacts of the cells in the routed adder
-       (``make audit-routed``). The flow's met1 tracks lie on the 0.37 um
-       rows, yet 3 of the router's 131 mcons sit 0.08 um off a row; they
-       are listed in the sign-off pending list.
+       the 2,406 contacts of the cells in the routed adder of drives 1, 2
+       and 4 (``make audit-routed``). The flow's met1 tracks lie on the
+       0.37 um rows, yet 7 of the router's 108 mcons sit 0.08 um off a
+       row; they are listed in the sign-off pending list.
    * - 7
      - At t = 0.05 two diagonal mcons offset toward each other are
        0.169 um apart, under ct.2 (0.19 um), and at t = 0.5 every point is
@@ -194,7 +194,12 @@ that covers it and its status in the present build.
        nfet finger in most cells. On the schematic a load of 0.92 um was
        best for dcvs_xor2 at both drives; extracted at ss it no longer
        switched cleanly (rise/fall mismatch over 200 %), which only the
-       extracted stage showed.
+       extracted stage showed. The sweep's figures and sign-off's bench
+       differ by up to 1.8 points: dcvs_and2_2's rise/fall mismatch at ss
+       is 16.5 % in the sweep and 14.7 % in sign-off (build of commit
+       609c0e2), with delays within 3 ps of each other. The sweep reads
+       the kit's combined models with reltol 1e-4, sign-off its own model
+       set; which of the two makes the difference was not run down.
    * - 12
      - Free cells with their cuts on the 0.37 um rows make the y histogram
        pick 0.37 um by construction, and if the study ranked (0.24, 0.555)
@@ -328,4 +333,19 @@ that covers it and its status in the present build.
      - tests/generator/fold.tcl (finger counts, no pad beside an output
        node's li1 column, refused folds), and sign-off drc, lvs and
        abutment of the eight cells of drives 2 and 4
+     - Fixed.
+   * - Own 7
+     - In the free build a node of a wide device holds several cuts, and
+       where the plan's path of the same net leaves the node along its cut
+       row for the next column and turns there, the free placement put
+       the two li1 shapes 0.01 um apart, since it keeps no space between
+       li1 of one net (li.3). It showed once the sweep widened the output
+       fingers of dcvs_xor2_2 and dcvs_xor2_4 to 0.84 and 0.97 um, in the
+       free sign-off of the CI run of commit 609c0e2.
+     - medium
+     - The free build fills li1 between such a node and the turn of the
+       path, as far as the node's cuts reach in the turn's direction.
+     - tests/generator/free.tcl (dcvs_xor2_2 and dcvs_and2_2 free, no li1
+       finding of Magic's DRC; the case fails with the fill left out), and
+       the free library's sign-off drc and abutment
      - Fixed.

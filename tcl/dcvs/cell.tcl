@@ -156,10 +156,12 @@ proc dcvs::draw_plan {type drive gridded} {
     }
 
     # node diffusion, cuts and their li1
+    set node_cuts [dict create]
     foreach strip $strips {
         lassign $strip kind col0 sequence extents cut_y
         foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}]] {
             lassign $node column net x cuts
+            dict set node_cuts $kind,$column [list $net $cuts]
             li_contact $x $cut_y
             set half [expr {$dcvs::li_width / 2.0}]
             foreach cy $cuts {
@@ -219,6 +221,9 @@ proc dcvs::draw_plan {type drive gridded} {
     foreach {net points} [dict get $plan li] {
         path_um locali $dcvs::li_width [points_um $points] \
             [list [dict get $levels ncut] [dict get $levels pcut]]
+        if {!$gridded} {
+            free_li_fill $net $points $node_cuts
+        }
     }
     foreach {net points} [dict get $plan m1] {
         path_um metal1 $dcvs::m1_width [points_um $points] \
@@ -260,6 +265,47 @@ proc dcvs::draw_plan {type drive gridded} {
         incr index
     }
     return [list $width $devices]
+}
+
+# A free node may hold several cuts, and their li1 then runs beside a path
+# of the same net that leaves the node along its cut row for the next column
+# and turns there. The placement keeps no space between li1 of one net, so
+# the gap between the two is filled as far as the cuts reach in the
+# direction of the turn.
+proc dcvs::free_li_fill {net points node_cuts} {
+    variable levels
+    set half [expr {$dcvs::li_width / 2.0}]
+    set reach [expr {$dcvs::cut / 2.0 + $dcvs::li_end}]
+    set count [expr {[llength $points] / 2}]
+    for {set i 0} {$i + 1 < $count} {incr i} {
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] c1 l1 c2 l2
+        if {$l1 ne $l2 || $l1 ni {ncut pcut} || $c1 == $c2} continue
+        set kind [expr {$l1 eq "ncut" ? "n" : "p"}]
+        # the node at one end, and the turn at the other end's column
+        foreach {node other turn} [list $c1 $c2 [expr {$i + 2}] $c2 $c1 [expr {$i - 1}]] {
+            if {![dict exists $node_cuts $kind,$node] || $turn < 0 || $turn >= $count} continue
+            lassign [dict get $node_cuts $kind,$node] node_net cuts
+            if {$node_net ne $net} continue
+            lassign [lrange $points [expr {2 * $turn}] [expr {2 * $turn + 1}]] c3 l3
+            if {$c3 != $other} continue
+            set y [level $l1]
+            set y3 [level $l3]
+            if {$y3 > $y} {
+                set far [expr {min([tcl::mathfunc::max {*}$cuts] + $reach, $y3)}]
+                if {$far <= $y + $reach} continue
+                set lo $y
+                set hi $far
+            } else {
+                set far [expr {max([tcl::mathfunc::min {*}$cuts] - $reach, $y3)}]
+                if {$far >= $y - $reach} continue
+                set lo $far
+                set hi $y
+            }
+            set x1 [dcvs::grid::x $node]
+            set x2 [dcvs::grid::x $other]
+            paint_um locali [expr {min($x1, $x2) - $half}] $lo [expr {max($x1, $x2) + $half}] $hi
+        }
+    }
 }
 
 proc dcvs::draw_supply_port {name index class width} {

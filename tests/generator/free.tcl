@@ -10,18 +10,18 @@ set dcvs::levels [dcvs::row_levels]
 
 # Builds a free cell with its columns as placed, or one column moved, and
 # returns {columns width devices}
-proc build_free {type {moved ""} {shift 0.0}} {
+proc build_free {type {moved ""} {shift 0.0} {drive 1}} {
     harness::fresh_cell free_$type
     dcvs::grid::set_grid 0.24 0.37 0.05
     set dcvs::levels [dcvs::row_levels]
-    lassign [dcvs::place::columns $type 1] columns width
+    lassign [dcvs::place::columns $type $drive] columns width
     if {$moved ne ""} {
         dict set columns $moved [expr {[dict get $columns $moved] + $shift}]
     }
     # draw_plan places the columns itself, so the moved ones are handed in
     # through the placement it calls
     set ::test_columns [list $columns $width]
-    set made [dcvs::draw_plan $type 1 0]
+    set made [dcvs::draw_plan $type $drive 0]
     return [list $columns $width [lindex $made 1]]
 }
 
@@ -118,6 +118,20 @@ foreach type {and2 xor2 ao21 s2d conb} {
     } else {
         harness::report [expr {$total > 0}] "dcvs_${type}_1 free licons leave the 0.37 um rows" "$on_rows of $total on a row"
     }
+}
+
+# ============================================================================
+# Nodes of several cuts beside a path of their net
+# ============================================================================
+
+# The output node of dcvs_xor2_2 holds two cuts in the free build, and its
+# pin path leaves it along the cut row for the next column. Without the
+# fill between them, li1 of one net stood 0.01 um apart there (li.3).
+foreach type {xor2 and2} {
+    build_free $type "" 0.0 2
+    set li [lsearch -all -inline [drc_findings] "*Local interconnect*"]
+    harness::report [expr {[llength $li] == 0}] "dcvs_${type}_2 free has no li1 finding of Magic's DRC" \
+        [lindex $li 0]
 }
 
 set ::test_columns ""

@@ -125,7 +125,7 @@ run side by side.
 | ss     | ss      | 1.60 V | 100 C       | `lib/oscascodegrid__ss_100C_1v60.lib` |
 
 Each table has five input transitions (0.02 to 1.0 ns, 20 % to 80 %) by
-five loads (1 to 50 fF). An input event moves both rails of the pair, so
+five loads (1 to 50 fF), one range for all three drives. An input event moves both rails of the pair, so
 the arcs from A and from A_N have the same tables with opposite senses, and
 each event's internal energy is shared between Q and Q_N. A power tool that
 sees both rails of a pair switch counts the event's energy once for each
@@ -153,7 +153,10 @@ carry-in tied by dcvs_conb_1, dual-rail sum and carry-out), and refuses one that
 leaves out a listed row cell. The flow adds dcvs_tap_1 every 14 um and the
 fillers, keeps every written instance, and puts its met1 tracks on the
 0.37 um rows of the contact grid. Sign-off judges the routed block as
-`[routed]`.
+`[routed]`. In the build of commit 609c0e2 OpenSTA's worst path through
+the written block was 2.08 ns at tt and 4.91 ns at ss, and 7 of the
+router's 108 mcons sat 0.08 um off a grid row (listed in
+`signoff/pending`).
 
 | Target              | Does |
 |---------------------|------|
