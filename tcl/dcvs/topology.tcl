@@ -210,15 +210,16 @@ proc dcvs::plan {type {drive 1}} {
 # An output inverter sits at a cell edge as node out, gate g, node supply,
 # with its output pin column just outside the node. A fold adds delta
 # columns of fingers on the pin side: g supply g out, repeated, so that out
-# stays the outermost node and every finger shares its diffusion. A gate
-# column beside an inner output node carries no pad, so the fingers' gates
-# join by a poly bar on the pad row and one pad serves them all. The inner
+# stays the outermost node and every finger shares its diffusion. The
+# fingers' gates join by a poly bar on the pad row under one pad. The inner
 # output nodes join the pin in one of two ways:
-#   li   the pad moves to the outermost gate column and every inner output
-#        node runs up in li1 on its own column to a channel run to the pin;
-#        the net to the pad must reach it in met1 from the pad's own column.
-#   m1   the pad stays beside the drive 1 output node, and every inner output
-#        node joins the pin by mcons on the cut rows and met1 along them.
+#   li   every inner output node runs up in li1 on its own column to a
+#        channel run to the pin, so no gate column beside one may hold a
+#        pad: the pad keeps its column, now the outermost gate column, and
+#        the net to the pad must reach it in met1 from that column.
+#   m1   the pad keeps its place beside the drive 1 output node, and every
+#        inner output node, with li1 over its cut only, joins the pin
+#        through mcons on the cut rows and met1 along them.
 
 # Column map of a fold: every column of the drive 1 plan to its new column.
 proc dcvs::fold_map {side pin join delta column} {
@@ -322,15 +323,11 @@ proc dcvs::fold {plan net side pin join delta} {
     }
     dict set plan pins $pins
 
-    # the poly bar over the fingers' gate columns and the pad's
-    if {$side eq "left"} {
-        set first [expr {$pin + 2}]
-    } else {
-        set first $pad
-    }
+    # the poly bar over the fingers' gate columns and the pad's, which span
+    # delta columns from the pad's column of the drive 1 plan
     set bar_pad [{*}$map $pad]
-    dict lappend plan poly $gate [list $first pad [expr {$first + $delta}] pad]
-    for {set column $first} {$column <= $first + $delta} {incr column 2} {
+    dict lappend plan poly $gate [list $pad pad [expr {$pad + $delta}] pad]
+    for {set column $pad} {$column <= $pad + $delta} {incr column 2} {
         if {$column != $bar_pad} {
             dict lappend plan poly $gate [list $column ncut $column pcut]
         }
