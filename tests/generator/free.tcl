@@ -11,7 +11,9 @@ set dcvs::levels [dcvs::row_levels]
 # Builds a free cell with its columns as placed, or one column moved, and
 # returns {columns width devices}
 proc build_free {type {moved ""} {shift 0.0} {drive 1}} {
-    harness::fresh_cell free_$type
+    # drives 2 and 4 under names of their own: a cell written to GDS is
+    # never deleted and drawn again (see the note at their cases)
+    harness::fresh_cell [expr {$drive == 1 ? "free_$type" : "free${drive}_$type"}]
     dcvs::grid::set_grid 0.24 0.37 0.05
     set dcvs::levels [dcvs::row_levels]
     lassign [dcvs::place::columns $type $drive] columns width
@@ -127,6 +129,10 @@ foreach type {and2 xor2 ao21 s2d conb} {
 # The output node of dcvs_xor2_2 holds two cuts in the free build, and its
 # pin path leaves it along the cut row for the next column. Without the
 # fill between them, li1 of one net stood 0.01 um apart there (li.3).
+# When these cases drew into free_xor2 and free_and2 again, after the cut
+# row cases had written them to GDS, Magic stopped with a segmentation
+# fault once in a two-core CI run (commit a996ea0), and not in seven runs
+# here; the cases now draw into cells of their own.
 foreach type {xor2 and2} {
     build_free $type "" 0.0 2
     set li [lsearch -all -inline [drc_findings] "*Local interconnect*"]
