@@ -60,9 +60,11 @@ that covers it and its status in the present build.
        CI budget
      - Built differently: each of the 25 table points is one transient
        that carries every event of every cell, both edges included, so all
-       side states get full tables. The four logic cells take 2 to 4 min a
-       corner (CI budget). Scaled to the 32 cells of the first release this
-       exceeds the budget, which is listed in the sign-off pending list.
+       side states get full tables. The twelve logic cells of drives 1, 2
+       and 4 take 6 to 9 min a corner on eight cores and about 21 min on
+       two, one session a drive (CI budget, commits 609c0e2 and a996ea0).
+       Scaled to the 162 events of the first release this exceeds the
+       budget, which is listed in the sign-off pending list.
    * - 3
      - On two cores the steps other than characterisation take 52 to
        78 min, against 60 min for the whole run.
@@ -70,8 +72,9 @@ that covers it and its status in the present build.
      - The 2-core column binds at 50 min, and kit comparisons run outside
        CI (``make compare``).
      - A CI run restricted to two cores, recorded in the CI budget
-     - The two-core run of commit 6a1870b took 42 s, recorded in the CI
-       budget. Characterisation and the block are not in it yet.
+     - The two-core run of commit a996ea0 took 29 min with the
+       characterisation of drives 1, 2 and 4 and the routed block,
+       recorded in the CI budget.
    * - 4
      - A gencell nfet requested at 0.36 um is drawn 0.42 um wide and fails
        LVS against a 0.36 um schematic.
