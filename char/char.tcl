@@ -344,13 +344,17 @@ proc char::run {corner out} {
     set started [clock milliseconds]
     char::ngspice_all [dict keys $decks]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set results [dict create]
+    dict for {deck tags} $decks {
+        set values [read_log [file rootname $deck].log]
+        foreach {name tag} $tags {
+            dict set results $name [cell_results $corner $name $tag $values]
+        }
+    }
+    # the Liberty file keeps the order of the cell descriptions
     set cells [dict create]
     foreach name $logic_cells {
-        dict for {deck tags} $decks {
-            if {![dict exists $tags $name]} continue
-            set values [read_log [file rootname $deck].log]
-            dict set cells $name [cell_results $corner $name [dict get $tags $name] $values]
-        }
+        dict set cells $name [dict get $results $name]
     }
     set path [file join $out [dict get $corners $corner lib].lib]
     write_liberty $path $corner $cells

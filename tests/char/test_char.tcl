@@ -71,6 +71,44 @@ foreach {name pattern} {garbled "unparsed value" truncated "ends before the run 
 }
 
 # ============================================================================
+# Sessions side by side
+# ============================================================================
+
+# Two small decks in one folder run together and each leaves its own log;
+# a deck that ngspice cannot read leaves a log that the reader refuses.
+set side [file join $scratch side]
+file mkdir $side
+foreach {name text} {
+    one  "* divider one\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho \"vb = \$&v(b)\"\necho \"char: done\"\nquit\n.endc\n.end"
+    two  "* divider two\nV1 a 0 1\nR1 a b 3k\nR2 b 0 1k\n.control\nop\necho \"vb = \$&v(b)\"\necho \"char: done\"\nquit\n.endc\n.end"
+    bad  "* garbled\nV1 a 0 1\nR1 a b\n.control\nop\nquit\n.endc\n.end"
+} {
+    set channel [open [file join $side $name.sp] w]
+    puts $channel [subst -nocommands -novariables $text]
+    close $channel
+}
+char::ngspice_all [lmap name {one two bad} { file join $side $name.sp }]
+set got {}
+foreach name {one two} {
+    if {[catch {dict get [char::read_log [file join $side $name.log]] vb} value]} { set value none }
+    lappend got $value
+}
+report [expr {[string is double -strict [lindex $got 0]] && abs([lindex $got 0] - 0.5) < 1e-6
+              && [string is double -strict [lindex $got 1]] && abs([lindex $got 1] - 0.25) < 1e-6}] \
+    "two sessions side by side each write their own log" "vb = [join $got { and }]"
+if {[catch {char::read_log [file join $side bad.log]} message]} {
+    report 1 "a session of a garbled deck is refused" $message
+} else {
+    report 0 "a session of a garbled deck is refused" "read without error"
+}
+file mkdir [file join $side other]
+if {[catch {char::ngspice_all [list [file join $side one.sp] [file join $side other one.sp]]} message]} {
+    report [string match "*share a folder*" $message] "decks in two folders refused" $message
+} else {
+    report 0 "decks in two folders refused" "ran"
+}
+
+# ============================================================================
 # Worst and slowest picks, values in both orders
 # ============================================================================
 
