@@ -94,8 +94,11 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 Neighbouring devices of a row share their source or drain diffusion, and
 every input pad and output pin sits on a pin column. The free build
 (`-grid off`) places the same plan's columns by the design rules, and
-`make area` prints both widths; the contact grid costs one site in
-dcvs_s2d_1, two in dcvs_xor2_1 and none in the others (`doc/grid_study.rst`). dcvs_xor2_1 is one
+`make area` prints both widths; at drive 1 the contact grid costs one site
+in dcvs_s2d_1, two in dcvs_xor2_1 and none in the others
+(`doc/grid_study.rst`), and at drives 2 and 4 one site in dcvs_and2 and
+dcvs_ao21 and two in dcvs_xor2 and dcvs_s2d (free sign-off figures of the
+two-core CI run of commit a996ea0). dcvs_xor2_1 is one
 site over the 15 sites planned for it, and the pending list gives the
 reason.
 
