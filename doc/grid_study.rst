@@ -16,8 +16,12 @@ Area of the two builds
 Every cell is built twice from one symbolic plan: on the default grid
 (Px = 0.24 um, Py = 0.37 um) and free (``-grid off``), with its columns
 placed by the design rules. The widths and areas below are from ``make
-area`` on commit 5737bb7, which reads the LEF of both builds. The ratio is
-the gridded area over the free one.
+area`` on commit 5737bb7 for drive 1, and on a build of the sizing of
+commit 609c0e2 with the free build of commit a996ea0 for drives 2 and 4;
+it reads the LEF of both builds. The ratio is the gridded area over the
+free one. At drives 2 and 4 the free build packs the folded fingers
+tighter than the 0.48 um of the grid's gate pitch, so even dcvs_and2 and
+dcvs_ao21 lose a site to the grid there.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +69,54 @@ the gridded area over the free one.
      - 3.20
      - 3.20
      - 1.000
+   * - dcvs_and2_2
+     - 14
+     - 13
+     - 22.38
+     - 20.78
+     - 1.077
+   * - dcvs_xor2_2
+     - 20
+     - 18
+     - 31.97
+     - 28.77
+     - 1.111
+   * - dcvs_ao21_2
+     - 16
+     - 15
+     - 25.57
+     - 23.98
+     - 1.067
+   * - dcvs_s2d_2
+     - 15
+     - 13
+     - 23.98
+     - 20.78
+     - 1.154
+   * - dcvs_and2_4
+     - 18
+     - 17
+     - 28.77
+     - 27.17
+     - 1.059
+   * - dcvs_xor2_4
+     - 24
+     - 22
+     - 38.36
+     - 35.16
+     - 1.091
+   * - dcvs_ao21_4
+     - 20
+     - 19
+     - 31.97
+     - 30.37
+     - 1.053
+   * - dcvs_s2d_4
+     - 19
+     - 17
+     - 30.37
+     - 27.17
+     - 1.118
 
 The grid costs one site in dcvs_s2d_1 and two in dcvs_xor2_1 and nothing in
 the other cells. Where every gate has a pad on row 4, as in dcvs_and2_1 and
