@@ -19,9 +19,10 @@ placed by the design rules. The widths and areas below are from ``make
 area`` on commit 5737bb7 for drive 1, and on a build of the sizing of
 commit 609c0e2 with the free build of commit a996ea0 for drives 2 and 4;
 it reads the LEF of both builds. The ratio is the gridded area over the
-free one. At drives 2 and 4 the free build packs the folded fingers
-tighter than the 0.48 um of the grid's gate pitch, so even dcvs_and2 and
-dcvs_ao21 lose a site to the grid there.
+free one. At drives 2 and 4 the folded fingers carry no pads of their own,
+and the free build places their gates 0.44 to 0.475 um apart (free
+dcvs_and2_2, read from its GDS) against the grid's 0.48 um, so dcvs_and2
+and dcvs_ao21 too lose a site to the grid there.
 
 .. list-table::
    :header-rows: 1
