@@ -134,8 +134,10 @@ that covers it and its status in the present build.
      - The contact faults damage the built GDS, and the skew patch edits
        sizing.tcl and the schematic together.
      - Sign-off faults check, each fault caught by the check it names
-     - Fixed. The A1/B1 swap of dcvs_ao21 and the cut inner node of the
-       dcvs_xor2 T tree are caught by lvs; tests/faults/move_contact.py
+     - Fixed. The A1/B1 swap of dcvs_ao21, the cut inner node of the
+       dcvs_xor2 T tree (its met1 wire removed) and the cut inner node of
+       the dcvs_and2 T tree (0.27 um of its shared diffusion erased) are
+       caught by lvs; tests/faults/move_contact.py
        moves one licon of dcvs_and2_1 0.015 um in x, 0.020 um in y, or
        onto the point beside another, and ``make audit`` catches each; the
        load of dcvs_xor2_1 narrowed to 0.83 um in sizing.tcl and the
