@@ -81,7 +81,7 @@ Every event is simulated at all 25 table points, and each table point is
 one transient that carries every cell of its session, so a session grows
 with the events it carries. The 162 events of the first release would take
 about 2.25 times as long. From the two-core run of commit a996ea0, where
-both corners ended after 21 min, that is about 47 min, over the 18 min of
-the plan. This does not pass the budget, and it is listed in the sign-off
+the two corners ended after 21 and 19 min, that is about 47 min, over the
+18 min of the plan. This does not pass the budget, and it is listed in the sign-off
 pending list. Taking the full table for the slowest side state alone, as
 the plan has it, cuts the events at 24 of the 25 table points.
