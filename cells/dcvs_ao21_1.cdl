@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 .SUBCKT dcvs_ao21_1 A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR Q Q_N
 * tree T: Q = (A1 & A2) | B1 pulls x_n low
-XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * tree F
 XF1 m_n A1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XF2 m_n A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15

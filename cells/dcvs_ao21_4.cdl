@@ -3,32 +3,32 @@
 * ----------------------------------------------------------------------------
 .SUBCKT dcvs_ao21_4 A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR Q Q_N
 * tree T: Q = (A1 & A2) | B1 pulls x_n low
-XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * tree F
 XF1 m_n A1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XF2 m_n A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XF3 x B1_N m_n VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 * cross-coupled loads
-XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.20 l=0.15
+XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.20 l=0.15
 * output inverters, 5 fingers each
-XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
+XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQ4 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQ5 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
-XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
+XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -17,9 +17,9 @@ namespace eval dcvs {
             4 {tree 0.60 load 0.84 inv_n 0.97 inv_p 0.42}
         }
         ao21 {
-            1 {tree_t 0.84 tree_f 0.97 load 0.55 inv_n 0.75 inv_p 0.42}
-            2 {tree_t 0.84 tree_f 0.97 load 1.00 inv_n 0.75 inv_p 0.42}
-            4 {tree_t 0.84 tree_f 0.97 load 1.00 inv_n 0.80 inv_p 0.42}
+            1 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 0.55 inv_n 0.75 inv_p 0.42}
+            2 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.00 inv_n 0.84 inv_p 0.42}
+            4 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.20 inv_n 0.97 inv_p 0.42}
         }
         s2d {
             1 {in_tree 0.60 in_p 0.65 tree 0.60 load 1.20 inv_n 0.84 inv_p 0.65}

@@ -76,7 +76,7 @@ namespace eval dcvs {
             ports {A1 input A1_N input A2 input A2_N input B1 input B1_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
                 {n 2  {inv_n tree_f tree_f}               {Q x_n VGND A1_N m_n B1_N x}}
-                {n 12 {tree_f tree_t tree_t tree_t inv_n} {m_n A2_N VGND A2 m A1 x_n B1 VGND x Q_N}}
+                {n 12 {tree_f tree_t tree_t tree_b inv_n} {m_n A2_N VGND A2 m A1 x_n B1 VGND x Q_N}}
                 {p 2  inv_p                               {Q x_n VPWR}}
                 {p 8  load                                {x_n x VPWR x_n x}}
                 {p 20 inv_p                               {VPWR x Q_N}}
