@@ -205,6 +205,12 @@ that covers it and its status in the present build.
        609c0e2), with delays within 3 ps of each other. The sweep reads
        the kit's combined models with reltol 1e-4, sign-off its own model
        set; which of the two makes the difference was not run down.
+       Since commit 27b48bd the B1 device of dcvs_ao21 has a width of its
+       own (0.65 um against 0.97 um for the A1-A2 series pair), which took
+       the cell's worst figure in sign-off's bench from 34.0 to 25.2 % at
+       drive 1, from 48.6 to 29.7 % at drive 2 and from 54.0 to 33.8 % at
+       drive 4 (builds of commits 609c0e2 and 27b48bd); its rows stay
+       pending.
    * - 12
      - Free cells with their cuts on the 0.37 um rows make the y histogram
        pick 0.37 um by construction, and if the study ranked (0.24, 0.555)
