@@ -19,7 +19,7 @@ VDD), complement rails switching at the same instant, and 5 fF on every
 output. Both sides are netlists from ``signoff extract``. Delays are the
 slowest over the sensitising events, and the energy is the supply energy
 per event with the load's charge, averaged over the events. The figures
-below are from ``make compare`` on commit ef18b71. Kit areas are at the kit's 2.72 um row height.
+below are from ``make compare`` on commit 8811865. Kit areas are at the kit's 2.72 um row height.
 
 Corner tt (1.80 V, 25 C)
 ========================
@@ -66,11 +66,11 @@ The figures at tt are listed below.
      - 19.0
    * - dcvs_ao21_1
      - 19.18
-     - 184.9
-     - 230.7
-     - 22.1
-     - 30.8
-     - 56.1
+     - 171.6
+     - 217.2
+     - 23.6
+     - 24.8
+     - 56.5
    * - sky130_fd_sc_hd__a21o_1
      - 7.51
      - 136.4
@@ -131,11 +131,11 @@ The figures at ss are listed below.
      - 15.5
    * - dcvs_ao21_1
      - 19.18
-     - 292.0
-     - 359.2
-     - 21.2
-     - 33.2
-     - 46.3
+     - 264.1
+     - 331.1
+     - 22.8
+     - 24.2
+     - 46.6
    * - sky130_fd_sc_hd__a21o_1
      - 7.51
      - 207.4

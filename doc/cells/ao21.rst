@@ -64,7 +64,7 @@ The ports are listed below.
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit ef18b71, at the standard point of the balance
+The figures below are from ``make compare`` on commit 8811865, at the standard point of the balance
 bench (0.1 ns input ramp, 5 fF per output), on the extracted netlist.
 The kit cell sky130_fd_sc_hd__a21o_1 is given beside it at the same point.
 
@@ -77,33 +77,33 @@ The kit cell sky130_fd_sc_hd__a21o_1 is given beside it at the same point.
      - sky130_fd_sc_hd__a21o_1 tt
      - sky130_fd_sc_hd__a21o_1 ss
    * - tpLH, slowest (ps)
-     - 184.9
-     - 292.0
+     - 171.6
+     - 264.1
      - 136.4
      - 207.4
    * - tpHL, slowest (ps)
-     - 230.7
-     - 359.2
+     - 217.2
+     - 331.1
      - 199.4
      - 291.7
    * - Q to Q_N skew (%)
-     - 22.1
-     - 21.2
+     - 23.6
+     - 22.8
      - none
      - none
    * - Q to Q_N skew (ps)
-     - 45.9
-     - 67.2
+     - 45.6
+     - 66.9
      - none
      - none
    * - Rise/fall mismatch (%)
-     - 30.8
-     - 33.2
+     - 24.8
+     - 24.2
      - 48.8
      - 52.3
    * - Energy per event (fJ)
-     - 56.1
-     - 46.3
+     - 56.5
+     - 46.6
      - 20.6
      - 16.6
 
