@@ -52,14 +52,15 @@ namespace eval char {
     }
 }
 
-# Drives 2 and 4 switch as drive 1 does; only their drive differs.
+# Drives 2 and 4 of every cell above switch as drive 1 does; only their
+# drive differs.
 namespace eval char {
-    foreach type {and2 xor2 ao21 s2d} {
+    foreach name [dict keys $cells] {
         foreach drive {2 4} {
-            dict set cells dcvs_${type}_$drive [dict replace [dict get $cells dcvs_${type}_1] drive $drive]
+            dict set cells [string range $name 0 end-1]$drive [dict replace [dict get $cells $name] drive $drive]
         }
     }
-    unset type drive
+    unset name drive
 }
 
 # The nearest cells of sky130_fd_sc_hd, for the comparison outside CI
@@ -175,15 +176,20 @@ proc char::unique_events {name} {
     return $result
 }
 
-# Runs ngspice in batch on a deck, from the deck's folder, with one thread:
-# ngspice takes two OpenMP threads for a transient unless its .spiceinit
-# says otherwise, and two runs on two cores then slowed tenfold. Returns
-# ngspice's exit status; the log holds its output.
-proc char::ngspice {deck log} {
-    set folder [file dirname [file normalize $deck]]
+# One thread for every ngspice run from folder: ngspice takes two OpenMP
+# threads for a transient unless its .spiceinit says otherwise, and two runs
+# on two cores then slowed tenfold.
+proc char::one_thread {folder} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
     close $channel
+}
+
+# Runs ngspice in batch on a deck, from the deck's folder, with one thread.
+# Returns ngspice's exit status; the log holds its output.
+proc char::ngspice {deck log} {
+    set folder [file dirname [file normalize $deck]]
+    one_thread $folder
     set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '[file normalize $deck]'" >& $log}]
     return $status
 }
@@ -195,9 +201,7 @@ proc char::ngspice_all {decks} {
     set folders [lsort -unique [lmap deck $decks { file dirname [file normalize $deck] }]]
     if {[llength $folders] != 1} { error "char: decks of one run must share a folder" }
     set folder [lindex $folders 0]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
+    one_thread $folder
     set script ""
     foreach deck $decks {
         set deck [file normalize $deck]

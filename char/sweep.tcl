@@ -121,10 +121,7 @@ proc sweep::run_decks {folder} {
     variable jobs
     set decks [glob -nocomplain -directory $folder *.sp]
     if {[llength $decks] == 0} { error "sweep: no deck in $folder" }
-    # one thread a run, as char::ngspice sets it
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
+    char::one_thread $folder
     exec sh -c "cd $folder && ls *.sp | xargs -P $jobs -I DECK sh -c 'timeout 600 ngspice -b DECK > DECK.log 2>&1 || echo \"failed DECK\" >> failed'"
     if {[file exists [file join $folder failed]]} {
         error "sweep: [read_file [file join $folder failed]]"

@@ -193,16 +193,11 @@ proc dcvs::draw_plan {type drive gridded} {
             lappend ranges [list [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}]]
         }
     }
-    if {[dict exists $plan pads]} {
-        set pads [dict create]
-        foreach {column net} [dict get $plan pads] {
-            if {[dict exists $columns $column] && [dict get $columns $column net] ne $net} {
-                error "dcvs: $type pad at column $column is $net over a [dict get $columns $column net] gate"
-            }
-            dict set pads $column $net
+    set pads [plan_pads $plan]
+    dict for {column net} $pads {
+        if {[dict exists $columns $column] && [dict get $columns $column net] ne $net} {
+            error "dcvs: $type pad at column $column is $net over a [dict get $columns $column net] gate"
         }
-    } else {
-        set pads [dict map {column info} $columns {dict get $info net}]
     }
     dict for {column net} $pads {
         set ranges {}

@@ -129,17 +129,8 @@ proc dcvs::place::features {type drive} {
     set pad_y [dict get $dcvs::levels pad]
     set pad_lo [expr {$pad_y - $dcvs::cut / 2.0 - $dcvs::licon_poly_end}]
     set pad_hi [expr {$pad_y + $dcvs::cut / 2.0 + $dcvs::licon_poly_end}]
-    if {[dict exists $plan pads]} {
-        set pads [dict keys [dict get $plan pads]]
-    } else {
-        set pads [dict keys $gates]
-    }
-    set pad_nets [dict create]
-    if {[dict exists $plan pads]} {
-        set pad_nets [dict get $plan pads]
-    } else {
-        dict for {column list} $gates { dict set pad_nets $column [lindex $list 0 3] }
-    }
+    set pad_nets [dcvs::plan_pads $plan]
+    set pads [dict keys $pad_nets]
     foreach column $pads {
         set lo $pad_lo
         set hi $pad_hi

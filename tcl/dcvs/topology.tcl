@@ -167,6 +167,24 @@ namespace eval dcvs {
     }
 }
 
+# Pads {column net ...} of a plan: those it names, else one on every gate
+# column of its strips, in the order of the strips
+proc dcvs::plan_pads {plan} {
+    if {[dict exists $plan pads]} {
+        return [dict get $plan pads]
+    }
+    set pads {}
+    foreach strip [dict get $plan strips] {
+        lassign $strip kind col0 roles sequence
+        for {set k 1} {$k < [llength $sequence]} {incr k 2} {
+            if {![dict exists $pads [expr {$col0 + $k}]]} {
+                dict set pads [expr {$col0 + $k}] [lindex $sequence $k]
+            }
+        }
+    }
+    return $pads
+}
+
 # Plan of a cell type at a drive. Drives 2 and 4 fold each output inverter
 # of the drive 1 plan into 3 and 5 fingers (see dcvs::fold).
 proc dcvs::plan {type {drive 1}} {
@@ -255,18 +273,7 @@ proc dcvs::fold {plan net side pin join delta} {
         set pad [expr {$pin - 2}]
     }
 
-    # pads of the drive 1 plan, one on every gate column unless it names them
-    if {[dict exists $plan pads]} {
-        set pads [dict get $plan pads]
-    } else {
-        set pads {}
-        foreach strip [dict get $plan strips] {
-            lassign $strip kind col0 roles sequence
-            for {set k 1} {$k < [llength $sequence]} {incr k 2} {
-                dict set pads [expr {$col0 + $k}] [lindex $sequence $k]
-            }
-        }
-    }
+    set pads [plan_pads $plan]
     if {![dict exists $pads $pad]} {
         error "dcvs: fold of $net finds no pad on column $pad"
     }

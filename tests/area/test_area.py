@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 here = os.path.dirname(os.path.abspath(__file__))
@@ -36,9 +37,10 @@ for folder, what in [("garbled", "an unreadable SIZE"), ("absent", "a missing LE
 
 # the library as built, when it is
 built = os.environ.get("DCVS_BUILD", os.path.join(root, "build"))
-cells = ["dcvs_and2_1", "dcvs_xor2_1", "dcvs_ao21_1", "dcvs_s2d_1", "dcvs_conb_1", "dcvs_tap_1",
-         "dcvs_and2_2", "dcvs_xor2_2", "dcvs_ao21_2", "dcvs_s2d_2",
-         "dcvs_and2_4", "dcvs_xor2_4", "dcvs_ao21_4", "dcvs_s2d_4"]
+# every cell of the generator's library list
+with open(os.path.join(root, "cells", "library.tcl")) as handle:
+    cells = re.findall(r"^\s+(dcvs_\w+)\s+\{", handle.read(), re.M)
+check(len(cells) > 0, "library list read", f"{len(cells)} cells")
 try:
     library = area.rows(cells, os.path.join(built, "lef"), os.path.join(built, "free", "lef"))
     check(all(r[5] >= 1.0 - 1e-9 for r in library), "no free cell is wider than its gridded twin",

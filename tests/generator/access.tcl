@@ -56,9 +56,8 @@ foreach {name text pattern} {
 # Library
 # ============================================================================
 
-foreach cell {dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1
-              dcvs_and2_2 dcvs_xor2_2 dcvs_ao21_2 dcvs_s2d_2
-              dcvs_and2_4 dcvs_xor2_4 dcvs_ao21_4 dcvs_s2d_4} {
+# every cell of cells/library.tcl; the tap and fillers have no signal pin
+foreach cell [dict keys $dcvs::library] {
     set lef [file join $build lef $cell.lef]
     set gds [file join $build gds $cell.gds]
     if {![file readable $lef] || ![file readable $gds]} {
