@@ -69,11 +69,11 @@ proc sweep::write_file {path text} {
 # Present widths {role w ...} of a type at the sweep's drive
 proc sweep::present {type} {
     variable drive
-    set text [read_file [file join $::root tcl dcvs sizing.tcl]]
-    if {![regexp "\n        $type \{\n(?:\[^\n\]*\n)*?            $drive \{(\[^\}\]*)\}" $text -> entry]} {
+    uplevel #0 [list source [file join $::root tcl dcvs sizing.tcl]]
+    if {![dict exists $::dcvs::sizing $type $drive]} {
         error "sweep: no drive $drive entry for $type in sizing.tcl"
     }
-    return $entry
+    return [dict get $::dcvs::sizing $type $drive]
 }
 
 proc sweep::cell {type} {
