@@ -5,27 +5,29 @@
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  ?= signoff
-BUILD    := build
+BUILD    ?= build
 
 # central cells first, so that a fault there shows first
-CELLS    := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1 \
+CELLS    ?= dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1 \
             dcvs_and2_2 dcvs_xor2_2 dcvs_ao21_2 dcvs_s2d_2 \
             dcvs_and2_4 dcvs_xor2_4 dcvs_ao21_4 dcvs_s2d_4 \
             dcvs_fill_1 dcvs_fill_2 dcvs_fill_4
+CORNERS  ?= tt ss
 
 GENERATOR := gen.tcl cells/library.tcl tcl/make_cell.tcl $(wildcard tcl/dcvs/*.tcl)
 CHAR      := $(wildcard char/*.tcl)
 
-# cells with devices, extracted for characterisation
-EXTRACTED := dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 \
-             dcvs_and2_2 dcvs_xor2_2 dcvs_ao21_2 dcvs_s2d_2 \
-             dcvs_and2_4 dcvs_xor2_4 dcvs_ao21_4 dcvs_s2d_4
-LIBS      := oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60
+# cells with devices, extracted; those with inputs, characterised
+EXTRACTED := $(filter-out dcvs_tap_% dcvs_fill_%,$(CELLS))
+LOGIC     := $(filter-out dcvs_conb_%,$(EXTRACTED))
+LIB_tt    := oscascodegrid__tt_025C_1v80
+LIB_ss    := oscascodegrid__ss_100C_1v60
+LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 FREE_GDS := $(CELLS:%=$(BUILD)/free/gds/%.gds)
 
-.PHONY: all cells free extract lib verilog bench views compare area audit audit-routed study block route sta check test signoff signoff-free clean
+.PHONY: all cells free extract lib verilog bench char-bench views compare area audit audit-routed study block route sta check test signoff signoff-free clean
 .DELETE_ON_ERROR:
 
 all: cells free lib verilog route
@@ -39,28 +41,36 @@ $(BUILD)/gds/%.gds: $(GENERATOR)
 	DCVS_CELL=$* DCVS_OUT=$(BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    tcl/make_cell.tcl > $(BUILD)/logs/$*.log 2>&1 || { tail -20 $(BUILD)/logs/$*.log; exit 1; }
 
+# a free build goes into the free/ folder of its output
 $(BUILD)/free/gds/%.gds: $(GENERATOR)
 	@mkdir -p $(BUILD)/logs
-	DCVS_CELL=$* DCVS_OUT=$(BUILD)/free DCVS_FREE=1 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	DCVS_CELL=$* DCVS_OUT=$(BUILD) DCVS_FREE=1 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    tcl/make_cell.tcl > $(BUILD)/logs/$*.free.log 2>&1 || { tail -20 $(BUILD)/logs/$*.free.log; exit 1; }
 
-# netlists with parasitics, from sign-off's own extraction
+# Netlists with parasitics, from sign-off's own extraction. Each cell keeps
+# its own report folder, because sign-off empties the folder it reports to.
 extract: $(EXTRACTED:%=$(BUILD)/extracted/%.spice)
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.cdl
-	$(SIGNOFF) extract signoff/dcvs.toml $* > $(BUILD)/logs/$*.extract.log 2>&1 \
+	$(SIGNOFF) extract -D build=$(BUILD) --to $(BUILD)/extracted --out $(BUILD)/signoff/extract/$* \
+	    signoff/dcvs.toml $* > $(BUILD)/logs/$*.extract.log 2>&1 \
 	    || { tail -20 $(BUILD)/logs/$*.extract.log; exit 1; }
 
-# Liberty at both corners; the two sessions run side by side
+# Liberty at each corner in one ngspice session; make -j runs the corners
+# side by side
 lib: $(LIBS:%=$(BUILD)/lib/%.lib)
 
-$(BUILD)/lib/oscascodegrid__tt_025C_1v80.lib: $(EXTRACTED:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
+define corner_lib
+$(BUILD)/lib/$(LIB_$(1)).lib: $(EXTRACTED:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
 	@mkdir -p $(BUILD)/lib
-	tclsh char/char.tcl tt $(BUILD)/lib
+	DCVS_BUILD=$(BUILD) tclsh char/char.tcl $(1) $(BUILD)/lib $(LOGIC)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_lib,$(corner))))
 
-$(BUILD)/lib/oscascodegrid__ss_100C_1v60.lib: $(EXTRACTED:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
-	@mkdir -p $(BUILD)/lib
-	tclsh char/char.tcl ss $(BUILD)/lib
+# time of the sessions at both corners, for the library and for a deck of
+# the first release's size; outside CI
+char-bench: extract
+	DCVS_BUILD=$(BUILD) tclsh char/bench.tcl
 
 # models with specify delays from the typical Liberty file
 verilog: $(BUILD)/lib/oscascodegrid__tt_025C_1v80.lib $(wildcard verilog/*.v)

@@ -194,19 +194,23 @@ proc char::ngspice {deck log} {
     return $status
 }
 
-# Runs ngspice on decks of one folder side by side, each with one thread
-# and its log beside it as DECK.log with the .sp dropped. The logs say
-# whether each run finished.
+# Runs ngspice on decks side by side, each from its own folder with one
+# thread, its log beside it as DECK.log with the .sp dropped. The logs say
+# whether each run finished, and each ends with the run's wall time as
+# session_ms.
 proc char::ngspice_all {decks} {
-    set folders [lsort -unique [lmap deck $decks { file dirname [file normalize $deck] }]]
-    if {[llength $folders] != 1} { error "char: decks of one run must share a folder" }
-    set folder [lindex $folders 0]
-    one_thread $folder
+    set folders [lmap deck $decks { file dirname [file normalize $deck] }]
+    if {[llength [lsort -unique $folders]] != [llength $folders]} {
+        error "char: decks that run side by side need a folder each"
+    }
     set script ""
-    foreach deck $decks {
+    foreach deck $decks folder $folders {
+        one_thread $folder
         set deck [file normalize $deck]
-        append script "ngspice -b '$deck' > '[file rootname $deck].log' 2>&1 &\n"
+        set log [file rootname $deck].log
+        append script "(cd '$folder' && start=\$(date +%s%N); ngspice -b '$deck' > '$log' 2>&1;" \
+            " echo \"session_ms = \$(( (\$(date +%s%N) - start) / 1000000 ))\" >> '$log') &\n"
     }
     append script "wait\n"
-    catch {exec sh -c "cd '$folder' && $script"}
+    catch {exec sh -c $script}
 }

@@ -70,43 +70,80 @@ foreach {name pattern} {garbled "unparsed value" truncated "ends before the run 
     }
 }
 
+# A log of a deck whose model file is missing is refused with ngspice's
+# own words.
+set nomodel [file join $scratch nomodel]
+file mkdir $nomodel
+set channel [open [file join $nomodel deck.sp] w]
+puts $channel "* deck with a missing model file\n.lib /opt/nokit/sky130.lib.spice tt\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"char: done\"\nquit\n.endc\n.end"
+close $channel
+char::ngspice [file join $nomodel deck.sp] [file join $nomodel deck.log]
+if {[catch {char::read_log [file join $nomodel deck.log]} message]} {
+    report [string match "*Could not find library file*" $message] "log of a missing model file refused" $message
+} else {
+    report 0 "log of a missing model file refused" "read without error"
+}
+
 # ============================================================================
 # Sessions side by side
 # ============================================================================
 
-# Two small decks in one folder run together and each leaves its own log;
-# a deck that ngspice cannot read leaves a log that the reader refuses.
+# Two small decks in folders of their own run together, and each leaves its
+# own log with its time; a deck that ngspice cannot read leaves a log that
+# the reader refuses.
 set side [file join $scratch side]
-file mkdir $side
 foreach {name text} {
     one  "* divider one\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho \"vb = \$&v(b)\"\necho \"char: done\"\nquit\n.endc\n.end"
     two  "* divider two\nV1 a 0 1\nR1 a b 3k\nR2 b 0 1k\n.control\nop\necho \"vb = \$&v(b)\"\necho \"char: done\"\nquit\n.endc\n.end"
     bad  "* garbled\nV1 a 0 1\nR1 a b\n.control\nop\nquit\n.endc\n.end"
 } {
-    set channel [open [file join $side $name.sp] w]
+    file mkdir [file join $side $name]
+    set channel [open [file join $side $name $name.sp] w]
     puts $channel [subst -nocommands -novariables $text]
     close $channel
 }
-char::ngspice_all [lmap name {one two bad} { file join $side $name.sp }]
+char::ngspice_all [lmap name {one two bad} { file join $side $name $name.sp }]
 set got {}
 foreach name {one two} {
-    if {[catch {dict get [char::read_log [file join $side $name.log]] vb} value]} { set value none }
-    lappend got $value
+    if {[catch {char::read_log [file join $side $name $name.log]} values]
+        || ![dict exists $values vb] || ![dict exists $values session_ms]} {
+        lappend got none
+    } else {
+        lappend got [dict get $values vb]
+    }
 }
 report [expr {[string is double -strict [lindex $got 0]] && abs([lindex $got 0] - 0.5) < 1e-6
               && [string is double -strict [lindex $got 1]] && abs([lindex $got 1] - 0.25) < 1e-6}] \
-    "two sessions side by side each write their own log" "vb = [join $got { and }]"
-if {[catch {char::read_log [file join $side bad.log]} message]} {
+    "two sessions side by side each write their own log and time" "vb = [join $got { and }]"
+if {[catch {char::read_log [file join $side bad bad.log]} message]} {
     report 1 "a session of a garbled deck is refused" $message
 } else {
     report 0 "a session of a garbled deck is refused" "read without error"
 }
-file mkdir [file join $side other]
-if {[catch {char::ngspice_all [list [file join $side one.sp] [file join $side other one.sp]]} message]} {
-    report [string match "*share a folder*" $message] "decks in two folders refused" $message
+if {[catch {char::ngspice_all [list [file join $side one one.sp] [file join $side one two.sp]]} message]} {
+    report [string match "*folder each*" $message] "two decks in one folder refused" $message
 } else {
-    report 0 "decks in two folders refused" "ran"
+    report 0 "two decks in one folder refused" "ran"
 }
+
+# ============================================================================
+# Cells the session cannot run
+# ============================================================================
+
+if {[catch {char::run tt $scratch dcvs_nand9_1} message]} {
+    report [string match "*dcvs_nand9_1*" $message] "a cell without a description refused" $message
+} else {
+    report 0 "a cell without a description refused" "characterised"
+}
+set kept [array get ::env DCVS_BUILD]
+set ::env(DCVS_BUILD) [file join $scratch nobuild]
+if {[catch {char::netlists dcvs_and2_1} message]} {
+    report [string match "*no extracted netlist*dcvs_and2_1.spice*" $message] "a cell without a netlist refused" $message
+} else {
+    report 0 "a cell without a netlist refused" "found one"
+}
+unset ::env(DCVS_BUILD)
+array set ::env $kept
 
 # ============================================================================
 # Worst and slowest picks, values in both orders
@@ -265,6 +302,106 @@ if {![file readable $lib] || ![file readable $netlist]} {
         set swapped [dict get $bench swapped_skew_signed_pct]
         report [expr {abs($plain) > 0.1 && abs($plain + $swapped) < 0.01 * abs($plain) + 0.01}] \
             "Q and Q_N exchanged reverse the signed skew" [format "%.2f %% against %.2f %%" $plain $swapped]
+    }
+}
+
+# ============================================================================
+# Sessions of the build
+# ============================================================================
+
+# One table point of the last cell of each corner's session against a second
+# deck with a 1 ps step: delay within 1 ps, transition within 2 %, charge
+# within 1 %.
+foreach corner {tt ss} {
+    set folder [file join $build char $corner]
+    if {![file readable [file join $folder char.sp]] || ![file readable [file join $folder char.log]]} {
+        report 0 "$corner session built" "no deck or log in $folder; run make first"
+        continue
+    }
+    set deck_text [read_file [file join $folder char.sp]]
+    set models [regexp -all -inline -line {^\.(?:lib|inc\S*) .*$} $deck_text]
+    set section "^\\.lib \\S+/sky130A/libs\\.tech/combined/sky130\\.lib\\.spice [dict get $char::corners $corner process]\$"
+    report [expr {[llength $models] == 1 + [llength [regexp -all -inline -line {^\.include \S+/extracted/\S+\.spice$} $deck_text]]
+                  && [llength [regexp -all -inline -line $section $deck_text]] == 1}] \
+        "$corner session loads the corner's whole model section once" [lindex $models 0]
+
+    set tags {}
+    foreach {- branch name} [regexp -all -inline -line {^\.(?:else)?if \(branch == (\d+)\)\n\* (\S+)$} $deck_text] {
+        lappend tags $name c$branch
+    }
+    if {[catch {char::collect $folder $tags} run]} {
+        report 0 "$corner session log read, each cell with its options in force" $run
+        continue
+    }
+    report 1 "$corner session log read, each cell with its options in force" \
+        "[expr {[llength $tags] / 2}] cells, [dict get $run points] time points"
+    set values [dict get $run values]
+
+    # a log cut before the last cell's end, and the first cell's options lost
+    lassign [lrange $tags end-1 end] last tag
+    set text [read_file [file join $folder char.log]]
+    foreach {case from to pattern} [list \
+        "cut before the last cell's end" "\n${tag}_done = 1" "" "*ends before $last*" \
+        "without the options in force for its first cell" "\nreltol      (current) = 0.0001" "\nreltol      (current) = 0.001" "*reltol*"] {
+        set copy [file join $scratch $corner.[string map {" " _ "'" ""} $case]]
+        file mkdir $copy
+        set at [string first $from $text]
+        set channel [open [file join $copy char.log] w]
+        puts -nonewline $channel [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+        close $channel
+        if {[catch {char::collect $copy $tags} message]} {
+            report [string match $pattern $message] "$corner session log $case refused" $message
+        } else {
+            report 0 "$corner session log $case refused" "read without error"
+        }
+    }
+
+    if {$last ne "dcvs_s2d_4"} {
+        report 0 "$corner last cell against a second deck" "the last cell is $last; the second deck is written for dcvs_s2d_4"
+        continue
+    }
+    set info [dict get $char::corners $corner]
+    set slew [lindex $char::slews 0]
+    set load [lindex $char::loads 0]
+    set deck [file join $scratch point_$corner.sp]
+    set channel [open $deck w]
+    puts $channel [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @PROCESS@ [dict get $info process] \
+        @NETLIST@ [file join $build extracted $last.spice] @TEMP@ [dict get $info temp] @VDD@ [dict get $info vdd] \
+        @RAMP@ [format %.6f [expr {$slew / 0.6}]] @LOAD@ $load @SLOT@ [char::slot_ns $corner $slew $load]] \
+        [read_file [file join $cases s2d_point.sp]]]
+    close $channel
+    char::ngspice $deck $deck.log
+    set second [dict create]
+    foreach line [split [read_file $deck.log] "\n"] {
+        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> name value]} { dict set second $name $value }
+    }
+    foreach output {q q_n} {
+        foreach {kind bound} {d 1e-12 t 0.02} {
+            set name ${output}_$kind
+            set ours p0_${tag}_e1_$name
+            if {![dict exists $second $name] || ![dict exists $values $ours]} {
+                report 0 "$corner $last $name against a second deck" "see $deck.log"
+                continue
+            }
+            set a [dict get $values $ours]
+            set b [dict get $second $name]
+            if {$kind eq "d"} {
+                report [expr {abs($a - $b) <= $bound}] "$corner $last $output delay within 1 ps of a 1 ps step" \
+                    [format "session %.2f ps, second deck %.2f ps" [expr {$a * 1e12}] [expr {$b * 1e12}]]
+            } else {
+                report [expr {abs($a - $b) <= $bound * abs($b)}] "$corner $last $output transition within 2 % of a 1 ps step" \
+                    [format "session %.2f ps, second deck %.2f ps" [expr {$a * 1e12}] [expr {$b * 1e12}]]
+            }
+        }
+    }
+    set ours p0_${tag}_e1_q
+    if {[dict exists $second q] && [dict exists $values $ours]} {
+        set a [dict get $values $ours]
+        set b [dict get $second q]
+        report [expr {abs($a - $b) <= 0.01 * abs($b)}] "$corner $last supply charge within 1 % of a 1 ps step" \
+            [format "session %.2f fC, second deck %.2f fC" [expr {$a * 1e15}] [expr {$b * 1e15}]]
+    } else {
+        report 0 "$corner $last supply charge against a second deck" "see $deck.log"
     }
 }
 
