@@ -418,6 +418,8 @@ proc dcvs::cell {type args} {
         dcvs::grid::set_grid 0.24 0.37 [dict get $options -offset]
     }
     set name [cell_name $type $drive]
+    # a free build goes into the free/ folder of the output, as make puts it
+    if {!$gridded} { set out [file join $out free] }
 
     random seed 1
     snap internal

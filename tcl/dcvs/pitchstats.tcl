@@ -21,22 +21,35 @@ proc dcvs::source_shown {source} {
     return $text
 }
 
-# dcvs::pitchstats FILES... measures .mag files, GDS files and folders of GDS
-# with audit/pitchstats.py, writes build/pitch/ and the chosen pair to
-# tcl/dcvs/grid_auto.tcl. Each source is labelled by its folder.
+# dcvs::pitchstats FILES... measures .mag files, GDS files and folders of GDS,
+# each given as a path or a glob pattern, with audit/pitchstats.py, writes
+# build/pitch/ and the chosen pair to tcl/dcvs/grid_auto.tcl. Each source is
+# labelled by its folder.
 proc dcvs::pitchstats {args} {
     if {[llength $args] == 0} {
         error "dcvs: pitchstats needs .mag files, GDS files or folders of GDS"
     }
     set out [file join $::dcvs_root build pitch]
     file mkdir [file join $out mag]
+    # Patterns are expanded here, because the Magic prompt passes build/*.mag
+    # as it is typed. dcvs::cell writes its .mag files into the mag/ folder
+    # of its output, where a pattern for the output folder also looks.
+    set paths {}
+    foreach pattern $args {
+        set found [glob -nocomplain -- $pattern]
+        if {[llength $found] == 0 && [file extension $pattern] eq ".mag"} {
+            set found [glob -nocomplain -- [file join [file dirname $pattern] mag [file tail $pattern]]]
+        }
+        if {[llength $found] == 0} {
+            error "dcvs: pitchstats: no file or folder $pattern"
+        }
+        lappend paths {*}[lsort $found]
+    }
     set sources {}
     set mags {}
-    foreach path $args {
+    foreach path $paths {
         if {[file isdirectory $path]} {
             lappend sources "[source_label $path]=$path"
-        } elseif {![file exists $path]} {
-            error "dcvs: pitchstats: no file or folder $path"
         } elseif {[file extension $path] eq ".mag"} {
             lappend mags $path
         } else {
