@@ -64,9 +64,10 @@ fault in the free-build test, whose cases now draw into cells of their own.
 
 The whole run takes 13 min on eight cores and 29 min on two, within the
 60 min of a run. The drive 1 library took 375 s and 434 s (commits e2969cb
-and c0439aa). The characterisation runs one session a drive at each corner,
-so six ngspice processes share the cores; on two cores the two corners
-ended after 21 and 19 min.
+and c0439aa). Those runs characterised one session a drive at each corner,
+so six ngspice processes shared the cores; on two cores the two corners
+ended after 21 and 19 min. The session of one corner that replaced them is
+timed in the next section.
 
 Each characterisation session runs in one ngspice process with one thread
 (``set num_threads=1`` in the run folder's .spiceinit). Without it ngspice
@@ -76,12 +77,59 @@ cores ran about ten times slower.
 Characterisation of the first release
 =====================================
 
-The twelve logic cells of drives 1, 2 and 4 have 72 sensitising events.
-Every event is simulated at all 25 table points, and each table point is
-one transient that carries every cell of its session, so a session grows
-with the events it carries. The 162 events of the first release would take
-about 2.25 times as long. From the two-core run of commit a996ea0, where
-the two corners ended after 21 and 19 min, that is about 47 min, over the
-18 min of the plan. This does not pass the budget, and it is listed in the sign-off
-pending list. Taking the full table for the slowest side state alone, as
-the plan has it, cuts the events at 24 of the 25 table points.
+Each corner is characterised in one ngspice session with one thread, and
+the two sessions run side by side. A session simulates one cell at a time,
+and every transient stops at the end of its own cell's last input step, so
+a session grows with its events and not with their square. ``make
+char-bench`` times the sessions of both corners for the present library
+and for a deck of at least 162 events, the count of the first release,
+made of the present cells instanced again. The figures below are from
+``make char-bench`` on commit 6db01d2, restricted to two cores with
+``taskset -c 0,1`` and then on all eight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 12 14 16 16
+
+   * - Deck
+     - Corner
+     - Cells
+     - Events
+     - Time points
+     - 2 cores (s)
+     - 8 cores (s)
+   * - Library of drives 1, 2 and 4
+     - tt
+     - 12
+     - 72
+     - 486,647
+     - 153
+     - 130
+   * - Library of drives 1, 2 and 4
+     - ss
+     - 12
+     - 72
+     - 487,474
+     - 151
+     - 131
+   * - First release's size
+     - tt
+     - 27
+     - 166
+     - 1,119,263
+     - 276
+     - 248
+   * - First release's size
+     - ss
+     - 27
+     - 166
+     - 1,120,475
+     - 290
+     - 255
+
+On two cores the two corners of the first release's size end within 5 min,
+against the 18 min that the plan gives the characterisation of both
+corners. The earlier characteriser, one session a drive with every cell of
+a drive in each transient and a step of at most 5 ps, took 21 min at tt and
+19 min at ss for the 72 events of the present library on two cores (commit
+a996ea0).

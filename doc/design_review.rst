@@ -11,10 +11,11 @@ Design review findings
    :suffix: .
 
 Findings 1 to 9 are those of the design review of the architecture, made
-before design work began, and findings 10 to 14 those of its review after
-the first cells. Cases 1 to 3 are those of the second review of the plan,
-"Cases from a second review of the plan". Own findings were made during the
-work.
+before design work began, findings 10 to 14 those of its review after the
+first cells, and findings 15 to 18 those of its review of the balance and
+characterisation changes. Cases 1 to 3 are those of the second review of
+the plan, "Cases from a second review of the plan". Own findings were made
+during the work.
 
 Findings and status
 ===================
@@ -58,13 +59,14 @@ that covers it and its status in the present build.
        transient stopped after its last crossing.
      - The session time of each corner, printed by CI and recorded in the
        CI budget
-     - Built differently: each of the 25 table points is one transient
-       that carries every event of every cell, both edges included, so all
-       side states get full tables. The twelve logic cells of drives 1, 2
-       and 4 take 6 to 9 min a corner on eight cores and about 21 min on
-       two, one session a drive (CI budget, commits 609c0e2 and a996ea0).
-       Scaled to the 162 events of the first release this exceeds the
-       budget, which is listed in the sign-off pending list.
+     - Built differently: every event keeps its full table, and one
+       session a corner simulates one cell at a time, each transient
+       carrying every event of its cell and stopping at the cell's own
+       last slot, with the step set by the truncation error. The twelve
+       logic cells of drives 1, 2 and 4 (72 events) took 130 s at tt and
+       123 s at ss side by side, and a deck of 166 events 315 s and 311 s
+       (``make char-bench`` on eight cores, see the CI budget for the run
+       restricted to two cores).
    * - 3
      - On two cores the steps other than characterisation take 52 to
        78 min, against 60 min for the whole run.
@@ -254,6 +256,37 @@ that covers it and its status in the present build.
        step places them, the routed DRC is clean, and
        block/check_routed.sh fails when a listed cell, filler or tap, has
        no instance in the routed DEF (tests/block/test_block.sh).
+   * - 17
+     - Loading only the kit's continuous FET files leaves
+       sky130_fd_pr__special_nfet_01v8 undefined, and ngspice checks the
+       subcircuits of every ``.if`` branch, so one nfet narrower than
+       0.42 um inside areaid.standardc would stop the whole session.
+     - medium
+     - The session loads the corner's whole ``.lib`` section once.
+     - tests/char/test_char.tcl reads each corner's session deck and finds
+       one ``.lib`` line, the corner's section of the combined library
+     - Built. The session deck of each corner loads the section once.
+   * - 18
+     - ``alterparam`` takes effect only after ``reset``, and ``reset`` puts
+       tolerances set with ``option`` in the control section back to their
+       defaults, which moved a delay from 479 ps to 566 ps at tt and from
+       692 ps to 4.6 ps at ss in a review probe. A one-point test on the
+       first cell of a session would not see it.
+     - low
+     - The tolerances are ``.options`` of the deck, each cell's log shows
+       the options in force, and the accuracy test takes its point from
+       the last cell of each corner's session.
+     - tests/char/test_char.tcl: every cell of both sessions must show
+       reltol, chgtol and trtol of the deck in force (a log with the first
+       cell's reltol changed and one cut before the last cell's end are
+       refused), and dcvs_s2d_4, the last cell of each session, against a
+       second deck with a 1 ps step at its first table point (delays
+       within 1 ps, transitions within 2 %, supply charge within 1 %)
+     - Built. The characteriser refuses a session whose log does not show
+       the deck's options in force for every cell. ngspice shows the
+       defaults when ``option`` runs straight after ``reset`` and the
+       deck's options once an analysis has run, so each cell's options
+       are printed after its transients.
    * - Case 1
      - The block simulation cannot detect a complement rail wired to the
        wrong net.
@@ -359,4 +392,29 @@ that covers it and its status in the present build.
      - tests/generator/free.tcl (dcvs_xor2_2 and dcvs_and2_2 free, no li1
        finding of Magic's DRC; the case fails with the fill left out), and
        the free library's sign-off drc and abutment
+     - Fixed.
+   * - Own 8
+     - A session deck with ``.if`` and the kit's whole section does not
+       parse: 89 parameters of the kit's metal-capacitor and rdl model
+       cards (cm1f, rrdl, tol_rdl and the like) are defined in no file of
+       the section. ngspice drops unused model cards before it evaluates
+       parameters, except in a deck with ``.if``, where it keeps them all.
+     - high
+     - The session deck defines those parameters as zero. No cell uses
+       those models.
+     - Every characterisation session, which stops on an undefined
+       parameter, and the accuracy test of finding 18 against a second
+       deck without ``.if``
+     - Fixed.
+   * - Own 9
+     - With the leakage instances (one per legal state of every cell,
+       about 140) in a branch of their own, every ``reset`` took 7 to 20 s,
+       since ngspice expands the instances of every branch at each reset,
+       and the tt session took 216 s, of which 82 s were transients.
+     - medium
+     - The leakage of each state comes from an operating point of the
+       cell's own instance, with its rails held at the state's levels.
+     - tests/char/test_char.tcl (leakage of dcvs_and2_1 with A low and B
+       high against a second deck), and sign-off's arcs check of three
+       leakage states a cell
      - Fixed.

@@ -40,15 +40,24 @@ diffusion pieces of every row.
 The generator also works at the Magic prompt:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gen.tcl
-    % dcvs::cell ao21 -drive 1 -grid {0.24 0.37} -offset 0.05 -out build/
-    % dcvs::cell xor2 -drive 1 -grid off
-    % dcvs::library -out build
+    % dcvs::cell ao21 -drive 2 -grid auto -offset 0.05 -out build/
+    % dcvs::cell xor2 -drive 4 -grid off
+    % dcvs::pitchstats build/*.mag $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds
+    % dcvs::library -drives {1 2 4} -corners {tt ss}
 
 `-grid` takes a pitch pair `{Px Py}`, `off`, or `auto`, which takes the pair
 that the pitch study chose (`tcl/dcvs/grid_auto.tcl`, written by
 `dcvs::pitchstats` or `make study`). `-offset` is the contact tolerance as a
-fraction of the pitch. A bad cell type, option, drive, pitch pair or tolerance
-is an error that names the bad value and writes nothing.
+fraction of the pitch. A cell is written into the `gds/`, `mag/` and `lef/`
+folders of `-out` (default `build/`), and a free one into those of
+`-out`'s `free/` folder, as `make` writes them, so the two builds of a cell
+never overwrite each other. `dcvs::pitchstats` takes files, folders and
+glob patterns; a pattern of .mag files in an output folder also finds the
+.mag files in its `mag/` folder. `dcvs::library` builds every cell of the
+drives given, gridded and free, extracts it and characterises it at the
+corners given, by the same `make` steps as the library build (`-out` and
+`-free 0` are optional). A bad cell type, option, drive, corner, pitch pair
+or tolerance is an error that names the bad value and writes nothing.
 
 ## Sign-off
 
@@ -118,9 +127,17 @@ the design review with the tests that cover them are in
 ## Timing views
 
 `make` also characterises the cells with devices at two corners, from the
-netlists that `signoff extract` writes. The characteriser in `char/` runs one
-ngspice session with one thread for each drive at each corner, and all six
-run side by side.
+netlists that `signoff extract` writes. The characteriser in `char/` runs
+one ngspice session with one thread for each corner, in a run folder of its
+own (`build/char/tt/`, `build/char/ss/`), and the two run side by side. The
+session loads the corner's whole model section once and simulates one cell
+at a time: each cell sits in a branch of its own under `.if`, switched by
+`alterparam` and `reset`, and between table points only its sources and
+loads change (`alter`). The time step is set by the truncation error
+(`.options reltol=1e-4 chgtol=1e-17 trtol=1`, at most a fiftieth of the
+run), and each cell's part of the log shows the options in force.
+`make char-bench` times the sessions of both corners for the library and
+for a deck of the first release's 162 events (`doc/ci_budget.rst`).
 
 | Corner | Process | VDD    | Temperature | Liberty file |
 |--------|---------|--------|-------------|--------------|
