@@ -122,11 +122,12 @@ proc dcvs::draw_plan {type drive gridded} {
     foreach strip [dict get $plan strips] {
         lassign $strip kind col0 roles sequence bottom
         set widths [lmap role $roles { width $type $drive $role }]
+        set lengths [lmap role $roles { length $type $drive $role }]
         set cut_y [dict get $levels [expr {$kind eq "n" ? "ncut" : "pcut"}]]
-        set made [draw_strip_devices $kind $col0 $widths $sequence $cut_y [string toupper $kind]$index. $bottom]
+        set made [draw_strip_devices $kind $col0 $widths $sequence $cut_y [string toupper $kind]$index. $bottom $lengths]
         lappend devices {*}$made
         set extents [lmap device $made { lrange $device 7 8 }]
-        lappend strips [list $kind $col0 $sequence $extents $cut_y]
+        lappend strips [list $kind $col0 $sequence $extents $cut_y [lmap device $made { lindex $device 9 }]]
         incr index
     }
 
@@ -158,8 +159,8 @@ proc dcvs::draw_plan {type drive gridded} {
     # node diffusion, cuts and their li1
     set node_cuts [dict create]
     foreach strip $strips {
-        lassign $strip kind col0 sequence extents cut_y
-        foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}]] {
+        lassign $strip kind col0 sequence extents cut_y lengths
+        foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}] $lengths] {
             lassign $node column net x cuts
             dict set node_cuts $kind,$column [list $net $cuts]
             li_contact $x $cut_y
@@ -179,7 +180,7 @@ proc dcvs::draw_plan {type drive gridded} {
     # gate columns: one pad each, shared by the n and p gates of one net
     set columns [dict create]
     foreach device $devices {
-        lassign $device name kind column gate left right w lo hi
+        lassign $device name kind column gate left right w lo hi l
         if {[dict exists $columns $column]} {
             set known [dict get $columns $column net]
             if {$known ne $gate} {
@@ -190,7 +191,7 @@ proc dcvs::draw_plan {type drive gridded} {
             dict set columns $column ranges {}
         }
         dict with columns $column {
-            lappend ranges [list [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}]]
+            lappend ranges [list [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}] $l]
         }
     }
     set pads [plan_pads $plan]

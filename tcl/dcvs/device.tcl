@@ -152,8 +152,10 @@ proc dcvs::device_sequence {kind w source gate drain name} {
 # every device, or a single width for all. Every device is made by the kit's
 # gencell (single finger, no gate contact), then its cuts, li1 and met1 are
 # erased; draw_strip_nodes puts the diffusion cuts back on grid points.
-# Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi}.
-proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""}} {
+# lengths likewise holds the channel length of every device, or one for all,
+# and defaults to the minimum.
+# Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi l}.
+proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""} {lengths ""}} {
     if {[llength $sequence] % 2 != 1 || [llength $sequence] < 3} {
         error "dcvs: strip $prefix needs node gate node ... , got '$sequence'"
     }
@@ -163,6 +165,13 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
     }
     if {[llength $widths] != $count} {
         error "dcvs: strip $prefix has $count devices but [llength $widths] widths"
+    }
+    if {$lengths eq ""} { set lengths $dcvs::gate_length }
+    if {[llength $lengths] == 1} {
+        set lengths [lrepeat $count [lindex $lengths 0]]
+    }
+    if {[llength $lengths] != $count} {
+        error "dcvs: strip $prefix has $count devices but [llength $lengths] lengths"
     }
     if {$kind eq "n"} {
         set generator sky130::sky130_fd_pr__nfet_01v8
@@ -174,6 +183,7 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
     set devices {}
     for {set k 0} {$k < $count} {incr k} {
         set w [lindex $widths $k]
+        set l [lindex $lengths $k]
         if {$dcvs::free} {
             lassign [free_extent $kind $w $bottom] lo hi
         } else {
@@ -183,11 +193,14 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
         set gate_col [expr {$col0 + 2 * $k + 1}]
         set gx [dcvs::grid::x $gate_col]
         set params [dict merge [${generator}_defaults] \
-            [list w $w l $dcvs::gate_length nf 1 m 1 topc 0 botc 0 guard 0 \
+            [list w $w l $l nf 1 m 1 topc 0 botc 0 guard 0 \
                  full_metal 0 diffcov 20] $extra]
         set params [${generator}_check $params]
         if {abs([dict get $params w] - $w) > 1e-6} {
             error "dcvs: device ${prefix}$k: gencell changed width $w to [dict get $params w]"
+        }
+        if {abs([dict get $params l] - $l) > 1e-6} {
+            error "dcvs: device ${prefix}$k: gencell changed length $l to [dict get $params l]"
         }
         # The gencell always draws at the origin: draw there, then move the
         # device out to the staging area far to the right. It moves north first,
@@ -202,7 +215,7 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
         lappend devices [list ${prefix}$k $kind $gate_col \
             [lindex $sequence [expr {2 * $k + 1}]] \
             [lindex $sequence [expr {2 * $k}]] \
-            [lindex $sequence [expr {2 * $k + 2}]] $w $lo $hi]
+            [lindex $sequence [expr {2 * $k + 2}]] $w $lo $hi $l]
     }
     return $devices
 }
@@ -217,26 +230,29 @@ proc dcvs::unstage_devices {} {
 }
 
 # Diffusion of the node regions and their cuts, after the gencell cuts are gone.
-# extents holds {lo hi} of every device of the strip, left to right. Where
+# extents holds {lo hi} of every device of the strip, left to right, and
+# lengths the channel length of each (the minimum where it is not given). Where
 # two devices of unequal width share a node, the narrower diffusion runs
 # across the node and the wider one stops poly.7's 0.25 um past its own
 # gate, which leaves poly.4's 0.075 um to the end cap of the narrower gate.
 # Returns {column net cut_x cut_ys} for every node.
-proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0}} {
+proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0} {lengths ""}} {
     variable cut
     set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
     set contact [expr {$kind eq "n" ? "ndcontact" : "pdcontact"}]
-    set half_gate [expr {$dcvs::gate_length / 2.0}]
     set last [expr {[llength $sequence] - 1}]
     if {[llength $extents] != $last / 2} {
         error "dcvs: strip at column $col0 has [expr {$last / 2}] devices but [llength $extents] extents"
     }
+    if {$lengths eq ""} { set lengths [lrepeat [expr {$last / 2}] $dcvs::gate_length] }
     set nodes {}
     for {set k 0} {$k <= $last} {incr k 2} {
         set col [expr {$col0 + $k}]
         set x [dcvs::grid::x $col]
-        set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff : [dcvs::grid::x [expr {$col - 1}]] + $half_gate}]
-        set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff : [dcvs::grid::x [expr {$col + 1}]] - $half_gate}]
+        set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff
+                         : [dcvs::grid::x [expr {$col - 1}]] + [lindex $lengths [expr {$k / 2 - 1}]] / 2.0}]
+        set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff
+                         : [dcvs::grid::x [expr {$col + 1}]] - [lindex $lengths [expr {$k / 2}]] / 2.0}]
         set pieces {}
         if {$k > 0} { lappend pieces [list [lindex $extents [expr {$k / 2 - 1}]] $left] }
         if {$k < $last} { lappend pieces [list [lindex $extents [expr {$k / 2}]] $right] }

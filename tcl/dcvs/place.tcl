@@ -31,9 +31,10 @@ namespace eval dcvs::place {
         ndiff 0.135 pdiff 0.135 poly 0.105 dcut 0.085 pcut 0.085
         li 0.085 mcon 0.095 m1 0.07
     }
-    # gate pitch at a node between devices of unequal width: poly.7's
-    # 0.25 um past the wider gate and poly.4's 0.075 um to the narrower one
-    variable step_pitch 0.475
+    # gate pitch at a node between devices of unequal width, besides the two
+    # half gates: poly.7's 0.25 um past the wider gate and poly.4's 0.075 um
+    # to the narrower one
+    variable step_space 0.325
 }
 
 proc dcvs::place::rule {a b} {
@@ -74,6 +75,7 @@ proc dcvs::place::path_features {layer group points half {tall {}} {contact_half
 # Every feature of a cell type's plan at a drive, with the free build's
 # device extents and cut rows.
 proc dcvs::place::features {type drive} {
+    variable step_space
     set plan [dcvs::plan $type $drive]
     set features {}
     set gates [dict create]
@@ -81,19 +83,23 @@ proc dcvs::place::features {type drive} {
     foreach strip [dict get $plan strips] {
         lassign $strip kind col0 roles sequence bottom
         set widths [lmap role $roles { dcvs::width $type $drive $role }]
+        set lengths [lmap role $roles { dcvs::length $type $drive $role }]
         set count [expr {([llength $sequence] - 1) / 2}]
         if {[llength $widths] == 1} { set widths [lrepeat $count [lindex $widths 0]] }
+        if {[llength $lengths] == 1} { set lengths [lrepeat $count [lindex $lengths 0]] }
         set extents [lmap w $widths { dcvs::free_extent $kind $w $bottom }]
         set group $kind$index
         set diff ${kind}diff
         for {set k 0} {$k < $count} {incr k} {
             lassign [lindex $extents $k] lo hi
             set column [expr {$col0 + 2 * $k + 1}]
-            lappend features [list $column poly $group [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}] 0.075 0.075]
-            lappend features [list $column $diff $group $lo $hi 0.075 0.075]
-            dict lappend gates $column [list $kind $lo $hi [lindex $sequence [expr {2 * $k + 1}]] $group]
+            set half [expr {[lindex $lengths $k] / 2.0}]
+            lappend features [list $column poly $group [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}] $half $half]
+            lappend features [list $column $diff $group $lo $hi $half $half]
+            dict lappend gates $column [list $kind $lo $hi [lindex $sequence [expr {2 * $k + 1}]] $group $half]
             if {$k > 0 && abs([lindex $widths $k] - [lindex $widths [expr {$k - 1}]]) > 1e-9} {
-                lappend features [list step $column $group]
+                set pitch [expr {$half + $step_space + [lindex $lengths [expr {$k - 1}]] / 2.0}]
+                lappend features [list step $column $group $pitch]
             }
         }
         set last [expr {[llength $sequence] - 1}]
@@ -134,15 +140,17 @@ proc dcvs::place::features {type drive} {
     foreach column $pads {
         set lo $pad_lo
         set hi $pad_hi
+        set half [expr {$dcvs::gate_length / 2.0}]
         if {[dict exists $gates $column]} {
             foreach gate [dict get $gates $column] {
-                lassign $gate kind glo ghi
+                lassign $gate kind glo ghi - - gate_half
                 if {$kind eq "n"} { set lo [expr {min($lo, $ghi + $dcvs::poly_end)}] }
                 if {$kind eq "p"} { set hi [expr {max($hi, $glo - $dcvs::poly_end)}] }
+                set half [expr {max($half, $gate_half)}]
             }
         }
         set reach [expr {$dcvs::cut / 2.0 + $dcvs::licon_poly}]
-        lappend features [list $column poly pad$column $lo $hi 0.075 0.075]
+        lappend features [list $column poly pad$column $lo $hi $half $half]
         lappend features [list $column poly pad$column $pad_lo $pad_hi $reach $reach]
         lappend features [list $column pcut pad$column [expr {$pad_y - $dcvs::cut / 2.0}] [expr {$pad_y + $dcvs::cut / 2.0}] 0.085 0.085]
         lappend features [list $column li li:[dict get $pad_nets $column] $pad_lo $pad_hi 0.085 0.085]
@@ -211,13 +219,12 @@ proc dcvs::place::distance {f g} {
 # Column -> x in um, and the cell width in um rounded up to whole sites
 proc dcvs::place::columns {type drive} {
     variable edge
-    variable step_pitch
     set all [features $type $drive]
     set features {}
-    set steps {}
+    set steps [dict create]
     foreach feature $all {
         if {[lindex $feature 0] eq "step"} {
-            lappend steps [lindex $feature 1]
+            dict set steps [lindex $feature 1] [lindex $feature 3]
         } else {
             lappend features $feature
         }
@@ -241,8 +248,8 @@ proc dcvs::place::columns {type drive} {
                 }
             }
         }
-        if {$column in $steps && [dict exists $x [expr {$column - 2}]]} {
-            set least [expr {max($least, [dict get $x [expr {$column - 2}]] + $step_pitch)}]
+        if {[dict exists $steps $column] && [dict exists $x [expr {$column - 2}]]} {
+            set least [expr {max($least, [dict get $x [expr {$column - 2}]] + [dict get $steps $column])}]
         }
         dict set x $column [expr {ceil($least / 0.005 - 1e-6) * 0.005}]
     }

@@ -172,6 +172,20 @@ proc dcvs::gds::gate_width {rects x lo hi} {
     return $width
 }
 
+# Channel length of the device whose gate crosses x at the height y: the
+# poly run along y that holds x
+proc dcvs::gds::gate_length {rects x y} {
+    set intervals {}
+    foreach {x1 y1 x2 y2} [dict_get $rects 66/20] {
+        if {$y1 < $y - 1e-9 && $y2 > $y + 1e-9} { lappend intervals $x1 $x2 }
+    }
+    foreach run [merge_intervals $intervals] {
+        lassign $run a b
+        if {$a < $x + 1e-9 && $b > $x - 1e-9} { return [expr {$b - $a}] }
+    }
+    return 0.0
+}
+
 proc dcvs::gds::dict_get {rects key} {
     if {[dict exists $rects $key]} { return [dict get $rects $key] }
     return {}
@@ -206,7 +220,7 @@ proc dcvs::gds::grid_findings {rects key label} {
     return $findings
 }
 
-# Every device of the cell as built: {name kind gate_col gate left right w lo hi}
+# Every device of the cell as built: {name kind gate_col gate left right w lo hi l}
 proc dcvs::gds::check_cell {path devices gridded} {
     set rects [read_rects $path]
     set findings {}
@@ -215,11 +229,16 @@ proc dcvs::gds::check_cell {path devices gridded} {
         lappend findings {*}[grid_findings $rects 67/44 mcon]
     }
     foreach device $devices {
-        lassign $device name kind column gate left right w lo hi
+        lassign $device name kind column gate left right w lo hi l
         set x [dcvs::grid::x $column]
         set measured [gate_width $rects $x $lo $hi]
         if {abs($measured - $w) > 0.0025} {
             lappend findings [format "device %s: drawn width %.3f um, requested %.3f um" $name $measured $w]
+        }
+        if {$l eq ""} continue
+        set measured [gate_length $rects $x [expr {($lo + $hi) / 2.0}]]
+        if {abs($measured - $l) > 0.0025} {
+            lappend findings [format "device %s: drawn length %.3f um, requested %.3f um" $name $measured $l]
         }
     }
     return $findings

@@ -100,18 +100,20 @@ proc dcvs::draw_tap {kind x y} {
 # ============================================================================
 
 # Poly line of one gate column from its devices to a pad with a licon on the
-# pad row. ranges: list of {bottom top} of the gate poly drawn by the gencell.
+# pad row. ranges: list of {bottom top length} of the gate poly drawn by the
+# gencell; the line to each device is as wide as its gate.
 proc dcvs::draw_gate_column {col pad_y ranges} {
     variable cut
     set x [dcvs::grid::x $col]
-    set half_gate [expr {$dcvs::gate_length / 2.0}]
     set pad_w [expr {$cut / 2.0 + $dcvs::licon_poly}]
     set pad_h [expr {$cut / 2.0 + $dcvs::licon_poly_end}]
     set pad_lo [expr {$pad_y - $pad_h}]
     set pad_hi [expr {$pad_y + $pad_h}]
     paint_um poly [expr {$x - $pad_w}] $pad_lo [expr {$x + $pad_w}] $pad_hi
     foreach range $ranges {
-        lassign $range lo hi
+        lassign $range lo hi length
+        if {$length eq ""} { set length $dcvs::gate_length }
+        set half_gate [expr {$length / 2.0}]
         if {$hi < $pad_lo} {
             paint_um poly [expr {$x - $half_gate}] $hi [expr {$x + $half_gate}] $pad_lo
         } elseif {$lo > $pad_hi} {

@@ -40,10 +40,33 @@ namespace eval dcvs {
     }
 }
 
+namespace eval dcvs {
+    # channel lengths in um of the roles drawn longer than the minimum
+    variable lengths {}
+}
+
 proc dcvs::width {type drive role} {
     variable sizing
     if {![dict exists $sizing $type $drive $role]} {
         error "dcvs: no width for role $role of $type at drive $drive"
     }
     return [dict get $sizing $type $drive $role]
+}
+
+# Channel length of a role: its entry in lengths, else the minimum. Up to
+# 0.19 um a gate keeps the contacted pitch (0.17 + 2 x 0.055 + L) within
+# 2 Px, so the columns stay where they are.
+proc dcvs::length {type drive role} {
+    variable lengths
+    if {![dict exists $lengths $type $drive $role]} {
+        return $dcvs::gate_length
+    }
+    set l [dict get $lengths $type $drive $role]
+    if {![string is double -strict $l] || $l < $dcvs::gate_length - 1e-9 || $l > $dcvs::gate_length_max + 1e-9} {
+        error "dcvs: length $l um of role $role of $type at drive $drive is outside $dcvs::gate_length to $dcvs::gate_length_max um"
+    }
+    if {![dcvs::grid::on_5nm $l]} {
+        error "dcvs: length $l um of role $role of $type at drive $drive is off the 0.005 um grid"
+    }
+    return $l
 }

@@ -44,6 +44,7 @@ namespace eval dcvs {
 
     # device basics
     variable gate_length  0.15
+    variable gate_length_max 0.19
     variable poly_end     0.13
     variable diff_past_gate 0.25
     variable poly_diff_space 0.075

@@ -225,5 +225,51 @@ if {![catch {dcvs::draw_strip_nodes n $column $sequence {{0.50 0.90} {0.60 1.10}
     harness::report [string match "*do not nest*" $message] "diffusions that do not nest refused" $message
 }
 
+# ============================================================================
+# Channel lengths
+# ============================================================================
+
+# a strip of two pfets at 0.15 um and 0.19 um, the longest that keeps the
+# contacted pitch within 2 Px, drawn and read back at both lengths
+set name strip_long
+harness::fresh_cell $name
+dcvs::grid::set_grid $px $py $tolerance
+set dcvs::levels [dcvs::row_levels]
+set cut_y [dict get $dcvs::levels pcut]
+set sequence {a g1 b g2 c}
+set made [dcvs::draw_strip_devices p $column 0.42 $sequence $cut_y PL. "" {0.15 0.19}]
+dcvs::unstage_devices
+box values 0 [dcvs::internal -1.0] [dcvs::internal $frame] [dcvs::internal [expr {$dcvs::row_height + 1.0}]]
+foreach type_name {ndcontact pdcontact polycont mcon locali metal1} { erase $type_name }
+dcvs::draw_strip_nodes p $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y 0 {0.15 0.19}
+set path [file join $scratch $name.gds]
+gds write $path
+set findings [dcvs::gds::check_cell $path $made 1]
+set rects [dcvs::gds::read_rects $path]
+set drawn [lmap device $made {
+    format %.3f [dcvs::gds::gate_length $rects [dcvs::grid::x [lindex $device 2]] [expr {([lindex $device 7] + [lindex $device 8]) / 2.0}]]
+}]
+harness::report [expr {[llength $findings] == 0 && $drawn eq {0.150 0.190}}] "p strip of L = 0.15 um and 0.19 um drawn and read back" \
+    "lengths $drawn [join $findings {; }]"
+
+# the read-back check finds a device drawn shorter than asked
+lset made 1 9 0.18
+set findings [dcvs::gds::check_cell $path $made 1]
+harness::report [expr {[llength $findings] == 1 && [string match "*PL.1*drawn length 0.190*requested 0.180*" [lindex $findings 0]]}] \
+    "read-back finds a length of 0.19 um where 0.18 um was asked" [join $findings "; "]
+
+# lengths of a role past the longest, under the minimum and off the 5 nm grid
+foreach {l case} {0.195 "past 0.19 um" 0.145 "under 0.15 um" 0.1725 "off the 5 nm grid"} {
+    set dcvs::lengths [dict create xor2 [dict create 1 [dict create inv_p $l]]]
+    if {[catch {dcvs::length xor2 1 inv_p} message]} {
+        harness::report [harness::names $message $l] "length $l um of a role refused, $case" $message
+    } else {
+        harness::report 0 "length $l um of a role refused, $case" "taken as $message"
+    }
+}
+set dcvs::lengths [dict create xor2 [dict create 1 [dict create inv_p 0.19]]]
+harness::report [expr {[dcvs::length xor2 1 inv_p] == 0.19 && [dcvs::length xor2 1 inv_n] == $dcvs::gate_length}] \
+    "a role without a length takes the minimum, one with a length its own"
+
 harness::finish
 quit -noprompt
