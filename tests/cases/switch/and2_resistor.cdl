@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* and2_resistor.cdl  dcvs_and2 with a device that is no transistor
+* ----------------------------------------------------------------------------
+.SUBCKT dcvs_and2_1 A A_N B B_N VGND VNB VPB VPWR Q Q_N
+XT1 x_n A m VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XR1 m B VGND VNB sky130_fd_pr__res_generic_po w=0.33 l=1.0
+.ENDS

@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* ao21_pullup_a2.cdl  dcvs_ao21 with a pull-up on m gated by A2 alone
+* ----------------------------------------------------------------------------
+* With A1 high, A2 low and B1 high the pull-up joins VPWR to VGND through
+* A1, x_n and B1, so the switch-level walk must fail this case.
+.SUBCKT dcvs_ao21_1 A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR Q Q_N
+XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XF1 m_n A1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XF2 m_n A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XF3 x B1_N m_n VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XU1 m A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XNQ Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNQN Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ENDS

@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# test_switch.tcl  switch-level walk of the CDLs and its cases
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root char switch.tcl]
+set cases [file join $root tests cases switch]
+set count 0
+
+proc report {ok what {detail ""}} {
+    incr ::count
+    puts "[expr {$ok ? "PASS" : "FAIL"}] switch: $what[expr {$detail ne "" ? " ($detail)" : ""}]"
+    flush stdout
+}
+
+# ============================================================================
+# Cases
+# ============================================================================
+
+set findings [switch::check [file join $cases ao21_pullup_a2.cdl] dcvs_ao21_1]
+report [expr {[llength $findings] == 1 && [string match "*A1=1 A2=0 B1=1*conducting path*" [lindex $findings 0]]}] \
+    "a pull-up on m of dcvs_ao21 gated by A2 alone fights with A1 and B1 high" [join $findings "; "]
+
+set findings [switch::check [file join $cases ao21_pullup_b1_a2.cdl] dcvs_ao21_1]
+report [expr {[llength $findings] == 0}] "the pull-up on m through B1 and A2 in series holds in every state" [join $findings "; "]
+
+set findings [switch::check [file join $cases and2_outputs_swapped.cdl] dcvs_and2_1]
+report [expr {[llength $findings] == 8 && [string match "*Q is *its function gives*" [lindex $findings 0]]}] \
+    "dcvs_and2 with its outputs exchanged differs from its function in all four states" "[llength $findings] findings"
+
+set findings [switch::check [file join $cases and2_no_load.cdl] dcvs_and2_1]
+report [expr {[llength $findings] == 4 && [string match "*undecided*" [lindex $findings 0]]}] \
+    "dcvs_and2 without loads leaves the inverter gates undecided" [lindex $findings 0]
+
+foreach {name pattern} {
+    and2_resistor.cdl "*neither an nfet nor a pfet*"
+    and2_garbled.cdl  "*unparsed line*"
+    absent.cdl        "*cannot read*"
+} {
+    if {[catch {switch::check [file join $cases $name] dcvs_and2_1} message]} {
+        report [string match $pattern $message] "$name refused" $message
+    } else {
+        report 0 "$name refused" "walked with [llength $message] findings"
+    }
+}
+if {[catch {switch::check [file join $root cells dcvs_and2_1.cdl] dcvs_and2_9} message]} {
+    report [string match "*no .SUBCKT dcvs_and2_9*" $message] "a cell that the CDL does not hold refused" $message
+} else {
+    report 0 "a cell that the CDL does not hold refused" "walked"
+}
+
+# ============================================================================
+# Library
+# ============================================================================
+
+foreach cell [dict keys $char::cells] {
+    if {[catch {switch::check [file join $root cells $cell.cdl] $cell} findings]} {
+        report 0 "$cell walked" $findings
+    } else {
+        report [expr {[llength $findings] == 0}] "$cell holds in every legal state" [join $findings "; "]
+    }
+}
+
+puts "DONE switch $count"
