@@ -28,6 +28,11 @@ namespace eval char {
         crdll1 crdlm1 crdlm2 crdlm3 crdlm4 crdlm5 crdlp1 rcrdlcon rrdl tol_rdl
     }
 
+    # Supply current of a cell at rest, per legal state. Leakage stays under
+    # 4 nA in every state of the library at ss; a pull-up that fights a
+    # conducting tree draws microamperes.
+    variable leak_bound_na 100
+
     # step control of every transient, kept through reset as .options
     variable options {reltol 1e-4 chgtol 1e-17 trtol 1}
 
@@ -370,7 +375,24 @@ proc char::cell_results {corner name tag values} {
         dict lappend results leakage [list $state [expr {[value $values ${tag}l${index}_leak] * 1e9}]]
         incr index
     }
+    leak_check $corner $name [dict get $results leakage]
     return $results
+}
+
+# Refuses a cell whose supply current at rest passes the bound in any state;
+# leakage is {state nW ...}
+proc char::leak_check {corner name leakage} {
+    variable corners
+    variable leak_bound_na
+    set vdd [dict get $corners $corner vdd]
+    foreach item $leakage {
+        lassign $item state power
+        set current [expr {$power / $vdd}]
+        if {$current > $leak_bound_na} {
+            error [format "char: %s draws %.1f nA at rest with %s at %s, over the bound of %g nA" \
+                $name $current [condition $name $state] $corner $leak_bound_na]
+        }
+    }
 }
 
 # ============================================================================
