@@ -6,6 +6,8 @@
 # liberty: each output as a Liberty function of both rails
 # start:   input levels before the first step
 # steps:   input changes in order; each that moves an output is an event
+# fanout:  type and input pair of the cell, at the same drive, that the
+#          outputs drive at the balance bench's fan-out point
 
 namespace eval char {
     variable cells {
@@ -18,6 +20,7 @@ namespace eval char {
             liberty {Q {(A&B)&!(A_N|B_N)} Q_N {(A_N|B_N)&!(A&B)}}
             start   {A 0 B 1}
             steps   {A 1 A 0 A 1 B 0 B 1}
+            fanout  {and2 A}
         }
         dcvs_xor2_1 {
             drive   1
@@ -28,6 +31,7 @@ namespace eval char {
             liberty {Q {(A&B_N)|(A_N&B)} Q_N {(A&B)|(A_N&B_N)}}
             start   {A 0 B 0}
             steps   {A 1 A 0 B 1 A 1 A 0 B 0 A 1 B 1 B 0}
+            fanout  {xor2 B}
         }
         dcvs_ao21_1 {
             drive   1
@@ -38,6 +42,7 @@ namespace eval char {
             liberty {Q {((A1&A2)|B1)&!((A1_N|A2_N)&B1_N)} Q_N {((A1_N|A2_N)&B1_N)&!((A1&A2)|B1)}}
             start   {A1 0 A2 0 B1 0}
             steps   {B1 1 B1 0 A2 1 B1 1 B1 0 A2 0 A1 1 B1 1 B1 0 A2 1 A2 0 A2 1 A1 0 A1 1}
+            fanout  {ao21 B1}
         }
         dcvs_s2d_1 {
             drive   1
@@ -48,6 +53,7 @@ namespace eval char {
             liberty {Q {A} Q_N {!A}}
             start   {A 0}
             steps   {A 1 A 0}
+            fanout  {and2 A}
         }
     }
 }

@@ -12,6 +12,14 @@ namespace eval char {
     }
 }
 
+# Sizes of a type at one drive are {role w ... role:l l ...}: a width for
+# every role, and a channel length for each role drawn longer than the
+# minimum.
+
+namespace eval char {
+    variable min_length 0.15
+}
+
 # A width as the CDL and sizing.tcl write it: 0.84, 0.425, 1.00
 proc char::width_text {w} {
     set text [format %.3f $w]
@@ -28,16 +36,21 @@ proc char::role_of {type device} {
     error "char: device $device of $type has no sizing role"
 }
 
-# CDL text with each device's w= set from widths {role w ...}
-proc char::cdl_with_widths {text type widths} {
+# CDL text with each device's w= and l= set from its role's sizes
+proc char::cdl_with_widths {text type sizes} {
+    variable min_length
     set out {}
     foreach line [split $text "\n"] {
         set words [regexp -inline -all {\S+} $line]
         if {[string match X* [lindex $words 0]]} {
             set role [role_of $type [lindex $words 0]]
-            if {![dict exists $widths $role]} { error "char: no width for role $role of $type" }
-            if {![regsub {\yw=[0-9.]+} $line "w=[width_text [dict get $widths $role]]" line]} {
+            if {![dict exists $sizes $role]} { error "char: no width for role $role of $type" }
+            if {![regsub {\yw=[0-9.]+} $line "w=[width_text [dict get $sizes $role]]" line]} {
                 error "char: CDL line without w=: $line"
+            }
+            set length [expr {[dict exists $sizes $role:l] ? [dict get $sizes $role:l] : $min_length}]
+            if {![regsub {\yl=[0-9.]+} $line "l=[width_text $length]" line]} {
+                error "char: CDL line without l=: $line"
             }
         }
         lappend out $line
@@ -45,18 +58,38 @@ proc char::cdl_with_widths {text type widths} {
     return [join $out "\n"]
 }
 
-# Writes widths {role w ...} of one type and drive into tcl/dcvs/sizing.tcl
-# and into the CDL of that cell, both under root.
-proc char::apply_widths {root type drive widths} {
+# The entry of a type and drive in one table of tcl/dcvs/sizing.tcl text,
+# the table being the first after the line that opens it
+proc char::set_entry {text table type drive entry path} {
+    set start [string first "variable $table \{" $text]
+    if {$start < 0} { error "char: no table $table in $path" }
+    set head [string range $text 0 [expr {$start - 1}]]
+    set tail [string range $text $start end]
+    set pattern "(\n        $type \{\n(?:\[^\n\]*\n)*?            $drive \{)(\[^\}\]*)(\})"
+    if {![regsub $pattern $tail "\\1$entry\\3" tail]} {
+        error "char: no $table entry for $type drive $drive in $path"
+    }
+    return $head$tail
+}
+
+# Writes sizes of one type and drive into tcl/dcvs/sizing.tcl and into the
+# CDL of that cell, both under root.
+proc char::apply_widths {root type drive sizes} {
     set path [file join $root tcl dcvs sizing.tcl]
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set pattern "(\n        $type \{\n(?:\[^\n\]*\n)*?            $drive \{)(\[^\}\]*)(\})"
-    set entry [join [dict map {role w} $widths { width_text $w }] " "]
-    if {![regsub $pattern $text "\\1$entry\\3" text]} {
-        error "char: no entry for $type drive $drive in $path"
+    set widths {}
+    set lengths {}
+    dict for {key value} $sizes {
+        if {[string match *:l $key]} {
+            lappend lengths [string range $key 0 end-2] [width_text $value]
+        } else {
+            lappend widths $key [width_text $value]
+        }
     }
+    set text [set_entry $text sizing $type $drive [join $widths " "] $path]
+    set text [set_entry $text lengths $type $drive [join $lengths " "] $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -66,6 +99,6 @@ proc char::apply_widths {root type drive widths} {
     set text [read $channel]
     close $channel
     set channel [open $cdl w]
-    puts -nonewline $channel [cdl_with_widths $text $type $widths]
+    puts -nonewline $channel [cdl_with_widths $text $type $sizes]
     close $channel
 }

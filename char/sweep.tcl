@@ -66,14 +66,18 @@ proc sweep::write_file {path text} {
     close $channel
 }
 
-# Present widths {role w ...} of a type at the sweep's drive
+# Present sizes {role w ... role:l l ...} of a type at the sweep's drive
 proc sweep::present {type} {
     variable drive
     uplevel #0 [list source [file join $::root tcl dcvs sizing.tcl]]
     if {![dict exists $::dcvs::sizing $type $drive]} {
         error "sweep: no drive $drive entry for $type in sizing.tcl"
     }
-    return [dict get $::dcvs::sizing $type $drive]
+    set sizes [dict get $::dcvs::sizing $type $drive]
+    if {[dict exists $::dcvs::lengths $type $drive]} {
+        dict for {role length} [dict get $::dcvs::lengths $type $drive] { dict set sizes $role:l $length }
+    }
+    return $sizes
 }
 
 proc sweep::cell {type} {

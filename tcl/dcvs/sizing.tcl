@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # sizing.tcl  device widths per cell type and drive
 # ----------------------------------------------------------------------------
-# Widths in um. The CDL schematics in cells/ carry the same numbers, so a
-# change here goes together with the CDL of the cells it touches.
+# Widths and lengths in um. The CDL schematics in cells/ carry the same
+# numbers, so a change here goes together with the CDL of the cells it
+# touches.
 
 namespace eval dcvs {
     variable sizing {
@@ -42,7 +43,28 @@ namespace eval dcvs {
 
 namespace eval dcvs {
     # channel lengths in um of the roles drawn longer than the minimum
-    variable lengths {}
+    variable lengths {
+        and2 {
+            1 {}
+            2 {}
+            4 {}
+        }
+        xor2 {
+            1 {}
+            2 {}
+            4 {}
+        }
+        ao21 {
+            1 {}
+            2 {}
+            4 {}
+        }
+        s2d {
+            1 {}
+            2 {}
+            4 {}
+        }
+    }
 }
 
 proc dcvs::width {type drive role} {

@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root char char.tcl]
 source [file join $root char balance.tcl]
 source [file join $root char verilog.tcl]
+source [file join $root char sizing.tcl]
 
 set cases [file join $root tests cases char]
 set build [file join $root build]
@@ -146,6 +147,52 @@ unset ::env(DCVS_BUILD)
 array set ::env $kept
 
 # ============================================================================
+# Sizes into the CDL and the sizing table
+# ============================================================================
+
+set cdl [read_file [file join $root cells dcvs_and2_1.cdl]]
+set sized [char::cdl_with_widths $cdl and2 {tree_t 0.97 tree_f 0.65 load 0.55 inv_n 0.84 inv_p 0.45 inv_p:l 0.19}]
+report [expr {[regexp {XPQ Q x_n VPWR VPB \S+ w=0.45 l=0.19} $sized] && [regexp {XNQ Q x_n VGND VNB \S+ w=0.84 l=0.15} $sized]
+              && [regexp {XT1 x_n A m VNB \S+ w=0.97 l=0.15} $sized]}] \
+    "sizes set w= of every role and l= of the long role, 0.15 um elsewhere"
+if {[catch {char::cdl_with_widths $cdl and2 {tree_t 0.97 tree_f 0.65 load 0.55 inv_n 0.84}} message]} {
+    report [string match "*no width for role inv_p*" $message] "sizes without a role refused" $message
+} else {
+    report 0 "sizes without a role refused" "written"
+}
+set table "namespace eval dcvs \{\n    variable sizing \{\n        and2 \{\n            1 \{load 0.5\}\n        \}\n    \}\n    variable lengths \{\n        and2 \{\n            1 \{\}\n        \}\n    \}\n\}\n"
+set table [subst -nocommands -novariables $table]
+set written [char::set_entry [char::set_entry $table sizing and2 1 "load 0.55" case] lengths and2 1 "inv_p 0.19" case]
+report [expr {[regexp {sizing \{\n        and2 \{\n            1 \{load 0.55\}} $written]
+              && [regexp {lengths \{\n        and2 \{\n            1 \{inv_p 0.19\}} $written]}] \
+    "widths and lengths go into their own tables"
+if {[catch {char::set_entry $table lengths and2 2 "inv_p 0.19" case} message]} {
+    report [string match "*no lengths entry for and2 drive 2*" $message] "a drive without an entry refused" $message
+} else {
+    report 0 "a drive without an entry refused" "written"
+}
+
+# ============================================================================
+# Supply current at rest
+# ============================================================================
+
+# 100 nA is 180 nW at tt; each case has one state just inside or just past
+# the bound, first and last
+foreach {power ok case} {179.9 1 "just inside" 180.1 0 "just past"} {
+    foreach order {first last} {
+        set leakage [list [list {A 0 B 0} 0.1] [list {A 0 B 1} 0.2] [list {A 1 B 0} 0.3]]
+        if {$order eq "first"} {
+            set leakage [linsert $leakage 0 [list {A 1 B 1} $power]]
+        } else {
+            lappend leakage [list {A 1 B 1} $power]
+        }
+        set refused [catch {char::leak_check tt dcvs_and2_1 $leakage} message]
+        report [expr {$refused != $ok && (!$refused || [string match "*A&!A_N&B&!B_N*over the bound*" $message])}] \
+            "a state $case the 100 nA bound at tt, $order, [expr {$ok ? "taken" : "refused"}]" $message
+    }
+}
+
+# ============================================================================
 # Worst and slowest picks, values in both orders
 # ============================================================================
 
@@ -276,7 +323,7 @@ if {![file readable $lib] || ![file readable $netlist]} {
         "X1 A A_N B B_N VGND VNB VPB VPWR Q_N Q dcvs_and2_1" ".ends"]
     set deck [file join $scratch bench.sp]
     set channel [open $deck w]
-    puts $channel [char::balance_deck {dcvs_and2_1 {dcvs_and2_1 and2_swapped swapped}} $header]
+    puts $channel [char::balance_deck {dcvs_and2_1 {dcvs_and2_1 and2_swapped swapped}} $header 1]
     close $channel
     char::ngspice $deck $deck.log
     set bench [dict create]
@@ -298,6 +345,15 @@ if {![file readable $lib] || ![file readable $netlist]} {
         report [expr {[dict exists $second energy] && abs([dict get $second energy] - [dict get $bench dcvs_and2_1_energy_fj]) < 0.03 * [dict get $second energy]}] \
             "energy per event within 3 % of a second deck" \
             [format "bench %.2f fJ, deck %s fJ" [dict get $bench dcvs_and2_1_energy_fj] [expr {[dict exists $second energy] ? [format %.2f [dict get $second energy]] : "none"}]]
+        set fanout [run_deck [file join $cases and2_fanout.sp] $netlist]
+        if {![dict exists $bench dcvs_and2_1_fanout_skew_pct] || ![dict exists $fanout s4]} {
+            report 0 "fan-out point and second deck measured" "see $scratch"
+        } else {
+            set skew [tcl::mathfunc::max {*}[lmap name {s1 s2 s3 s4} { dict get $fanout $name }]]
+            report [expr {abs($skew - [dict get $bench dcvs_and2_1_fanout_skew_pct]) < 0.5}] \
+                "skew at the fan-out point within 0.5 points of a second deck" \
+                [format "bench %.2f %%, deck %.2f %%" [dict get $bench dcvs_and2_1_fanout_skew_pct] $skew]
+        }
         set plain [dict get $bench dcvs_and2_1_skew_signed_pct]
         set swapped [dict get $bench swapped_skew_signed_pct]
         report [expr {abs($plain) > 0.1 && abs($plain + $swapped) < 0.01 * abs($plain) + 0.01}] \
