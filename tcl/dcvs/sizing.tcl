@@ -8,7 +8,7 @@
 namespace eval dcvs {
     variable sizing {
         and2 {
-            1 {tree_t 0.84 tree_f 0.55 load 0.50 inv_n 0.84 inv_p 0.42}
+            1 {tree_t 0.84 tree_f 0.55 load 0.55 inv_n 0.97 inv_p 0.42}
             2 {tree_t 0.84 tree_f 0.55 load 1.00 inv_n 0.97 inv_p 0.42}
             4 {tree_t 0.84 tree_f 0.55 load 1.20 inv_n 0.97 inv_p 0.42}
         }
@@ -45,7 +45,7 @@ namespace eval dcvs {
     # channel lengths in um of the roles drawn longer than the minimum
     variable lengths {
         and2 {
-            1 {}
+            1 {inv_p 0.17}
             2 {}
             4 {}
         }
