@@ -80,9 +80,11 @@ verilog: $(BUILD)/lib/oscascodegrid__tt_025C_1v80.lib $(wildcard verilog/*.v)
 bench:
 	tclsh char/write_bench.tcl
 
-# comparison with sky130_fd_sc_hd and the datasheets, outside CI
+# comparison with sky130_fd_sc_hd and the datasheets, outside CI; BEFORE
+# names a commit whose cells run beside the present ones
+BEFORE ?=
 compare: extract
-	tclsh char/compare.tcl
+	tclsh char/compare.tcl $(BEFORE)
 
 # committed views from the build; sign-off's rebuilt check holds them equal
 views: cells lib verilog

@@ -38,8 +38,9 @@ proc char::rail_pwl {name input invert ramp_ns} {
 
 # The input pair of a fan-out cell on the outputs of the cell under tag:
 # the pair's rails on Q and Q_N, its other inputs held at their start levels
-# and the cell fed from a supply of its own
-proc char::fanout_circuit {name tag} {
+# and the cell fed from a supply of its own. The fan-out cell's subcircuit
+# is its name with suffix added.
+proc char::fanout_circuit {name tag {suffix ""}} {
     lassign [dict get [cell $name] fanout] type pair
     set drive [dict get [cell $name] drive]
     set load dcvs_${type}_$drive
@@ -70,7 +71,7 @@ proc char::fanout_circuit {name tag} {
     if {[lsearch -exact $nodes [node $tag [lindex $outputs 1]]] < 0} {
         error "char: $name has no pair $pair of $load to drive"
     }
-    lappend lines "X${tag}g [join $nodes { }] $load"
+    lappend lines "X${tag}g [join $nodes { }] $load$suffix"
     return $lines
 }
 
@@ -179,8 +180,9 @@ proc char::bench_measures {name tag ramp_ns {label ""}} {
     return $lines
 }
 
-# The whole deck. Each entry of names is a cell, or {cell subckt label} to
-# draw the cell from another subcircuit and print its figures under label.
+# The whole deck. Each entry of names is a cell, or {cell subckt label
+# suffix} to draw the cell from another subcircuit, print its figures under
+# label and take its fan-out cell from that cell's name with suffix added.
 # header holds extra lines (models, netlists, .param vdd) for a run outside
 # sign-off. With fanout set, every cell that names a fan-out cell is also
 # measured driving that cell's input pair, under label_fanout.
@@ -192,7 +194,7 @@ proc char::balance_deck {names {header {}} {fanout 0}} {
     set stop 0
     set runs {}
     foreach entry $names {
-        lassign $entry name subckt label
+        lassign $entry name subckt label suffix
         if {$label eq ""} { set label $name }
         set tag c[expr {[llength $runs] / 3}]
         lappend runs $name $tag $label
@@ -203,7 +205,7 @@ proc char::balance_deck {names {header {}} {fanout 0}} {
             set tag c[expr {[llength $runs] / 3}]
             lappend runs $name $tag ${label}_fanout
             lappend lines "* $name driving [join [dict get [cell $name] fanout] { }]" \
-                {*}[bench_circuit $name $tag $ramp_ns 0 $subckt] {*}[fanout_circuit $name $tag]
+                {*}[bench_circuit $name $tag $ramp_ns 0 $subckt] {*}[fanout_circuit $name $tag $suffix]
         }
     }
     lappend lines ".control" "set noaskquit" "tran 5p ${stop}n" "let half = v(c0_vdd)\[0\] / 2"

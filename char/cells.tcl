@@ -102,6 +102,16 @@ namespace eval char {
     }
 }
 
+# Drives 2 and 4 of the kit cells, at the load of the same drive
+namespace eval char {
+    foreach name [dict keys $kit_cells] {
+        foreach drive {2 4} {
+            dict set kit_cells [string range $name 0 end-1]$drive [dict replace [dict get $kit_cells $name] drive $drive]
+        }
+    }
+    unset name drive
+}
+
 proc char::cell {name} {
     variable cells
     variable kit_cells

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # compare.tcl  central cells against sky130_fd_sc_hd at the bench point
 # ----------------------------------------------------------------------------
-# tclsh char/compare.tcl writes doc/compare.rst and the datasheets in
-# doc/cells/ from one run of the balance bench's standard point at tt and
-# ss, on netlists from signoff extract for both libraries.
+# tclsh char/compare.tcl ?BEFORE? writes doc/compare.rst and the datasheets
+# in doc/cells/ from one run of the balance bench at tt and ss, on netlists
+# from signoff extract for both libraries. BEFORE names a commit whose cells
+# are built, extracted and run beside the present ones.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cells balance} {
@@ -11,14 +12,15 @@ foreach part {cells balance} {
 }
 
 namespace eval compare {
-    variable pairs {
-        and2 {dcvs_and2_1 sky130_fd_sc_hd__and2_1 "Q = A & B"}
-        xor2 {dcvs_xor2_1 sky130_fd_sc_hd__xor2_1 "Q = A ^ B"}
-        ao21 {dcvs_ao21_1 sky130_fd_sc_hd__a21o_1 "Q = (A1 & A2) | B1"}
-        s2d  {dcvs_s2d_1  ""                      "Q = A, Q_N = !A"}
+    variable types {
+        and2 {kit and2 function "Q = A & B"}
+        xor2 {kit xor2 function "Q = A ^ B"}
+        ao21 {kit a21o function "Q = (A1 & A2) | B1"}
+        s2d  {kit ""   function "Q = A, Q_N = !A"}
     }
+    variable drives {1 2 4}
     variable corners {tt {tt 1.80 25} ss {ss 1.60 100}}
-    variable figures {tplh_ps tphl_ps skew_pct risefall_pct energy_fj}
+    variable kit_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
 }
 
 proc compare::read_file {path} {
@@ -46,21 +48,66 @@ proc compare::area {path macro} {
     return [expr {$width * $height}]
 }
 
-# label -> {figure value} of one corner's run
-proc compare::run {corner cells} {
+proc compare::cell {type drive} { return dcvs_${type}_$drive }
+
+proc compare::kit {type drive} {
+    set kit [dict get $compare::types $type kit]
+    if {$kit eq ""} { return "" }
+    return sky130_fd_sc_hd__${kit}_$drive
+}
+
+# Input pin capacitances in fF of a cell in a Liberty file: {pin C ...}
+proc compare::pin_caps {lib cell} {
+    set text [read_file $lib]
+    set at [string first "cell (\"$cell\")" $text]
+    if {$at < 0} { error "compare: no cell $cell in $lib" }
+    set end [string first "\n    cell (" $text [expr {$at + 1}]]
+    if {$end < 0} { set end [string length $text] }
+    set body [string range $text $at $end]
+    set caps {}
+    foreach {- pin cap} [regexp -all -inline {pin \("(\w+)"\) \{\s*direction : "input" ;\s*capacitance : ([0-9.]+) ;} $body] {
+        lappend caps $pin [expr {$cap * 1000.0}]
+    }
+    return $caps
+}
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+# Netlists of the cells of another commit, built and extracted in a work
+# tree of their own, each subcircuit renamed to CELL__before
+proc compare::before_netlists {commit cells} {
+    set tree [file join $::root build compare before]
+    catch {exec git -C $::root worktree remove --force $tree}
+    file delete -force $tree
+    exec git -C $::root worktree add --detach $tree $commit >& [file join $::root build compare.before.log]
+    exec make -C $tree -j[exec nproc] CELLS=$cells cells >>& [file join $::root build compare.before.log]
+    exec sh -c "cd '$tree' && signoff extract signoff/dcvs.toml $cells" >>& [file join $::root build compare.before.log]
+    set netlists {}
+    foreach cell $cells {
+        set text [read_file [file join $tree build extracted $cell.spice]]
+        if {![regsub -nocase "(\\.subckt\\s+)$cell\\y" $text "\\1${cell}__before" text]} {
+            error "compare: no .subckt $cell in the netlist of commit $commit"
+        }
+        set path [file join $::root build compare netlists ${cell}__before.spice]
+        write_file $path $text
+        lappend netlists $path
+    }
+    return $netlists
+}
+
+# label -> {figure value} of one corner's run over entries {cell subckt label}
+proc compare::run {corner entries netlists} {
     variable corners
     lassign [dict get $corners $corner] process vdd temp
     set header [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
         ".param vdd=$vdd" ".temp $temp"]
-    foreach cell $cells {
-        set netlist [file join $::root build extracted $cell.spice]
-        if {![file readable $netlist]} { error "compare: no netlist $netlist" }
-        lappend header ".include $netlist"
-    }
-    set folder [file join $::root build compare]
+    foreach netlist $netlists { lappend header ".include $netlist" }
+    set folder [file join $::root build compare $corner]
     file mkdir $folder
-    set deck [file join $folder $corner.sp]
-    write_file $deck [char::balance_deck $cells $header]
+    set deck [file join $folder bench.sp]
+    write_file $deck [char::balance_deck $entries $header 1]
     char::ngspice $deck $deck.log
     set values [dict create]
     foreach line [split [read_file $deck.log] "\n"] {
@@ -68,36 +115,53 @@ proc compare::run {corner cells} {
             dict set values $label $figure $value
         }
     }
-    foreach cell $cells {
-        if {![dict exists $values $cell]} { error "compare: the $corner run printed nothing for $cell; see $deck.log" }
+    foreach entry $entries {
+        if {![dict exists $values [lindex $entry 2]]} {
+            error "compare: the $corner run printed nothing for [lindex $entry 2]; see $deck.log"
+        }
     }
     return $values
 }
 
-proc compare::number {values cell figure {format %.1f}} {
-    if {![dict exists $values $cell $figure]} { return "none" }
-    return [format $format [dict get $values $cell $figure]]
+proc compare::number {values label figure {format %.1f}} {
+    if {![dict exists $values $label $figure]} { return "none" }
+    return [format $format [dict get $values $label $figure]]
 }
 
 # ============================================================================
 # Main
 # ============================================================================
 
+set before [lindex $argv 0]
 set ours {}
 set kits {}
-dict for {type pair} $compare::pairs {
-    lassign $pair cell kit
-    lappend ours $cell
-    if {$kit ne ""} { lappend kits $kit }
+dict for {type description} $compare::types {
+    foreach drive $compare::drives {
+        lappend ours [compare::cell $type $drive]
+        set kit [compare::kit $type $drive]
+        if {$kit ne ""} { lappend kits $kit }
+    }
 }
+file mkdir [file join $root build compare]
 exec sh -c "cd $root && signoff extract signoff/dcvs.toml $ours $kits" >& [file join $root build compare.extract.log]
+set netlists [lmap cell [concat $ours $kits] { file join $root build extracted $cell.spice }]
+set entries [lmap cell [concat $ours $kits] { list $cell $cell $cell }]
+set before_areas [dict create]
+if {$before ne ""} {
+    lappend netlists {*}[compare::before_netlists $before $ours]
+    foreach cell $ours {
+        lappend entries [list $cell ${cell}__before ${cell}__before __before]
+        dict set before_areas $cell [compare::area [file join $root build compare before build lef $cell.lef] $cell]
+    }
+}
 set results [dict create]
 foreach corner {tt ss} {
-    dict set results $corner [compare::run $corner [concat $ours $kits]]
+    dict set results $corner [compare::run $corner $entries $netlists]
 }
+set lib [file join $root lib oscascodegrid__tt_025C_1v80.lib]
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set run "``make compare`` on commit $commit"
-set kit_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+set against [expr {$before eq "" ? "" : ", with the cells of commit $before beside them as before"}]
 
 # comparison report
 set lines [list ".." \
@@ -108,46 +172,55 @@ set lines [list ".." \
     ".. sectnum::" "   :suffix: ." "" "Standard point" "==============" "" \
     "Each cell and the nearest kit cell were simulated at the standard point of" \
     "the balance bench: inputs ramped in 0.1 ns (60 ps from 20 % to 80 % of" \
-    "VDD), complement rails switching at the same instant, and 5 fF on every" \
-    "output. Both sides are netlists from ``signoff extract``. Delays are the" \
-    "slowest over the sensitising events, and the energy is the supply energy" \
-    "per event with the load's charge, averaged over the events. The figures" \
-    "below are from $run. Kit areas are at the kit's 2.72 um row height." ""]
+    "VDD), complement rails switching at the same instant, and 5 fF per unit of" \
+    "drive on every output. Both sides are netlists from ``signoff extract``." \
+    "Delays are the slowest over the sensitising events, and the energy is the" \
+    "supply energy per event with the load's charge, averaged over the events." \
+    "The fan-out skew is that of the same cell whose outputs drive the input" \
+    "pair of a fan-out cell instead of the loads (char/cells.tcl names the pair)." \
+    "The figures below are from $run$against. Kit areas are at the kit's" \
+    "2.72 um row height, and the kit cells have one output, so no skew." ""]
 foreach corner {tt ss} {
     lassign [dict get $compare::corners $corner] process vdd temp
     set values [dict get $results $corner]
-    lappend lines "Corner $corner ($vdd V, $temp C)" [string repeat = [string length "Corner $corner ($vdd V, $temp C)"]] "" \
+    set title "Corner $corner ($vdd V, $temp C)"
+    lappend lines $title [string repeat = [string length $title]] "" \
         "The figures at $corner are listed below." "" \
         ".. list-table::" "   :header-rows: 1" "" \
         "   * - Cell" "     - Area (um²)" "     - tpLH (ps)" "     - tpHL (ps)" "     - Skew (%)" \
-        "     - Rise/fall (%)" "     - Energy (fJ)"
-    dict for {type pair} $compare::pairs {
-        lassign $pair cell kit
-        foreach name [list $cell $kit] lef [list [file join $root lef $cell.lef] $kit_lef] {
-            if {$name eq ""} continue
-            lappend lines "   * - $name" "     - [format %.2f [compare::area $lef $name]]" \
-                "     - [compare::number $values $name tplh_ps]" "     - [compare::number $values $name tphl_ps]" \
-                "     - [compare::number $values $name skew_pct]" "     - [compare::number $values $name risefall_pct]" \
-                "     - [compare::number $values $name energy_fj]"
+        "     - Fan-out skew (%)" "     - Rise/fall (%)" "     - Energy (fJ)"
+    dict for {type description} $compare::types {
+        foreach drive $compare::drives {
+            set cell [compare::cell $type $drive]
+            set kit [compare::kit $type $drive]
+            set rows [list $cell $cell [compare::area [file join $root lef $cell.lef] $cell]]
+            if {$before ne ""} { lappend rows "$cell, before" ${cell}__before [dict get $before_areas $cell] }
+            if {$kit ne ""} { lappend rows $kit $kit [compare::area $compare::kit_lef $kit] }
+            foreach {name label area} $rows {
+                lappend lines "   * - $name" "     - [format %.2f $area]" \
+                    "     - [compare::number $values $label tplh_ps]" "     - [compare::number $values $label tphl_ps]" \
+                    "     - [compare::number $values $label skew_pct]" "     - [compare::number $values ${label}_fanout skew_pct]" \
+                    "     - [compare::number $values $label risefall_pct]" "     - [compare::number $values $label energy_fj]"
+            }
         }
     }
     lappend lines ""
 }
 compare::write_file [file join $root doc compare.rst] [join $lines "\n"]
 
-# datasheets
-dict for {type pair} $compare::pairs {
-    lassign $pair cell kit function
-    set info [char::cell $cell]
-    set title "$cell datasheet"
+# datasheets, one for each type with its three drives
+dict for {type description} $compare::types {
+    set function [dict get $description function]
+    set first [compare::cell $type 1]
+    set info [char::cell $first]
+    set title "dcvs_$type datasheet"
     set lines [list ".." \
         "   ----------------------------------------------------------------------------" \
-        "   $type.rst  datasheet of $cell, written by char/compare.tcl" \
+        "   $type.rst  datasheet of dcvs_$type, written by char/compare.tcl" \
         "   ----------------------------------------------------------------------------" "" \
         [string repeat = [string length $title]] $title [string repeat = [string length $title]] "" \
         ".. sectnum::" "   :suffix: ." "" "Function" "========" "" \
-        "$cell is a dual-rail DCVSL cell of drive 1 with $function. Its" \
-        "area is [format %.2f [compare::area [file join $root lef $cell.lef] $cell]] um²." "" \
+        "dcvs_$type is a dual-rail DCVSL cell with $function, in drives 1, 2 and 4." \
         "The ports are listed below." "" ".. list-table::" "   :header-rows: 1" "" \
         "   * - Port" "     - Direction" "     - Use"]
     foreach port [dict get $info ports] {
@@ -157,21 +230,58 @@ dict for {type pair} $compare::pairs {
         if {$port in {VPWR VGND VPB VNB}} { set direction inout; set use [expr {$port in {VPWR VPB} ? "power" : "ground"}] }
         lappend lines "   * - $port" "     - $direction" "     - $use"
     }
-    lappend lines "" "Balance and energy" "==================" "" \
-        "The figures below are from $run, at the standard point of the balance" \
-        "bench (0.1 ns input ramp, 5 fF per output), on the extracted netlist." \
-        [expr {$kit eq "" ? "No kit cell converts a single rail to two." : "The kit cell $kit is given beside it at the same point."}] "" \
-        ".. list-table::" "   :header-rows: 1" "" "   * - Figure" "     - tt" "     - ss"
-    if {$kit ne ""} { lappend lines "     - $kit tt" "     - $kit ss" }
-    foreach {figure text} {tplh_ps "tpLH, slowest (ps)" tphl_ps "tpHL, slowest (ps)" skew_pct "Q to Q_N skew (%)" \
-                           skew_ps "Q to Q_N skew (ps)" risefall_pct "Rise/fall mismatch (%)" energy_fj "Energy per event (fJ)"} {
-        lappend lines "   * - $text"
-        foreach corner {tt ss} { lappend lines "     - [compare::number [dict get $results $corner] $cell $figure]" }
-        if {$kit ne ""} {
-            foreach corner {tt ss} { lappend lines "     - [compare::number [dict get $results $corner] $kit $figure]" }
+    lappend lines "" "The areas and the input capacitances at tt, from the committed Liberty" \
+        "file, are listed below. The two rails of each input pair are side by side." "" \
+        ".. list-table::" "   :header-rows: 1" "" "   * - Cell" "     - Area (um²)"
+    foreach {input complement} [dict get $info inputs] {
+        lappend lines "     - $input (fF)"
+        if {$complement ne ""} { lappend lines "     - $complement (fF)" }
+    }
+    foreach drive $compare::drives {
+        set cell [compare::cell $type $drive]
+        set caps [compare::pin_caps $lib $cell]
+        lappend lines "   * - $cell" "     - [format %.2f [compare::area [file join $root lef $cell.lef] $cell]]"
+        foreach {input complement} [dict get $info inputs] {
+            foreach rail [list $input $complement] {
+                if {$rail eq ""} continue
+                lappend lines "     - [format %.2f [dict get $caps $rail]]"
+            }
         }
     }
-    lappend lines "" "The limits are 10 % of skew and 15 % of rise/fall mismatch at both corners." ""
+    lappend lines "" "Balance and energy" "==================" "" \
+        "The figures below are from $run$against, at the standard point of the" \
+        "balance bench (0.1 ns input ramp, 5 fF per output and unit of drive), on" \
+        "the extracted netlists, and the fan-out skew with the outputs on the input" \
+        "pair of a fan-out cell. [expr {[compare::kit $type 1] eq "" ? "No kit cell converts a single rail to two." : "The nearest kit cell is given beside each drive at the same load."}]" ""
+    foreach drive $compare::drives {
+        set cell [compare::cell $type $drive]
+        set kit [compare::kit $type $drive]
+        set columns [list $cell $cell]
+        if {$before ne ""} { lappend columns "$cell before" ${cell}__before }
+        if {$kit ne ""} { lappend columns $kit $kit }
+        lappend lines "The figures of $cell are listed below." "" ".. list-table::" "   :header-rows: 1" "" "   * - Figure"
+        foreach {name label} $columns {
+            foreach corner {tt ss} { lappend lines "     - $name $corner" }
+        }
+        foreach {figure text} {tplh_ps "tpLH, slowest (ps)" tphl_ps "tpHL, slowest (ps)" skew_pct "Q to Q_N skew (%)" \
+                               skew_ps "Q to Q_N skew (ps)" fanout "Fan-out skew (%)" risefall_pct "Rise/fall mismatch (%)" \
+                               energy_fj "Energy per event (fJ)"} {
+            lappend lines "   * - $text"
+            foreach {name label} $columns {
+                foreach corner {tt ss} {
+                    set values [dict get $results $corner]
+                    if {$figure eq "fanout"} {
+                        lappend lines "     - [compare::number $values ${label}_fanout skew_pct]"
+                    } else {
+                        lappend lines "     - [compare::number $values $label $figure]"
+                    }
+                }
+            }
+        }
+        lappend lines ""
+    }
+    lappend lines "The limits are 10 % of skew and 15 % of rise/fall mismatch at both corners," \
+        "at the standard point." ""
     compare::write_file [file join $root doc cells $type.rst] [join $lines "\n"]
 }
-puts "compare: wrote doc/compare.rst and [dict size $compare::pairs] datasheets ($run)"
+puts "compare: wrote doc/compare.rst and [dict size $compare::types] datasheets ($run$against)"
