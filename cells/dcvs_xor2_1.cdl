@@ -11,12 +11,15 @@ XF2 x A_N n2 VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 * shared bottom pair
 XB1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 XB2 n2 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+* stack pull-ups
+XU1 n1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XU2 n2 B_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * cross-coupled loads
 XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * output inverters
 XNQ Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.67 l=0.15
 XNQN Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.67 l=0.15
 .ENDS

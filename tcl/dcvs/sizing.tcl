@@ -13,9 +13,9 @@ namespace eval dcvs {
             4 {tree_t 0.84 tree_f 0.55 load 1.20 inv_n 0.97 inv_p 0.42}
         }
         xor2 {
-            1 {tree 0.60 load 0.84 inv_n 0.65 inv_p 0.55}
-            2 {tree 0.60 load 0.84 inv_n 0.84 inv_p 0.42}
-            4 {tree 0.60 load 0.84 inv_n 0.97 inv_p 0.42}
+            1 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.65 inv_p 0.67}
+            2 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.84 inv_p 0.52}
+            4 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.97 inv_p 0.50}
         }
         ao21 {
             1 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 0.55 inv_n 0.75 inv_p 0.42}

@@ -38,38 +38,42 @@ namespace eval dcvs {
             fold {Q {left 1 li} Q_N {right 19 m1}}
         }
         xor2 {
-            sites 16
+            sites 15
             ports {A input A_N input B input B_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
-                {n 2  tree  {n1 A_N x_n A n2 A_N x A n1 B VGND B_N n2} 0.595}
-                {p 18 load  {x_n x VPWR x_n x}}
-                {n 26 inv_n {Q x_n VGND x Q_N}}
-                {p 26 inv_p {Q x_n VPWR x Q_N}}
+                {n 2  tree   {n1 B VGND B_N n2 A_N x A n1 A_N x_n A n2} 0.595}
+                {p 2  pullup {n1 B VPWR B_N n2}}
+                {p 16 load   {x x_n VPWR x x_n}}
+                {n 24 inv_n  {Q_N x VGND x_n Q}}
+                {p 24 inv_p  {Q_N x VPWR x_n Q}}
             }
-            pads {11 B 13 B_N 15 A_N 17 A 19 x 21 x_n 27 x_n 29 x}
+            pads {3 B 5 B_N 15 A_N 17 x_n 19 x 21 A 25 x 27 x_n}
             poly {
-                A   {5 y0.465 5 y0.18 17 y0.18 17 pad}
-                A   {9 y0.465 9 y0.18}
-                A_N {3 y1.325 3 y1.93 15 y1.93 15 pad}
-                A_N {7 y1.325 7 y1.93}
+                A   {9 y0.465 9 y0.18 21 y0.18 21 pad}
+                A   {13 y0.465 13 y0.18}
+                A_N {7 y1.325 7 y1.93 15 y1.93 15 pad}
+                A_N {11 y1.325 11 y1.93}
             }
             li {
-                x_n {4 ncut 4 pcut 18 pcut}
-                x   {8 ncut 8 channel 22 channel 22 pcut}
-                x   {19 pad 19 channel}
-                n2  {6 ncut 6 3}
-                Q   {26 ncut 25 ncut 25 pcut 26 pcut}
-                Q_N {30 ncut 31 ncut 31 pcut 30 pcut}
+                n1  {2 ncut 2 y1.06 1 y1.06 1 pcut 2 pcut}
+                n1  {10 ncut 10 5}
+                x   {8 ncut 8 pcut 16 pcut}
+                x_n {12 ncut 12 channel 20 channel 20 pcut}
+                x_n {17 pad 17 channel}
+                Q_N {24 ncut 23 ncut 23 pcut 24 pcut}
+                Q   {28 ncut 29 ncut 29 pcut 28 pcut}
             }
             m1 {
-                n1  {2 2 10 2}
-                n2  {14 2 14 3 6 3}
-                x_n {18 7 20 7 20 4 27 4}
-                x   {22 7 22 6 29 6 29 4}
+                n1  {1 5 10 5}
+                n2  {6 7 12 7 12 2}
+                n2  {6 2 14 2}
+                x   {16 7 18 7 18 4 19 4}
+                x   {18 5 25 5 25 4}
+                x_n {20 7 20 6 27 6 27 4}
             }
-            mcon {2 2  10 2  14 2  6 3  18 7  21 4  27 4  22 7  29 4}
-            pins {Q {25 ncut 25 pcut} Q_N {31 ncut 31 pcut}}
-            fold {Q {left 25 li} Q_N {right 31 m1}}
+            mcon {1 5  10 5  6 7  6 2  14 2  16 7  19 4  25 4  20 7  27 4}
+            pins {Q {29 ncut 29 pcut} Q_N {23 ncut 23 pcut}}
+            fold {Q_N {left 23 li} Q {right 29 m1}}
         }
         ao21 {
             sites 12

@@ -59,14 +59,14 @@ proc drc_findings {} {
 # Over a contacted node: licon.11 on both sides of a licon, plus the gate
 # length, 2 * 0.055 + 0.15 + 0.17 = 0.43 um. Between two gate pads in one
 # row: the pad width and poly.2, 0.27 + 0.21 = 0.48 um. The tree gates of
-# dcvs_xor2_1 up to column 11 reach their pads over poly buses.
+# dcvs_xor2_1 past column 5 reach their pads over poly buses.
 set contacted [expr {2 * 0.055 + 0.15 + 0.17}]
 set padded [expr {0.27 + 0.21}]
 lassign [dcvs::place::columns_as_placed xor2 1] columns width
 set tree {3 5 7 9 11 13}
 foreach a [lrange $tree 0 end-1] b [lrange $tree 1 end] {
     set distance [expr {[dict get $columns $b] - [dict get $columns $a]}]
-    set want [expr {$a >= 11 ? $padded : $contacted}]
+    set want [expr {$a < 5 ? $padded : $contacted}]
     harness::report [expr {abs($distance - $want) < 1e-6}] \
         "dcvs_xor2_1 free gates $a and $b are [format %.2f $want] um apart" [format "%.3f um" $distance]
 }
