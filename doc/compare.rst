@@ -19,7 +19,7 @@ VDD), complement rails switching at the same instant, and 5 fF on every
 output. Both sides are netlists from ``signoff extract``. Delays are the
 slowest over the sensitising events, and the energy is the supply energy
 per event with the load's charge, averaged over the events. The figures
-below are from ``make compare`` on commit 8811865. Kit areas are at the kit's 2.72 um row height.
+below are from ``make compare`` on commit af8f556. Kit areas are at the kit's 2.72 um row height.
 
 Corner tt (1.80 V, 25 C)
 ========================
@@ -39,7 +39,7 @@ The figures at tt are listed below.
    * - dcvs_and2_1
      - 15.98
      - 176.2
-     - 211.2
+     - 211.1
      - 19.2
      - 18.0
      - 53.6
@@ -51,12 +51,12 @@ The figures at tt are listed below.
      - 22.5
      - 18.4
    * - dcvs_xor2_1
-     - 25.57
-     - 358.3
-     - 392.4
-     - 9.7
-     - 12.6
-     - 84.0
+     - 23.98
+     - 198.9
+     - 203.0
+     - 3.1
+     - 2.6
+     - 56.7
    * - sky130_fd_sc_hd__xor2_1
      - 8.76
      - 187.6
@@ -116,12 +116,12 @@ The figures at ss are listed below.
      - 20.5
      - 14.8
    * - dcvs_xor2_1
-     - 25.57
-     - 1187.6
-     - 1228.1
-     - 8.8
-     - 18.0
-     - 108.0
+     - 23.98
+     - 306.9
+     - 316.2
+     - 3.6
+     - 3.3
+     - 45.6
    * - sky130_fd_sc_hd__xor2_1
      - 8.76
      - 275.5

@@ -172,8 +172,11 @@ an nfet and a pfet is shared, and both gates carry the same net, because
 each gate column has one gate contact on row 4. A pfet can therefore sit
 only over an nfet gate of its own net or over a column that the n row
 leaves free. In the central cells this puts the two loads over the n row's
-break, and each output pfet over its output nfet, so the p row has three
-pieces where its graph alone would allow two.
+break, and each output pfet over its output nfet, so the p rows of
+dcvs_and2 and dcvs_ao21 have three pieces where their graphs alone would
+allow two. The stack pull-ups of dcvs_xor2 sit over the B and B_N gates of
+its tree and share their pads, as a third piece that its graph needs in
+any case.
 
 The rows of the default grid (Py = 0.37 um) are used as follows.
 
@@ -291,7 +294,8 @@ apart. Because the gate pads leave no vertical li1 passage across row 4,
 an nfet node reaches the pad beside it through a dogleg: li1 rises on the
 node column to at most y = 1.145 um, 0.17 um under the pads, steps one
 column over and rises into the pad. The next node column on that side
-must be free.
+must be free. Node n1 of dcvs_xor2 takes the same dogleg out to column 1
+at the cell edge and rises there past its B pad to the pull-up above it.
 
 Internal met1 runs horizontally on rows 2, 3, 5, 6 and 7 and vertically on
 any column two or more columns away from an input pad. The router lands
@@ -318,8 +322,9 @@ which are the odd grid columns. They are drawn as listed below.
    * - Outputs (Q, Q_N)
      - li1
      - A vertical strip on a pin column joining the nfet and pfet drains,
-       from row 2 to row 7, so it spans all six signal tracks. In the
-       central cells Q and Q_N sit on the first and last pin column.
+       from row 2 to row 7, so it spans all six signal tracks. In
+       dcvs_and2, dcvs_ao21 and dcvs_s2d Q and Q_N sit on the first and
+       last pin column.
    * - VPWR, VGND
      - met1, li1
      - The full-width rail, SHAPE ABUTMENT. The LEF port lists its met1
@@ -348,8 +353,8 @@ The pin access of each cell is given below.
      - B (5), A (7), A_N (13), B_N (15)
      - Q (1), Q_N (19)
    * - dcvs_xor2_1
-     - B (11), B_N (13), A_N (15), A (17)
-     - Q (25), Q_N (31)
+     - B (3), B_N (5), A_N (15), A (21)
+     - Q_N (23), Q (29)
    * - dcvs_ao21_1
      - A1_N (5), B1_N (7), A2_N (13), A2 (15), A1 (17), B1 (19)
      - Q (1), Q_N (23)
@@ -367,7 +372,10 @@ Poly buses
 ==========
 
 dcvs_xor2_1 carries each of A and A_N to gates on two columns over a
-horizontal poly bus, 0.15 um wide. The two bus positions are given below.
+horizontal poly bus, 0.15 um wide. The bottom bus joins the A gates on
+columns 9 and 13 to their pad on column 21, under the loads, and the top
+bus joins the A_N gates on columns 7 and 11 to their pad on column 15. The
+two bus positions are given below.
 
 .. list-table::
    :header-rows: 1
@@ -467,11 +475,11 @@ that the row test (``make check``) counts in the same build.
      - 2 (2)
      - 3 (2)
    * - dcvs_xor2_1
-     - 16
-     - 7.68
-     - 25.57
+     - 15
+     - 7.20
+     - 23.98
      - 2 (2)
-     - 2 (2)
+     - 3 (3)
    * - dcvs_ao21_1
      - 12
      - 5.76
@@ -503,15 +511,11 @@ that the row test (``make check``) counts in the same build.
      - none
      - none
 
-dcvs_xor2_1 is one site over the 15 sites asked of it. Its tree keeps one
-strip whose inner nodes n1 and n2 each sit on two cut columns that
-interleave, and A and A_N reach their second gates over poly buses, so its
-pads A_N and A sit beside the tree on columns 15 and 17. The loads need
-two more free gate columns and the output pair four node columns beyond
-them. Placements of its devices in 12 sites exist (two n pieces and
-three p pieces), but each interleaves n1, n2, x, x_n, A and A_N, so that
-more wires cross on the n side than its two met1 rows and the li1 channel
-carry. No wiring for one has been drawn.
+dcvs_xor2_1 holds the 15 sites asked of it. Its tree is one strip that
+starts with the bottom pair (n1, B, VGND, B_N, n2), so the stack pull-ups
+sit at the cell edge over the B and B_N gates. n1 reaches its pull-up
+through the dogleg on column 1 and its second node over met1 on row 5, and
+n2 reaches its pull-up over met1 on column 12.
 
 Magic traps
 ===========

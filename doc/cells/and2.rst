@@ -58,7 +58,7 @@ The ports are listed below.
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit 8811865, at the standard point of the balance
+The figures below are from ``make compare`` on commit af8f556, at the standard point of the balance
 bench (0.1 ns input ramp, 5 fF per output), on the extracted netlist.
 The kit cell sky130_fd_sc_hd__and2_1 is given beside it at the same point.
 
@@ -76,7 +76,7 @@ The kit cell sky130_fd_sc_hd__and2_1 is given beside it at the same point.
      - 139.1
      - 221.4
    * - tpHL, slowest (ps)
-     - 211.2
+     - 211.1
      - 313.8
      - 174.4
      - 272.1

@@ -64,7 +64,7 @@ The ports are listed below.
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit 8811865, at the standard point of the balance
+The figures below are from ``make compare`` on commit af8f556, at the standard point of the balance
 bench (0.1 ns input ramp, 5 fF per output), on the extracted netlist.
 The kit cell sky130_fd_sc_hd__a21o_1 is given beside it at the same point.
 

@@ -49,7 +49,7 @@ The ports are listed below.
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit 8811865, at the standard point of the balance
+The figures below are from ``make compare`` on commit af8f556, at the standard point of the balance
 bench (0.1 ns input ramp, 5 fF per output), on the extracted netlist.
 No kit cell converts a single rail to two.
 

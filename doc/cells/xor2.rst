@@ -14,7 +14,7 @@ Function
 ========
 
 dcvs_xor2_1 is a dual-rail DCVSL cell of drive 1 with Q = A ^ B. Its
-area is 25.57 um².
+area is 23.98 um².
 
 The ports are listed below.
 
@@ -58,7 +58,7 @@ The ports are listed below.
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit 8811865, at the standard point of the balance
+The figures below are from ``make compare`` on commit af8f556, at the standard point of the balance
 bench (0.1 ns input ramp, 5 fF per output), on the extracted netlist.
 The kit cell sky130_fd_sc_hd__xor2_1 is given beside it at the same point.
 
@@ -71,33 +71,33 @@ The kit cell sky130_fd_sc_hd__xor2_1 is given beside it at the same point.
      - sky130_fd_sc_hd__xor2_1 tt
      - sky130_fd_sc_hd__xor2_1 ss
    * - tpLH, slowest (ps)
-     - 358.3
-     - 1187.6
+     - 198.9
+     - 306.9
      - 187.6
      - 275.5
    * - tpHL, slowest (ps)
-     - 392.4
-     - 1228.1
+     - 203.0
+     - 316.2
      - 177.8
      - 262.7
    * - Q to Q_N skew (%)
-     - 9.7
-     - 8.8
+     - 3.1
+     - 3.6
      - none
      - none
    * - Q to Q_N skew (ps)
-     - 36.1
-     - 43.3
+     - 4.9
+     - 11.0
      - none
      - none
    * - Rise/fall mismatch (%)
-     - 12.6
-     - 18.0
+     - 2.6
+     - 3.3
      - 83.2
      - 75.5
    * - Energy per event (fJ)
-     - 84.0
-     - 108.0
+     - 56.7
+     - 45.6
      - 19.0
      - 15.5
 
