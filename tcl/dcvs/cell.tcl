@@ -205,7 +205,7 @@ proc dcvs::draw_plan {type drive gridded} {
         if {[dict exists $columns $column]} {
             set ranges [dict get $columns $column ranges]
         }
-        draw_gate_column $column [dict get $levels pad] $ranges
+        draw_gate_column $column [level [pad_level $plan $column]] $ranges
     }
     if {[dict exists $plan poly]} {
         foreach {net points} [dict get $plan poly] {
@@ -241,7 +241,7 @@ proc dcvs::draw_plan {type drive gridded} {
                 dict for {column net} $pads {
                     if {$net ne $name} continue
                     set x [dcvs::grid::x $column]
-                    set y [dict get $levels pad]
+                    set y [level [pad_level $plan $column]]
                     port_label $name $index locali [expr {$x - $half}] [expr {$y - $pad_h}] \
                         [expr {$x + $half}] [expr {$y + $pad_h}] input signal
                     set found 1

@@ -131,13 +131,13 @@ proc dcvs::place::features {type drive} {
         incr index
     }
 
-    # gate pads on row 4, with the poly between pad and gates
-    set pad_y [dict get $dcvs::levels pad]
-    set pad_lo [expr {$pad_y - $dcvs::cut / 2.0 - $dcvs::licon_poly_end}]
-    set pad_hi [expr {$pad_y + $dcvs::cut / 2.0 + $dcvs::licon_poly_end}]
+    # gate pads, with the poly between pad and gates
     set pad_nets [dcvs::plan_pads $plan]
     set pads [dict keys $pad_nets]
     foreach column $pads {
+        set pad_y [dcvs::level [dcvs::pad_level $plan $column]]
+        set pad_lo [expr {$pad_y - $dcvs::cut / 2.0 - $dcvs::licon_poly_end}]
+        set pad_hi [expr {$pad_y + $dcvs::cut / 2.0 + $dcvs::licon_poly_end}]
         set lo $pad_lo
         set hi $pad_hi
         set half [expr {$dcvs::gate_length / 2.0}]

@@ -5,7 +5,8 @@
 # gate columns odd. A strip lists node, gate, node, ... nets; its devices
 # share the diffusion of their common nodes. Its sizing role is one for the
 # whole strip or one per device. Wiring points are {column level} where a
-# level is a row number, a name from the row plan or y<um>.
+# level is a row number, a name from the row plan or y<um>. Gate pads sit on
+# the pad row unless pad_levels gives a column another level.
 
 namespace eval dcvs {
     # columns of fingers that drives 2 and 4 add beside each output pin
@@ -189,6 +190,14 @@ proc dcvs::plan_pads {plan} {
     return $pads
 }
 
+# Level of the gate pad on a column of a plan
+proc dcvs::pad_level {plan column} {
+    if {[dict exists $plan pad_levels $column]} {
+        return [dict get $plan pad_levels $column]
+    }
+    return pad
+}
+
 # Plan of a cell type at a drive. Drives 2 and 4 fold each output inverter
 # of the drive 1 plan into 3 and 5 fingers (see dcvs::fold).
 proc dcvs::plan {type {drive 1}} {
@@ -319,6 +328,11 @@ proc dcvs::fold {plan net side pin join delta} {
     set moved {}
     dict for {column name} $pads { dict set moved [{*}$map $column] $name }
     dict set plan pads $moved
+    if {[dict exists $plan pad_levels]} {
+        set moved {}
+        dict for {column name} [dict get $plan pad_levels] { dict set moved [{*}$map $column] $name }
+        dict set plan pad_levels $moved
+    }
     foreach key {li m1 poly} {
         if {![dict exists $plan $key]} continue
         set paths {}

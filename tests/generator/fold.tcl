@@ -61,6 +61,18 @@ foreach type {and2 xor2 ao21 s2d} {
 }
 
 # ============================================================================
+# Pads off the pad row
+# ============================================================================
+
+set and2 [dict get $dcvs::topology and2]
+dict set and2 pad_levels {9 8 17 1}
+set folded [dcvs::fold $and2 Q left 1 li 4]
+harness::report [expr {[dict get $folded pad_levels] eq {13 8 21 1}}] \
+    "pad levels move with their columns in a fold" [dict get $folded pad_levels]
+harness::report [expr {[dcvs::pad_level $folded 21] eq "1" && [dcvs::pad_level $folded 7] eq "pad"}] \
+    "a column without a pad level keeps the pad row" "[dcvs::pad_level $folded 21] [dcvs::pad_level $folded 7]"
+
+# ============================================================================
 # Refused folds
 # ============================================================================
 
