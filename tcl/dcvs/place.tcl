@@ -18,7 +18,7 @@ namespace eval dcvs::place {
         pdiff,poly    0.075
         dcut,poly     0.055
         pcut,ndiff    0.19
-        pcut,pdiff    0.19
+        pcut,pdiff    0.235
         dcut,dcut     0.17
         dcut,pcut     0.17
         pcut,pcut     0.17
