@@ -190,6 +190,9 @@ The rows of the default grid (Py = 0.37 um) are used as follows.
    * - 0
      - 0
      - VGND rail centre line and rail mcons
+   * - 1
+     - 0.37
+     - Gate contacts tied to VGND
    * - 2
      - 0.74
      - nfet source and drain cuts, internal met1
@@ -208,6 +211,9 @@ The rows of the default grid (Py = 0.37 um) are used as follows.
    * - 7
      - 2.59
      - pfet source and drain cuts, internal met1
+   * - 8
+     - 2.96
+     - Gate contacts tied to VPWR
    * - 9
      - 3.33
      - VPWR rail centre line and rail mcons
@@ -217,6 +223,19 @@ the nfet and pfet gates of that column. Its poly pad is 0.27 um by 0.33 um
 (licon.8 around the cut and licon.8a along y). Pads on neighbouring odd
 columns are 0.48 um apart, which leaves the 0.21 um of poly.2
 between them.
+
+A gate tied to a rail takes its contact on row 1 (VGND) or row 8 (VPWR)
+instead, where the li1 pad overlaps the rail, and the plan names that level
+for the column. Its poly crosses the pad band to the far row, so no gate of
+the other kind may sit on the column, and the diffusion of the far row must
+end two columns away. That keeps 0.22 um from the poly pad and 0.27 um from
+its licon, against the 0.19 um of licon.14 on n diffusion and the 0.235 um
+of licon.9 with psdm.5a on p diffusion. The pass gate of dcvs_s2d is drawn
+this way. Its two strips are shifted by one column, with their cuts on odd
+columns and their gates on even ones, so that each tied gate sits in the
+middle of a four-column break of the other row and the odd columns beside
+it stay open for li1 across the pad band. A shifted strip ends three
+columns from its neighbours, which leaves 0.47 um between the diffusions.
 
 The diffusion of a device is centred on its cut row and shifted inward
 where it would cross one of the limits below. A width that cannot be drawn
@@ -359,8 +378,8 @@ The pin access of each cell is given below.
      - A1_N (5), B1_N (7), A2_N (13), A2 (15), A1 (17), B1 (19)
      - Q (1), Q_N (23)
    * - dcvs_s2d_1
-     - A (9 and 11, one li1 shape)
-     - Q (1), Q_N (21)
+     - A (17, and its li1 crosses row 4 on column 13)
+     - Q (1), Q_N (27)
    * - dcvs_conb_1
      - none
      - LO (1), HI (3)
@@ -487,11 +506,11 @@ that the row test (``make check``) counts in the same build.
      - 2 (2)
      - 3 (2)
    * - dcvs_s2d_1
-     - 11
-     - 5.28
-     - 17.58
-     - 3 (3)
-     - 3 (3)
+     - 14
+     - 6.72
+     - 22.38
+     - 4 (4)
+     - 4 (4)
    * - dcvs_conb_1
      - 4
      - 1.92

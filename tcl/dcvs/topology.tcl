@@ -103,35 +103,39 @@ namespace eval dcvs {
             fold {Q {left 1 li} Q_N {right 23 m1}}
         }
         s2d {
-            sites 11
+            sites 14
             ports {A input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
-                {n 2  inv_n          {Q x_n VGND}}
-                {n 8  {tree in_tree} {x_n A VGND A a_n}}
-                {n 16 {tree inv_n}   {x a_n VGND x Q_N}}
-                {p 2  {inv_p load}   {Q x_n VPWR x x_n}}
-                {p 10 {in_p load}    {a_n A VPWR x_n x}}
-                {p 18 inv_p          {VPWR x Q_N}}
+                {n 2  {inv_n tree}    {Q x_n VGND a_d x_n}}
+                {n 11 pass_n          {a_d VPWR A}}
+                {n 16 {in_tree tree}  {a_n A VGND a_n x}}
+                {n 24 inv_n           {VGND x Q_N}}
+                {p 2  inv_p           {Q x_n VPWR}}
+                {p 7  pass_p          {a_d VGND A}}
+                {p 14 {load in_p}     {x_n x VPWR A a_n}}
+                {p 22 {load inv_p}    {x x_n VPWR x Q_N}}
             }
+            pad_levels {8 1 12 8}
             li {
                 Q   {2 ncut 1 ncut 1 pcut 2 pcut}
-                Q_N {20 ncut 21 ncut 21 pcut 20 pcut}
-                A   {9 pad 11 pad}
-                x_n {8 ncut 8 y1.06 7 y1.06 7 channel}
-                x_n {3 pad 3 channel 7 channel}
-                x_n {6 pcut 6 channel}
-                x   {16 ncut 16 y1.06 15 y1.06 15 4}
-                a_n {10 pcut 10 channel 17 channel 17 pad}
+                Q_N {26 ncut 27 ncut 27 pcut 26 pcut}
+                a_d {7 pcut 7 channel 5 channel 5 pad 11 pad 11 ncut}
+                A   {9 pcut 9 channel 17 channel 17 pad}
+                A   {13 ncut 13 channel}
+                a_n {18 pcut 19 pcut 19 pad}
+                x   {20 ncut 20 y1.06 21 y1.06 21 channel 25 channel 25 pad}
+                x   {22 pcut 22 channel}
             }
             m1 {
-                x_n {6 7 6 6 13 6 13 4}
-                x   {5 4 5 3 15 3 15 7 14 7}
-                x   {15 5 19 5 19 4}
-                a_n {12 2 17 2 17 4}
+                x_n {3 4 3 3 7 3 7 6 23 6 23 4}
+                x_n {6 3 6 2}
+                x_n {14 6 14 7}
+                x   {15 4 15 5 21 5 21 4}
+                a_n {16 2 16 3 19 3 19 4}
             }
-            mcon {6 7  13 4  5 4  15 4  14 7  19 4  12 2  17 4}
-            pins {Q {1 ncut 1 pcut} Q_N {21 ncut 21 pcut}}
-            fold {Q {left 1 m1} Q_N {right 21 m1}}
+            mcon {3 4  6 2  14 7  23 4  15 4  21 4  16 2  19 4}
+            pins {Q {1 ncut 1 pcut} Q_N {27 ncut 27 pcut}}
+            fold {Q {left 1 m1} Q_N {right 27 m1}}
         }
         conb {
             sites 4

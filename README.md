@@ -87,15 +87,15 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 | dcvs_and2_1 | Q = A & B                 | 10    | 4.80       | 15.98      | and2_1 (6.26)         |
 | dcvs_xor2_1 | Q = A ^ B                 | 15    | 7.20       | 23.98      | xor2_1 (8.76)         |
 | dcvs_ao21_1 | Q = (A1 & A2) \| B1       | 12    | 5.76       | 19.18      | a21o_1 (7.51)         |
-| dcvs_s2d_1  | Q = A, Q_N = !A           | 11    | 5.28       | 17.58      | none                  |
+| dcvs_s2d_1  | Q = A, Q_N = !A           | 14    | 6.72       | 22.38      | none                  |
 | dcvs_and2_2 | Q = A & B                 | 14    | 6.72       | 22.38      | and2_2 (7.51)         |
 | dcvs_xor2_2 | Q = A ^ B                 | 19    | 9.12       | 30.37      | xor2_2 (16.27)        |
 | dcvs_ao21_2 | Q = (A1 & A2) \| B1       | 16    | 7.68       | 25.57      | a21o_2 (8.76)         |
-| dcvs_s2d_2  | Q = A, Q_N = !A           | 15    | 7.20       | 23.98      | none                  |
+| dcvs_s2d_2  | Q = A, Q_N = !A           | 18    | 8.64       | 28.77      | none                  |
 | dcvs_and2_4 | Q = A & B                 | 18    | 8.64       | 28.77      | and2_4 (8.76)         |
 | dcvs_xor2_4 | Q = A ^ B                 | 23    | 11.04      | 36.76      | xor2_4 (27.53)        |
 | dcvs_ao21_4 | Q = (A1 & A2) \| B1       | 20    | 9.60       | 31.97      | a21o_4 (15.01)        |
-| dcvs_s2d_4  | Q = A, Q_N = !A           | 19    | 9.12       | 30.37      | none                  |
+| dcvs_s2d_4  | Q = A, Q_N = !A           | 22    | 10.56      | 35.16      | none                  |
 | dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       | conb_1 (3.75)         |
 | dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
 | dcvs_fill_1, _2, _4 | filler            | 1, 2, 4 | 0.48 to 1.92 | 1.60 to 6.39 | fill_1 to fill_4 |
@@ -103,12 +103,11 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 Neighbouring devices of a row share their source or drain diffusion, and
 every input pad and output pin sits on a pin column. The free build
 (`-grid off`) places the same plan's columns by the design rules, and
-`make area` prints both widths; at drive 1 the contact grid costs one site
-in dcvs_s2d_1 and dcvs_xor2_1 and none in the others, and at drives 2 and
-4 one site in dcvs_and2 and dcvs_ao21 and two in dcvs_xor2 and dcvs_s2d
-(free sign-off figures). `doc/grid_study.rst` gives the study of commit
-5737bb7, before the stack pull-ups, when dcvs_xor2_1 lost two sites to the
-grid.
+`make area` prints both widths. The contact grid costs two sites in
+dcvs_s2d at every drive, one site in dcvs_xor2_1 and two in dcvs_xor2 at
+drives 2 and 4, and one site in dcvs_and2 and dcvs_ao21 at drives 2 and 4
+and none at their drive 1 (free sign-off figures). The study in
+`doc/grid_study.rst` was run before the balance measures.
 
 Drives 2 and 4 keep the drive 1 plan and fold each output inverter into 3
 and 5 fingers that share their diffusion, added beside the output pin
