@@ -23,7 +23,7 @@ namespace eval dcvs {
             4 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.20 inv_n 0.97 inv_p 0.42}
         }
         s2d {
-            1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.20 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.70}
+            1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
             2 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.20 inv_n 0.97 inv_p 0.42 pass_n 0.42 pass_p 0.70}
             4 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.25 inv_n 0.97 inv_p 0.42 pass_n 0.42 pass_p 0.70}
         }
