@@ -256,6 +256,47 @@ that covers it and its status in the present build.
        step places them, the routed DRC is clean, and
        block/check_routed.sh fails when a listed cell, filler or tap, has
        no instance in the routed DEF (tests/block/test_block.sh).
+   * - 15
+     - A pull-up on a stack's middle node gated by the stack's lower input
+       alone fights another branch of its tree. In dcvs_maj3 with (A, B,
+       C) = (1, 0, 1) a pull-up on the A-B stack gated by B joins VPWR to
+       VGND through A, x_n and the C branch, with both outputs still at
+       the rails, so no logic or arcs check sees it.
+     - high
+     - A pull-up may conduct only in legal states where nothing joins its
+       node to VGND. Its gating must imply that the stack below is off and
+       that the tree is off. An own check walks every legal state of every
+       CDL at switch level, and the leakage figures are bounded.
+     - char/switch.tcl, run on every CDL by tests/char/test_switch.tcl,
+       fails on a path between a high and a low node, on an undecided gate
+       and on an output off the cell's function; its case of dcvs_ao21 with
+       a pull-up on m gated by A2 alone fails at A1 = 1, A2 = 0, B1 = 1,
+       and the same cell with the pull-up through B1 and A2 holds. The
+       characteriser refuses a cell that draws more than 100 nA at rest in
+       any state (tests/char/test_char.tcl, states just inside and just
+       past the bound, first and last)
+     - Built. The pull-ups of dcvs_xor2 (n1 through B, n2 through B_N)
+       and of dcvs_ao21 hold in every state of every drive, and the
+       largest supply current at rest in the library is under 10 nA.
+   * - 16
+     - A pull-up's gate loads one rail of an input pair. The review probe's
+       0.42 um by 1.0 um pull-up took pin B of dcvs_and2_1 from 0.94 fF to
+       3.07 fF against 0.98 fF on B_N, which added about 17 points of skew
+       to the cell that drives the pair, and the balance bench, with equal
+       loads, never saw it.
+     - medium
+     - Pull-ups as small as serves, the two capacitances of each input
+       pair side by side, and a second point of the balance bench where
+       each cell's outputs drive the input pair of a fan-out cell.
+     - The fan-out point of the balance bench (benches/balance.sp), its
+       skew of dcvs_and2_1 against a second deck in tests/char/test_char.tcl,
+       and the pair capacitances and fan-out skews in doc/compare.rst and
+       the datasheets (``make compare``)
+     - Built. The pull-ups are 0.42 um by 0.15 um, and the pull-ups of
+       dcvs_xor2 gate B and B_N alike, so that pair stays balanced. The
+       fan-out point has no limit of its own; its skew is larger than at
+       the standard point because an input pair loads an output less than
+       5 fF does, so the load stage's share of the delay grows.
    * - 17
      - Loading only the kit's continuous FET files leaves
        sky130_fd_pr__special_nfet_01v8 undefined, and ngspice checks the
@@ -417,4 +458,27 @@ that covers it and its status in the present build.
      - tests/char/test_char.tcl (leakage of dcvs_and2_1 with A low and B
        high against a second deck), and sign-off's arcs check of three
        leakage states a cell
+     - Fixed.
+   * - Own 10
+     - The sweep built and extracted only the four best points of the
+       schematic stage. The inverter pfet length that balanced
+       dcvs_and2_1 best on the schematic (0.15 to 0.17 um) lost after
+       extraction, which added about ten points of skew, while 0.19 um,
+       last on the schematic, came within the limits; a sweep that kept
+       four points ended at 10.7 % of skew at ss.
+     - medium
+     - The extracted stage builds as many schematic points as SWEEP_KEEP
+       asks, every point of the grid for the lengths, and a sweep may take
+       a subset of the types.
+     - char/sweep_extracted.txt of drive 1, every point of the dcvs_and2
+       grid on extracted netlists
+     - Fixed. dcvs_and2_1 takes inverter pfets of 0.42 um by 0.17 um.
+   * - Own 11
+     - The free placement kept a poly contact 0.19 um from p diffusion,
+       where licon.9 with psdm.5a needs 0.235 um. It bound once a gate pad
+       sat among the pfets (the tied gates of the pass gate of dcvs_s2d),
+       and the free dcvs_s2d failed DRC.
+     - medium
+     - The placement's poly contact to p diffusion spacing is 0.235 um.
+     - The free library's sign-off drc of dcvs_s2d at drives 1, 2 and 4
      - Fixed.
