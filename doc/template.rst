@@ -156,7 +156,8 @@ Device rows
 ===========
 
 Devices are single-finger sky130_fd_pr__nfet_01v8 and
-sky130_fd_pr__pfet_01v8 gencells with L = 0.15 um, placed in horizontal
+sky130_fd_pr__pfet_01v8 gencells with L = 0.15 um, or up to 0.19 um where
+a sizing role asks for it (``lengths`` in tcl/dcvs/sizing.tcl), placed in horizontal
 strips whose neighbouring devices share a source or drain diffusion. Source
 and drain cuts sit on even grid columns and gates on odd columns, which
 gives a gate pitch of 0.48 um. The first cut column is column 2, 0.48 um
@@ -245,6 +246,14 @@ runs across the node and the wider one stops 0.25 um past its own gate
 (poly.7). That leaves 0.08 um to the gate of the narrower device, whose
 poly end cap needs 0.075 um (poly.4). The two diffusions must nest, and a
 pair that does not is refused.
+
+A step therefore needs 0.325 um between the two gates, which two gates one
+column pair apart leave only when both are 0.15 um long. Beside a longer
+gate the generator draws the longer gate off its column, away from the
+step, by the shortfall (0.01 um at L = 0.18 um), and its pad stays on the
+column. The move may leave no less than the 0.055 um of licon.11 to the cut
+on the gate's other side. Where that is not enough the shorter gate moves
+instead, and a strip in which neither can move is refused.
 
 .. list-table::
    :header-rows: 1

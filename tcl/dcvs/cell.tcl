@@ -127,7 +127,8 @@ proc dcvs::draw_plan {type drive gridded} {
         set made [draw_strip_devices $kind $col0 $widths $sequence $cut_y [string toupper $kind]$index. $bottom $lengths]
         lappend devices {*}$made
         set extents [lmap device $made { lrange $device 7 8 }]
-        lappend strips [list $kind $col0 $sequence $extents $cut_y [lmap device $made { lindex $device 9 }]]
+        lappend strips [list $kind $col0 $sequence $extents $cut_y [lmap device $made { lindex $device 9 }] \
+            [lmap device $made { lindex $device 10 }]]
         incr index
     }
 
@@ -159,8 +160,8 @@ proc dcvs::draw_plan {type drive gridded} {
     # node diffusion, cuts and their li1
     set node_cuts [dict create]
     foreach strip $strips {
-        lassign $strip kind col0 sequence extents cut_y lengths
-        foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}] $lengths] {
+        lassign $strip kind col0 sequence extents cut_y lengths shifts
+        foreach node [draw_strip_nodes $kind $col0 $sequence $extents $cut_y [expr {!$gridded}] $lengths $shifts] {
             lassign $node column net x cuts
             dict set node_cuts $kind,$column [list $net $cuts]
             li_contact $x $cut_y
@@ -180,7 +181,7 @@ proc dcvs::draw_plan {type drive gridded} {
     # gate columns: one pad each, shared by the n and p gates of one net
     set columns [dict create]
     foreach device $devices {
-        lassign $device name kind column gate left right w lo hi l
+        lassign $device name kind column gate left right w lo hi l shift
         if {[dict exists $columns $column]} {
             set known [dict get $columns $column net]
             if {$known ne $gate} {
@@ -191,7 +192,7 @@ proc dcvs::draw_plan {type drive gridded} {
             dict set columns $column ranges {}
         }
         dict with columns $column {
-            lappend ranges [list [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}] $l]
+            lappend ranges [list [expr {$lo - $dcvs::poly_end}] [expr {$hi + $dcvs::poly_end}] $l $shift]
         }
     }
     set pads [plan_pads $plan]

@@ -144,6 +144,54 @@ proc dcvs::device_sequence {kind w source gate drain name} {
 }
 
 # ============================================================================
+# Gates beside a width step
+# ============================================================================
+
+# A width step needs poly.7's 0.25 um of the wider diffusion past its gate
+# and poly.4's 0.075 um from there to the narrower gate, 0.325 um between the
+# two gates in all. Two gates one column pair apart leave that only when both
+# are 0.15 um long, so the longer gate at a step moves away from it by the
+# shortfall, which licon.11 allows toward the cut on its other side (0.01 um
+# for L = 0.18 um on the default grid). Returns the x shift of every device.
+proc dcvs::gate_shifts {col0 widths lengths} {
+    set count [llength $widths]
+    set shifts [lrepeat $count 0.0]
+    set need [expr {$dcvs::diff_past_gate + $dcvs::poly_diff_space}]
+    for {set k 1} {$k < $count} {incr k} {
+        set before [expr {$k - 1}]
+        if {abs([lindex $widths $k] - [lindex $widths $before]) < 1e-9} continue
+        set gate [expr {$col0 + 2 * $k + 1}]
+        set gap [expr {[dcvs::grid::x $gate] - [dcvs::grid::x [expr {$gate - 2}]]
+                       - ([lindex $lengths $before] + [lindex $lengths $k]) / 2.0}]
+        set short [expr {ceil(($need - $gap) / 0.005 - 1e-6) * 0.005}]
+        if {$short <= 0} continue
+
+        # the longer gate moves first, each away from the step
+        set order [list $before -1 $k 1]
+        if {[lindex $lengths $k] > [lindex $lengths $before]} { set order [list $k 1 $before -1] }
+        foreach {device side} $order {
+            if {[lindex $shifts $device] != 0} continue
+            set column [expr {$col0 + 2 * $device + 1}]
+            set node [expr {$column + $side}]
+            set room [expr {abs([dcvs::grid::x $column] - [dcvs::grid::x $node]) - [lindex $lengths $device] / 2.0
+                            - $dcvs::cut / 2.0 - $dcvs::licon_gate}]
+            # a step on the other side too keeps its own 0.325 um
+            set other [expr {$device + $side}]
+            if {$other >= 0 && $other < $count && abs([lindex $widths $other] - [lindex $widths $device]) > 1e-9} {
+                set far [expr {$node + $side}]
+                set room [expr {min($room, abs([dcvs::grid::x $column] - [dcvs::grid::x $far])
+                                    - ([lindex $lengths $device] + [lindex $lengths $other]) / 2.0 - $need)}]
+            }
+            if {$room >= $short - 1e-9} {
+                lset shifts $device [expr {$side * $short}]
+                break
+            }
+        }
+    }
+    return $shifts
+}
+
+# ============================================================================
 # Strip of series devices
 # ============================================================================
 
@@ -153,8 +201,9 @@ proc dcvs::device_sequence {kind w source gate drain name} {
 # gencell (single finger, no gate contact), then its cuts, li1 and met1 are
 # erased; draw_strip_nodes puts the diffusion cuts back on grid points.
 # lengths likewise holds the channel length of every device, or one for all,
-# and defaults to the minimum.
-# Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi l}.
+# and defaults to the minimum. A gate beside a width step may sit off its
+# column (see dcvs::gate_shifts).
+# Returns a list of device records {name kind gate_col net_gate net_left net_right w lo hi l shift}.
 proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""} {lengths ""}} {
     if {[llength $sequence] % 2 != 1 || [llength $sequence] < 3} {
         error "dcvs: strip $prefix needs node gate node ... , got '$sequence'"
@@ -180,10 +229,12 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
         set generator sky130::sky130_fd_pr__pfet_01v8
         set extra {}
     }
+    set shifts [gate_shifts $col0 $widths $lengths]
     set devices {}
     for {set k 0} {$k < $count} {incr k} {
         set w [lindex $widths $k]
         set l [lindex $lengths $k]
+        set shift [lindex $shifts $k]
         if {$dcvs::free} {
             lassign [free_extent $kind $w $bottom] lo hi
         } else {
@@ -191,7 +242,7 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
         }
         set cy [expr {($lo + $hi) / 2.0}]
         set gate_col [expr {$col0 + 2 * $k + 1}]
-        set gx [dcvs::grid::x $gate_col]
+        set gx [expr {[dcvs::grid::x $gate_col] + $shift}]
         set params [dict merge [${generator}_defaults] \
             [list w $w l $l nf 1 m 1 topc 0 botc 0 guard 0 \
                  full_metal 0 diffcov 20] $extra]
@@ -215,7 +266,7 @@ proc dcvs::draw_strip_devices {kind col0 widths sequence cut_y prefix {bottom ""
         lappend devices [list ${prefix}$k $kind $gate_col \
             [lindex $sequence [expr {2 * $k + 1}]] \
             [lindex $sequence [expr {2 * $k}]] \
-            [lindex $sequence [expr {2 * $k + 2}]] $w $lo $hi $l]
+            [lindex $sequence [expr {2 * $k + 2}]] $w $lo $hi $l $shift]
     }
     return $devices
 }
@@ -230,13 +281,14 @@ proc dcvs::unstage_devices {} {
 }
 
 # Diffusion of the node regions and their cuts, after the gencell cuts are gone.
-# extents holds {lo hi} of every device of the strip, left to right, and
-# lengths the channel length of each (the minimum where it is not given). Where
+# extents holds {lo hi} of every device of the strip, left to right,
+# lengths the channel length of each (the minimum where it is not given) and
+# shifts the offset of each gate from its column (none where not given). Where
 # two devices of unequal width share a node, the narrower diffusion runs
 # across the node and the wider one stops poly.7's 0.25 um past its own
 # gate, which leaves poly.4's 0.075 um to the end cap of the narrower gate.
 # Returns {column net cut_x cut_ys} for every node.
-proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0} {lengths ""}} {
+proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0} {lengths ""} {shifts ""}} {
     variable cut
     set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
     set contact [expr {$kind eq "n" ? "ndcontact" : "pdcontact"}]
@@ -245,14 +297,17 @@ proc dcvs::draw_strip_nodes {kind col0 sequence extents cut_y {free 0} {lengths 
         error "dcvs: strip at column $col0 has [expr {$last / 2}] devices but [llength $extents] extents"
     }
     if {$lengths eq ""} { set lengths [lrepeat [expr {$last / 2}] $dcvs::gate_length] }
+    if {$shifts eq ""} { set shifts [lrepeat [expr {$last / 2}] 0.0] }
     set nodes {}
     for {set k 0} {$k <= $last} {incr k 2} {
         set col [expr {$col0 + $k}]
         set x [dcvs::grid::x $col]
         set left  [expr {$k == 0 ? $x - $cut / 2.0 - $dcvs::licon_diff
-                         : [dcvs::grid::x [expr {$col - 1}]] + [lindex $lengths [expr {$k / 2 - 1}]] / 2.0}]
+                         : [dcvs::grid::x [expr {$col - 1}]] + [lindex $shifts [expr {$k / 2 - 1}]]
+                           + [lindex $lengths [expr {$k / 2 - 1}]] / 2.0}]
         set right [expr {$k == $last ? $x + $cut / 2.0 + $dcvs::licon_diff
-                         : [dcvs::grid::x [expr {$col + 1}]] - [lindex $lengths [expr {$k / 2}]] / 2.0}]
+                         : [dcvs::grid::x [expr {$col + 1}]] + [lindex $shifts [expr {$k / 2}]]
+                           - [lindex $lengths [expr {$k / 2}]] / 2.0}]
         set pieces {}
         if {$k > 0} { lappend pieces [list [lindex $extents [expr {$k / 2 - 1}]] $left] }
         if {$k < $last} { lappend pieces [list [lindex $extents [expr {$k / 2}]] $right] }

@@ -220,7 +220,7 @@ proc dcvs::gds::grid_findings {rects key label} {
     return $findings
 }
 
-# Every device of the cell as built: {name kind gate_col gate left right w lo hi l}
+# Every device of the cell as built: {name kind gate_col gate left right w lo hi l shift}
 proc dcvs::gds::check_cell {path devices gridded} {
     set rects [read_rects $path]
     set findings {}
@@ -229,8 +229,9 @@ proc dcvs::gds::check_cell {path devices gridded} {
         lappend findings {*}[grid_findings $rects 67/44 mcon]
     }
     foreach device $devices {
-        lassign $device name kind column gate left right w lo hi l
+        lassign $device name kind column gate left right w lo hi l shift
         set x [dcvs::grid::x $column]
+        if {$shift ne ""} { set x [expr {$x + $shift}] }
         set measured [gate_width $rects $x $lo $hi]
         if {abs($measured - $w) > 0.0025} {
             lappend findings [format "device %s: drawn width %.3f um, requested %.3f um" $name $measured $w]

@@ -100,8 +100,9 @@ proc dcvs::draw_tap {kind x y} {
 # ============================================================================
 
 # Poly line of one gate column from its devices to a pad with a licon on the
-# pad row. ranges: list of {bottom top length} of the gate poly drawn by the
-# gencell; the line to each device is as wide as its gate.
+# pad row. ranges: list of {bottom top length shift} of the gate poly drawn
+# by the gencell; the line to each device is as wide as its gate and follows
+# its offset from the column.
 proc dcvs::draw_gate_column {col pad_y ranges} {
     variable cut
     set x [dcvs::grid::x $col]
@@ -111,13 +112,15 @@ proc dcvs::draw_gate_column {col pad_y ranges} {
     set pad_hi [expr {$pad_y + $pad_h}]
     paint_um poly [expr {$x - $pad_w}] $pad_lo [expr {$x + $pad_w}] $pad_hi
     foreach range $ranges {
-        lassign $range lo hi length
+        lassign $range lo hi length shift
         if {$length eq ""} { set length $dcvs::gate_length }
+        if {$shift eq ""} { set shift 0.0 }
+        set gx [expr {$x + $shift}]
         set half_gate [expr {$length / 2.0}]
         if {$hi < $pad_lo} {
-            paint_um poly [expr {$x - $half_gate}] $hi [expr {$x + $half_gate}] $pad_lo
+            paint_um poly [expr {$gx - $half_gate}] $hi [expr {$gx + $half_gate}] $pad_lo
         } elseif {$lo > $pad_hi} {
-            paint_um poly [expr {$x - $half_gate}] $pad_hi [expr {$x + $half_gate}] $lo
+            paint_um poly [expr {$gx - $half_gate}] $pad_hi [expr {$gx + $half_gate}] $lo
         }
     }
     cut_um polycont $x $pad_y

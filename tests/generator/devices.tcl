@@ -271,5 +271,72 @@ set dcvs::lengths [dict create xor2 [dict create 1 [dict create inv_p 0.19]]]
 harness::report [expr {[dcvs::length xor2 1 inv_p] == 0.19 && [dcvs::length xor2 1 inv_n] == $dcvs::gate_length}] \
     "a role without a length takes the minimum, one with a length its own"
 
+# ============================================================================
+# Longer gate beside a width step
+# ============================================================================
+
+# an end device at L = 0.18 um beside a wider one at 0.15 um moves 0.01 um
+# toward its end node, which leaves the step its 0.325 um and licon.11 its
+# 0.055 um
+set name strip_step_long
+harness::fresh_cell $name
+dcvs::grid::set_grid $px $py $tolerance
+set dcvs::levels [dcvs::row_levels]
+set cut_y [dict get $dcvs::levels pcut]
+set sequence {a g1 b g2 c}
+set made [dcvs::draw_strip_devices p $column {0.42 0.55} $sequence $cut_y PS. "" {0.18 0.15}]
+dcvs::unstage_devices
+box values 0 [dcvs::internal -1.0] [dcvs::internal $frame] [dcvs::internal [expr {$dcvs::row_height + 1.0}]]
+foreach type_name {ndcontact pdcontact polycont mcon locali metal1} { erase $type_name }
+dcvs::draw_strip_nodes p $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y 0 \
+    {0.18 0.15} [lmap device $made { lindex $device 10 }]
+set path [file join $scratch $name.gds]
+gds write $path
+set findings [dcvs::gds::check_cell $path $made 1]
+set shifts [lmap device $made { format %.3f [lindex $device 10] }]
+harness::report [expr {[llength $findings] == 0 && $shifts eq {-0.010 0.000}}] \
+    "p strip of 0.42 um at L = 0.18 um and 0.55 um drawn with the longer gate moved off the step" \
+    "shifts $shifts [join $findings {; }]"
+
+set rects [dcvs::gds::read_rects $path]
+set long_right [expr {[dcvs::grid::x [expr {$column + 1}]] - 0.01 + 0.09}]
+set wide_left [expr {[dcvs::grid::x [expr {$column + 3}]] - 0.075}]
+set cut_right [expr {[dcvs::grid::x $column] + $dcvs::cut / 2.0}]
+set runs [lmap {x1 y1 x2 y2} [dcvs::gds::dict_get $rects 66/20] {
+    if {$y1 > $cut_y || $y2 < $cut_y} continue
+    format "%.3f %.3f" $x1 $x2
+}]
+set step_ok [expr {$wide_left - $long_right >= $dcvs::diff_past_gate + $dcvs::poly_diff_space - 1e-6}]
+set cut_ok [expr {$long_right - 0.18 - $cut_right >= $dcvs::licon_gate - 1e-6}]
+harness::report [expr {$step_ok && $cut_ok && [lsearch $runs [format "%.3f %.3f" [expr {$long_right - 0.18}] $long_right]] >= 0}] \
+    "moved gate keeps 0.325 um to the wider gate and 0.055 um to its cut" $runs
+
+# at L = 0.19 um the end node has no room left, so the wider gate moves
+set name strip_step_longest
+harness::fresh_cell $name
+set made [dcvs::draw_strip_devices p $column {0.42 0.55} $sequence $cut_y PT. "" {0.19 0.15}]
+dcvs::unstage_devices
+box values 0 [dcvs::internal -1.0] [dcvs::internal $frame] [dcvs::internal [expr {$dcvs::row_height + 1.0}]]
+foreach type_name {ndcontact pdcontact polycont mcon locali metal1} { erase $type_name }
+dcvs::draw_strip_nodes p $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y 0 \
+    {0.19 0.15} [lmap device $made { lindex $device 10 }]
+set path [file join $scratch $name.gds]
+gds write $path
+set findings [dcvs::gds::check_cell $path $made 1]
+set shifts [lmap device $made { format %.3f [lindex $device 10] }]
+harness::report [expr {[llength $findings] == 0 && $shifts eq {0.000 0.015}}] \
+    "beside a gate of 0.19 um the wider gate moves 0.015 um toward its end node" "shifts $shifts [join $findings {; }]"
+
+# a wide device between two steps beside gates of 0.19 um has nowhere to go
+set sequence {a g1 b g2 c g3 d}
+set shifts [dcvs::gate_shifts $column {0.42 0.55 0.42} {0.19 0.15 0.19}]
+set extents {{2.38 2.80} {2.315 2.865} {2.38 2.80}}
+if {![catch {dcvs::draw_strip_nodes p $column $sequence $extents $cut_y 0 {0.19 0.15 0.19} $shifts} message]} {
+    harness::report 0 "steps on both sides of a wide gate beside gates of 0.19 um refused" "drawn with shifts $shifts"
+} else {
+    harness::report [string match "*too short for a width step*" $message] \
+        "steps on both sides of a wide gate beside gates of 0.19 um refused" $message
+}
+
 harness::finish
 quit -noprompt
