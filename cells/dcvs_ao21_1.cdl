@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 .SUBCKT dcvs_ao21_1 A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR Q Q_N
 * tree T: Q = (A1 & A2) | B1 pulls x_n low
-XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XT1 x_n A1 m VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XT2 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XT3 x_n B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.68 l=0.15
 * tree F
 XF1 m_n A1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XF2 m_n A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
@@ -13,9 +13,14 @@ XF3 x B1_N m_n VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 * cross-coupled loads
 XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+* pull-ups of m and m_n, each gated off whenever its node can reach VGND
+XUT1 u_t B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
+XUT2 m A2 u_t VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
+XUF1 u_f A1_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
+XUF2 m_n A2_N u_f VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
 * output inverters
-XNQ Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNQN Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNQ Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
+XNQN Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
+XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
 .ENDS

@@ -13,6 +13,11 @@ XF3 x B1_N m_n VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 * cross-coupled loads
 XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+* pull-ups of m and m_n, each gated off whenever its node can reach VGND
+XUT1 u_t B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XUT2 m A2 u_t VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XUF1 u_f A1_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XUF2 m_n A2_N u_f VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverters, 3 fingers each
 XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

@@ -17,12 +17,13 @@ Every cell is built twice from one symbolic plan: on the default grid
 (Px = 0.24 um, Py = 0.37 um) and free (``-grid off``), with its columns
 placed by the design rules. The widths and areas below are from ``make
 area`` on commit 5737bb7 for drive 1, and on a build of the sizing of
-commit 609c0e2 with the free build of commit a996ea0 for drives 2 and 4;
-it reads the LEF of both builds. The ratio is the gridded area over the
+commit 609c0e2 with the free build of commit a996ea0 for drives 2 and 4,
+except dcvs_ao21, whose rows are from the build that added its stack
+pull-ups. It reads the LEF of both builds. The ratio is the gridded area over the
 free one. At drives 2 and 4 the folded fingers carry no pads of their own,
 and the free build places their gates 0.44 to 0.475 um apart (free
 dcvs_and2_2, read from its GDS) against the grid's 0.48 um, so dcvs_and2
-and dcvs_ao21 too lose a site to the grid there.
+too loses a site to the grid there.
 
 .. list-table::
    :header-rows: 1
@@ -47,11 +48,11 @@ and dcvs_ao21 too lose a site to the grid there.
      - 22.38
      - 1.143
    * - dcvs_ao21_1
-     - 12
-     - 12
-     - 19.18
-     - 19.18
-     - 1.000
+     - 16
+     - 14
+     - 25.57
+     - 22.38
+     - 1.143
    * - dcvs_s2d_1
      - 11
      - 10
@@ -83,11 +84,11 @@ and dcvs_ao21 too lose a site to the grid there.
      - 28.77
      - 1.111
    * - dcvs_ao21_2
-     - 16
-     - 15
-     - 25.57
-     - 23.98
-     - 1.067
+     - 20
+     - 17
+     - 31.97
+     - 27.17
+     - 1.176
    * - dcvs_s2d_2
      - 15
      - 13
@@ -107,11 +108,11 @@ and dcvs_ao21 too lose a site to the grid there.
      - 35.16
      - 1.091
    * - dcvs_ao21_4
-     - 20
-     - 19
-     - 31.97
-     - 30.37
-     - 1.053
+     - 24
+     - 21
+     - 38.36
+     - 33.57
+     - 1.143
    * - dcvs_s2d_4
      - 19
      - 17
@@ -119,14 +120,16 @@ and dcvs_ao21 too lose a site to the grid there.
      - 27.17
      - 1.118
 
-The grid costs one site in dcvs_s2d_1 and two in dcvs_xor2_1 and nothing in
-the other cells. Where every gate has a pad on row 4, as in dcvs_and2_1 and
-dcvs_ao21_1, the pads bind the gate pitch at 0.48 um (a 0.27 um pad and
+The grid costs one site in dcvs_s2d_1, two in dcvs_xor2_1 and dcvs_ao21_1
+and nothing in the other cells. Where every gate has a pad on row 4, as in
+dcvs_and2_1, the pads bind the gate pitch at 0.48 um (a 0.27 um pad and
 poly.2), which is exactly 2 × Px. The free build gains only at the cell
 edges, where its first and last shapes keep half a spacing from the edge
-instead of sitting on the grid columns: dcvs_and2_1 needs 4.38 um and
-dcvs_ao21_1 5.34 um before rounding, 0.42 um less than gridded, which is
-short of a whole site. The tree of dcvs_xor2_1 reaches its pads over poly
+instead of sitting on the grid columns: dcvs_and2_1 needs 4.38 um before
+rounding, 0.42 um less than gridded, which is short of a whole site.
+dcvs_ao21_1 leaves four gate columns without a pad, where the li1 of m,
+m_n and x rises to the channel, and its diffusion breaks, and the free
+build closes these up. At drives 2 and 4 dcvs_ao21 loses three sites. The tree of dcvs_xor2_1 reaches its pads over poly
 buses, so its gates close in to the contacted pitch of 0.43 um.
 
 Free placement

@@ -179,6 +179,15 @@ allow two. The stack pull-ups of dcvs_xor2 sit over the B and B_N gates of
 its tree and share their pads, as a third piece that its graph needs in
 any case.
 
+dcvs_ao21 also carries a series pull-up on each stack's middle node (B1
+and A2 to m, A1_N and A2_N to m_n), and each pull-up strip sits over the
+nfets of its own two gates. Its p row then needs four pieces, and the n
+row breaks under the load gates and beside the ends of m, m_n and x, whose
+li1 rises through the empty gate columns 7, 15, 17 and 25 to the channel.
+An arrangement in 14 sites exists only with B1 on two gate columns 6
+columns apart, and it leaves three internal nets between input pads that
+no met1 crossing can reach.
+
 The rows of the default grid (Py = 0.37 um) are used as follows.
 
 .. list-table::
@@ -384,8 +393,8 @@ The pin access of each cell is given below.
      - B (3), B_N (5), A_N (15), A (21)
      - Q_N (23), Q (29)
    * - dcvs_ao21_1
-     - A1_N (5), B1_N (7), A2_N (13), A2 (15), A1 (17), B1 (19)
-     - Q (1), Q_N (23)
+     - A1 (9), B1 (11), A2 (13), A1_N (19), A2_N (21), B1_N (23)
+     - Q (1), Q_N (31)
    * - dcvs_s2d_1
      - A (17, and its li1 crosses row 4 on column 13)
      - Q (1), Q_N (27)
@@ -509,11 +518,11 @@ that the row test (``make check``) counts in the same build.
      - 2 (2)
      - 3 (3)
    * - dcvs_ao21_1
-     - 12
-     - 5.76
-     - 19.18
-     - 2 (2)
-     - 3 (2)
+     - 16
+     - 7.68
+     - 25.57
+     - 4 (2)
+     - 4 (3)
    * - dcvs_s2d_1
      - 14
      - 6.72

@@ -18,9 +18,9 @@ namespace eval dcvs {
             4 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.97 inv_p 0.50}
         }
         ao21 {
-            1 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 0.55 inv_n 0.75 inv_p 0.42}
-            2 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.00 inv_n 0.84 inv_p 0.42}
-            4 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.20 inv_n 0.97 inv_p 0.42}
+            1 {tree_t 0.88 tree_b 0.68 tree_f 0.97 load 0.55 inv_n 0.97 inv_p 0.42 pullup 0.42}
+            2 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.00 inv_n 0.84 inv_p 0.42 pullup 0.42}
+            4 {tree_t 0.97 tree_b 0.65 tree_f 0.97 load 1.20 inv_n 0.97 inv_p 0.42 pullup 0.42}
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
@@ -55,7 +55,7 @@ namespace eval dcvs {
             4 {}
         }
         ao21 {
-            1 {}
+            1 {inv_p 0.19 pullup 0.19}
             2 {}
             4 {}
         }

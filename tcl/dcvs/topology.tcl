@@ -77,30 +77,36 @@ namespace eval dcvs {
             fold {Q_N {left 23 li} Q {right 29 m1}}
         }
         ao21 {
-            sites 12
+            sites 16
             ports {A1 input A1_N input A2 input A2_N input B1 input B1_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
             strips {
-                {n 2  {inv_n tree_f tree_f}               {Q x_n VGND A1_N m_n B1_N x}}
-                {n 12 {tree_f tree_t tree_t tree_b inv_n} {m_n A2_N VGND A2 m A1 x_n B1 VGND x Q_N}}
-                {p 2  inv_p                               {Q x_n VPWR}}
-                {p 8  load                                {x_n x VPWR x_n x}}
-                {p 20 inv_p                               {VPWR x Q_N}}
+                {n 2  inv_n                     {Q x_n VGND}}
+                {n 8  {tree_t tree_b tree_t}    {m A1 x_n B1 VGND A2 m}}
+                {n 18 tree_f                    {m_n A1_N VGND A2_N m_n B1_N x}}
+                {n 28 inv_n                     {VGND x Q_N}}
+                {p 2  {inv_p load}              {Q x_n VPWR x x_n}}
+                {p 10 pullup                    {VPWR B1 u_t A2 m}}
+                {p 18 pullup                    {VPWR A1_N u_f A2_N m_n}}
+                {p 26 {load inv_p}              {x x_n VPWR x Q_N}}
             }
             li {
                 Q   {2 ncut 1 ncut 1 pcut 2 pcut}
-                Q_N {22 ncut 23 ncut 23 pcut 22 pcut}
-                x   {8 ncut 8 y1.06 9 y1.06 9 pad}
-                x   {9 pad 9 channel 21 channel 21 pad}
-                x   {12 pcut 12 channel}
+                Q_N {30 ncut 31 ncut 31 pcut 30 pcut}
+                m   {8 ncut 8 y1.06 7 y1.06 7 channel 15 channel 15 y1.06 14 y1.06 14 ncut}
+                m   {14 pcut 14 channel}
+                m_n {18 ncut 18 y1.06 17 y1.06 17 channel 22 channel 22 pcut}
+                x   {24 ncut 24 y1.06 25 y1.06 25 channel 29 channel 29 pad}
+                x   {26 pcut 26 channel}
             }
             m1 {
-                x_n {3 4 3 7 11 7 11 4}
-                x_n {18 2 18 3 11 3 11 4}
-                m_n {6 2 12 2}
+                x_n {10 2 10 3 3 3 3 4}
+                x_n {3 4 3 7 27 7 27 4}
+                m_n {18 2 22 2}
+                x   {5 4 5 5 25 5 25 4}
             }
-            mcon {3 4  8 7  11 4  18 2  6 2  12 2}
-            pins {Q {1 ncut 1 pcut} Q_N {23 ncut 23 pcut}}
-            fold {Q {left 1 li} Q_N {right 23 m1}}
+            mcon {10 2  3 4  6 7  27 4  18 2  22 2  5 4  25 4}
+            pins {Q {1 ncut 1 pcut} Q_N {31 ncut 31 pcut}}
+            fold {Q {left 1 li} Q_N {right 31 m1}}
         }
         s2d {
             sites 14
