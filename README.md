@@ -103,11 +103,10 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 Neighbouring devices of a row share their source or drain diffusion, and
 every input pad and output pin sits on a pin column. The free build
 (`-grid off`) places the same plan's columns by the design rules, and
-`make area` prints both widths. The contact grid costs two sites in
-dcvs_s2d at every drive, one site in dcvs_xor2_1 and two in dcvs_xor2 at
-drives 2 and 4, and one site in dcvs_and2 and dcvs_ao21 at drives 2 and 4
-and none at their drive 1 (free sign-off figures). The study in
-`doc/grid_study.rst` was run before the balance measures.
+`make area` prints both widths. The contact grid costs dcvs_and2 no site
+at drive 1 and one at drives 2 and 4, dcvs_xor2 one and two, dcvs_ao21 two
+and three, and dcvs_s2d two at every drive (the build of the balance
+measures). The study in `doc/grid_study.rst` was run before them.
 
 Drives 2 and 4 keep the drive 1 plan and fold each output inverter into 3
 and 5 fingers that share their diffusion, added beside the output pin
