@@ -15,11 +15,14 @@ Standard point
 
 Each cell and the nearest kit cell were simulated at the standard point of
 the balance bench: inputs ramped in 0.1 ns (60 ps from 20 % to 80 % of
-VDD), complement rails switching at the same instant, and 5 fF on every
-output. Both sides are netlists from ``signoff extract``. Delays are the
-slowest over the sensitising events, and the energy is the supply energy
-per event with the load's charge, averaged over the events. The figures
-below are from ``make compare`` on commit af8f556. Kit areas are at the kit's 2.72 um row height.
+VDD), complement rails switching at the same instant, and 5 fF per unit of
+drive on every output. Both sides are netlists from ``signoff extract``.
+Delays are the slowest over the sensitising events, and the energy is the
+supply energy per event with the load's charge, averaged over the events.
+The fan-out skew is that of the same cell whose outputs drive the input
+pair of a fan-out cell instead of the loads (char/cells.tcl names the pair).
+The figures below are from ``make compare`` on commit 8cf8de0, with the cells of commit bc126ef beside them as before. Kit areas are at the kit's
+2.72 um row height, and the kit cells have one output, so no skew.
 
 Corner tt (1.80 V, 25 C)
 ========================
@@ -34,13 +37,23 @@ The figures at tt are listed below.
      - tpLH (ps)
      - tpHL (ps)
      - Skew (%)
+     - Fan-out skew (%)
      - Rise/fall (%)
      - Energy (fJ)
    * - dcvs_and2_1
      - 15.98
+     - 197.6
+     - 207.8
+     - 6.6
+     - 42.3
+     - 5.8
+     - 56.6
+   * - dcvs_and2_1, before
+     - 15.98
      - 176.2
-     - 211.1
+     - 211.2
      - 19.2
+     - 55.1
      - 18.0
      - 53.6
    * - sky130_fd_sc_hd__and2_1
@@ -48,27 +61,143 @@ The figures at tt are listed below.
      - 139.1
      - 174.4
      - none
+     - none
      - 22.5
      - 18.4
+   * - dcvs_and2_2
+     - 22.38
+     - 250.2
+     - 281.9
+     - 12.9
+     - 33.5
+     - 11.9
+     - 124.9
+   * - dcvs_and2_2, before
+     - 22.38
+     - 250.2
+     - 281.9
+     - 12.9
+     - 33.5
+     - 11.9
+     - 124.9
+   * - sky130_fd_sc_hd__and2_2
+     - 7.51
+     - 163.6
+     - 221.3
+     - none
+     - none
+     - 30.0
+     - 31.6
+   * - dcvs_and2_4
+     - 28.77
+     - 366.9
+     - 401.0
+     - 8.9
+     - 27.6
+     - 8.9
+     - 215.3
+   * - dcvs_and2_4, before
+     - 28.77
+     - 366.9
+     - 401.0
+     - 8.9
+     - 27.6
+     - 8.9
+     - 215.3
+   * - sky130_fd_sc_hd__and2_4
+     - 8.76
+     - 176.1
+     - 185.6
+     - none
+     - none
+     - 5.2
+     - 61.5
    * - dcvs_xor2_1
      - 23.98
      - 198.9
      - 203.0
      - 3.1
+     - 12.8
      - 2.6
      - 56.7
+   * - dcvs_xor2_1, before
+     - 25.57
+     - 358.3
+     - 392.4
+     - 9.7
+     - 31.5
+     - 12.6
+     - 84.0
    * - sky130_fd_sc_hd__xor2_1
      - 8.76
      - 187.6
      - 177.8
      - none
+     - none
      - 83.2
      - 19.0
+   * - dcvs_xor2_2
+     - 30.37
+     - 244.6
+     - 247.2
+     - 3.8
+     - 12.2
+     - 3.3
+     - 97.7
+   * - dcvs_xor2_2, before
+     - 31.97
+     - 445.2
+     - 494.9
+     - 12.3
+     - 32.3
+     - 15.7
+     - 136.9
+   * - sky130_fd_sc_hd__xor2_2
+     - 16.27
+     - 182.8
+     - 173.2
+     - none
+     - none
+     - 83.0
+     - 35.8
+   * - dcvs_xor2_4
+     - 36.76
+     - 312.7
+     - 315.1
+     - 3.1
+     - 13.5
+     - 2.7
+     - 160.5
+   * - dcvs_xor2_4, before
+     - 38.36
+     - 566.3
+     - 641.7
+     - 14.3
+     - 35.4
+     - 17.4
+     - 216.4
+   * - sky130_fd_sc_hd__xor2_4
+     - 27.53
+     - 183.6
+     - 172.7
+     - none
+     - none
+     - 82.6
+     - 72.3
    * - dcvs_ao21_1
+     - 25.57
+     - 230.9
+     - 228.5
+     - 3.3
+     - 38.3
+     - 8.0
+     - 68.2
+   * - dcvs_ao21_1, before
      - 19.18
      - 171.6
      - 217.2
      - 23.6
+     - 60.4
      - 24.8
      - 56.5
    * - sky130_fd_sc_hd__a21o_1
@@ -76,15 +205,105 @@ The figures at tt are listed below.
      - 136.4
      - 199.4
      - none
+     - none
      - 48.8
      - 20.6
+   * - dcvs_ao21_2
+     - 31.97
+     - 246.3
+     - 276.8
+     - 20.9
+     - 46.6
+     - 34.0
+     - 124.5
+   * - dcvs_ao21_2, before
+     - 25.57
+     - 212.6
+     - 255.6
+     - 19.4
+     - 44.0
+     - 28.6
+     - 117.2
+   * - sky130_fd_sc_hd__a21o_2
+     - 8.76
+     - 152.4
+     - 242.0
+     - none
+     - none
+     - 62.0
+     - 34.1
+   * - dcvs_ao21_4
+     - 38.36
+     - 336.4
+     - 365.9
+     - 17.1
+     - 44.2
+     - 36.1
+     - 204.6
+   * - dcvs_ao21_4, before
+     - 31.97
+     - 301.1
+     - 342.8
+     - 14.2
+     - 40.4
+     - 32.2
+     - 200.4
+   * - sky130_fd_sc_hd__a21o_4
+     - 15.01
+     - 148.1
+     - 232.8
+     - none
+     - none
+     - 59.5
+     - 66.2
    * - dcvs_s2d_1
+     - 22.38
+     - 231.9
+     - 237.1
+     - 2.2
+     - 19.4
+     - 3.6
+     - 80.9
+   * - dcvs_s2d_1, before
      - 17.58
      - 257.6
      - 264.4
      - 4.9
+     - 18.1
      - 23.5
      - 93.8
+   * - dcvs_s2d_2
+     - 28.77
+     - 304.9
+     - 315.8
+     - 3.5
+     - 17.8
+     - 6.4
+     - 144.3
+   * - dcvs_s2d_2, before
+     - 23.98
+     - 311.6
+     - 319.2
+     - 4.2
+     - 19.7
+     - 18.2
+     - 143.9
+   * - dcvs_s2d_4
+     - 35.16
+     - 373.5
+     - 395.6
+     - 5.8
+     - 22.4
+     - 8.2
+     - 217.7
+   * - dcvs_s2d_4, before
+     - 30.37
+     - 379.2
+     - 398.2
+     - 6.5
+     - 24.5
+     - 16.7
+     - 217.8
 
 Corner ss (1.60 V, 100 C)
 =========================
@@ -99,13 +318,23 @@ The figures at ss are listed below.
      - tpLH (ps)
      - tpHL (ps)
      - Skew (%)
+     - Fan-out skew (%)
      - Rise/fall (%)
      - Energy (fJ)
    * - dcvs_and2_1
      - 15.98
+     - 305.2
+     - 309.3
+     - 7.0
+     - 41.7
+     - 6.6
+     - 47.1
+   * - dcvs_and2_1, before
+     - 15.98
      - 273.0
      - 313.8
      - 19.9
+     - 55.1
      - 13.9
      - 44.3
    * - sky130_fd_sc_hd__and2_1
@@ -113,27 +342,143 @@ The figures at ss are listed below.
      - 221.4
      - 272.1
      - none
+     - none
      - 20.5
      - 14.8
+   * - dcvs_and2_2
+     - 22.38
+     - 500.8
+     - 517.6
+     - 9.0
+     - 25.5
+     - 16.5
+     - 116.4
+   * - dcvs_and2_2, before
+     - 22.38
+     - 500.8
+     - 517.6
+     - 9.0
+     - 25.5
+     - 16.5
+     - 116.4
+   * - sky130_fd_sc_hd__and2_2
+     - 7.51
+     - 266.5
+     - 349.1
+     - none
+     - none
+     - 26.8
+     - 25.1
+   * - dcvs_and2_4
+     - 28.77
+     - 884.3
+     - 897.1
+     - 5.0
+     - 17.6
+     - 19.8
+     - 218.5
+   * - dcvs_and2_4, before
+     - 28.77
+     - 884.3
+     - 897.1
+     - 5.0
+     - 17.6
+     - 19.8
+     - 218.5
+   * - sky130_fd_sc_hd__and2_4
+     - 8.76
+     - 273.8
+     - 260.7
+     - none
+     - none
+     - 8.5
+     - 49.0
    * - dcvs_xor2_1
      - 23.98
      - 306.9
      - 316.2
      - 3.6
+     - 14.6
      - 3.3
      - 45.6
+   * - dcvs_xor2_1, before
+     - 25.57
+     - 1187.6
+     - 1228.1
+     - 8.8
+     - 26.9
+     - 18.0
+     - 108.0
    * - sky130_fd_sc_hd__xor2_1
      - 8.76
      - 275.5
      - 262.7
      - none
+     - none
      - 75.5
      - 15.5
+   * - dcvs_xor2_2
+     - 30.37
+     - 384.3
+     - 394.0
+     - 3.1
+     - 14.5
+     - 2.9
+     - 78.4
+   * - dcvs_xor2_2, before
+     - 31.97
+     - 1355.0
+     - 1404.4
+     - 8.1
+     - 24.2
+     - 17.7
+     - 154.3
+   * - sky130_fd_sc_hd__xor2_2
+     - 16.27
+     - 257.8
+     - 254.2
+     - none
+     - none
+     - 75.4
+     - 28.8
+   * - dcvs_xor2_4
+     - 36.76
+     - 495.4
+     - 509.7
+     - 3.4
+     - 17.0
+     - 3.1
+     - 128.2
+   * - dcvs_xor2_4, before
+     - 38.36
+     - 1612.7
+     - 1695.3
+     - 9.1
+     - 25.8
+     - 17.7
+     - 223.8
+   * - sky130_fd_sc_hd__xor2_4
+     - 27.53
+     - 261.0
+     - 253.5
+     - none
+     - none
+     - 74.9
+     - 58.3
    * - dcvs_ao21_1
+     - 25.57
+     - 348.5
+     - 358.5
+     - 4.0
+     - 39.4
+     - 9.2
+     - 56.3
+   * - dcvs_ao21_1, before
      - 19.18
      - 264.1
      - 331.1
      - 22.8
+     - 58.3
      - 24.2
      - 46.6
    * - sky130_fd_sc_hd__a21o_1
@@ -141,12 +486,102 @@ The figures at ss are listed below.
      - 207.4
      - 291.7
      - none
+     - none
      - 52.3
      - 16.6
+   * - dcvs_ao21_2
+     - 31.97
+     - 431.5
+     - 485.4
+     - 17.8
+     - 41.4
+     - 35.1
+     - 107.7
+   * - dcvs_ao21_2, before
+     - 25.57
+     - 386.4
+     - 440.7
+     - 14.5
+     - 36.6
+     - 29.7
+     - 103.3
+   * - sky130_fd_sc_hd__a21o_2
+     - 8.76
+     - 235.3
+     - 356.7
+     - none
+     - none
+     - 65.2
+     - 27.3
+   * - dcvs_ao21_4
+     - 38.36
+     - 675.4
+     - 723.4
+     - 13.4
+     - 37.1
+     - 44.2
+     - 180.4
+   * - dcvs_ao21_4, before
+     - 31.97
+     - 611.3
+     - 658.5
+     - 11.2
+     - 34.4
+     - 33.8
+     - 183.5
+   * - sky130_fd_sc_hd__a21o_4
+     - 15.01
+     - 227.1
+     - 340.3
+     - none
+     - none
+     - 62.6
+     - 52.9
    * - dcvs_s2d_1
+     - 22.38
+     - 388.2
+     - 395.8
+     - 2.7
+     - 16.7
+     - 4.3
+     - 76.3
+   * - dcvs_s2d_1, before
      - 17.58
      - 458.8
      - 470.4
      - 3.4
+     - 11.5
      - 7.8
      - 99.6
+   * - dcvs_s2d_2
+     - 28.77
+     - 559.2
+     - 566.3
+     - 1.6
+     - 12.2
+     - 1.4
+     - 140.2
+   * - dcvs_s2d_2, before
+     - 23.98
+     - 553.5
+     - 558.6
+     - 1.6
+     - 11.9
+     - 5.3
+     - 140.2
+   * - dcvs_s2d_4
+     - 35.16
+     - 697.1
+     - 720.2
+     - 3.3
+     - 15.5
+     - 3.6
+     - 206.1
+   * - dcvs_s2d_4, before
+     - 30.37
+     - 689.0
+     - 708.4
+     - 3.3
+     - 15.4
+     - 4.8
+     - 206.8
