@@ -142,9 +142,9 @@ that covers it and its status in the present build.
        caught by lvs; tests/faults/move_contact.py
        moves one licon of dcvs_and2_1 0.015 um in x, 0.020 um in y, or
        onto the point beside another, and ``make audit`` catches each; the
-       load of dcvs_xor2_1 narrowed to 0.83 um in sizing.tcl and the
-       schematic takes its skew to 10.2 % at tt (9.2 % at ss), caught by
-       its spec row. The same moves of 0.010 um and 0.015 um pass the audit
+       inverter pfets of dcvs_xor2_1 narrowed from 0.67 um to 0.57 um in
+       sizing.tcl and the schematic take its skew to 10.5 % at tt (6.3 % at
+       ss) on the extracted netlist, caught by its spec row. The same moves of 0.010 um and 0.015 um pass the audit
        (tests/audit/test_audit.py cases inside_x and inside_y).
    * - 9
      - The y histogram of the free cells peaks at the 0.34 um pitch of
@@ -177,9 +177,8 @@ that covers it and its status in the present build.
        left against Magic's DRC), and the area table is in the grid study.
        Its input pads may leave the pin columns. Pads at two heights are
        not drawn, because a second pad row needs narrower devices
-       (licon.14) and crosses the li1 channel, so dcvs_and2_1 and
-       dcvs_ao21_1 are as wide free as gridded. Listed in the sign-off
-       pending list.
+       (licon.14) and crosses the li1 channel, so dcvs_and2_1 is as wide
+       free as gridded. Listed in the sign-off pending list.
    * - 11
      - The best schematic point of the first probe was 13 % skew, and
        extraction added about 15 points, so a sweep that stops on the
@@ -211,8 +210,11 @@ that covers it and its status in the present build.
        own (0.65 um against 0.97 um for the A1-A2 series pair), which took
        the cell's worst figure in sign-off's bench from 34.0 to 25.2 % at
        drive 1, from 48.6 to 29.7 % at drive 2 and from 54.0 to 33.8 % at
-       drive 4 (builds of commits 609c0e2 and 27b48bd); its rows stay
-       pending.
+       drive 4 (builds of commits 609c0e2 and 27b48bd). With the balance
+       measures of findings 15 and 16 every drive 1 cell meets both rows
+       at both corners in sign-off (own finding 10 gives the sweep's
+       change); the rows of drives 2 and 4 that are still missed are
+       pending with their measured values.
    * - 12
      - Free cells with their cuts on the 0.37 um rows make the y histogram
        pick 0.37 um by construction, and if the study ranked (0.24, 0.555)
@@ -292,8 +294,10 @@ that covers it and its status in the present build.
        skew of dcvs_and2_1 against a second deck in tests/char/test_char.tcl,
        and the pair capacitances and fan-out skews in doc/compare.rst and
        the datasheets (``make compare``)
-     - Built. The pull-ups are 0.42 um by 0.15 um, and the pull-ups of
-       dcvs_xor2 gate B and B_N alike, so that pair stays balanced. The
+     - Built. The pull-ups are 0.42 um wide, 0.15 um long in dcvs_xor2
+       and 0.19 um in dcvs_ao21, and the pull-ups of dcvs_xor2 gate B and
+       B_N alike, so that pair stays balanced. The pull-ups of dcvs_ao21
+       load B1, A2, A1_N and A2_N, which leaves its A1 pair 0.9 fF apart. The
        fan-out point has no limit of its own; its skew is larger than at
        the standard point because an input pair loads an output less than
        5 fF does, so the load stage's share of the delay grows.
