@@ -9,8 +9,8 @@ namespace eval dcvs {
     variable sizing {
         and2 {
             1 {tree_t 0.84 tree_f 0.55 load 0.55 inv_n 0.97 inv_p 0.42}
-            2 {tree_t 0.84 tree_f 0.55 load 1.00 inv_n 0.97 inv_p 0.42}
-            4 {tree_t 0.84 tree_f 0.55 load 1.20 inv_n 0.97 inv_p 0.42}
+            2 {core 2 inv_n 0.97 inv_p 0.42}
+            4 {core 2 inv_n 0.97 inv_p 0.42}
         }
         xor2 {
             1 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.65 inv_p 0.67}
@@ -67,12 +67,46 @@ namespace eval dcvs {
     }
 }
 
+# Width of each finger of a role. At drives 2 and 4 a role that the table
+# does not name is drive 1's width times the core factor, shared among the
+# fingers that the core plan draws for each device of drive 1.
 proc dcvs::width {type drive role} {
     variable sizing
-    if {![dict exists $sizing $type $drive $role]} {
+    if {[dict exists $sizing $type $drive $role]} {
+        return [dict get $sizing $type $drive $role]
+    }
+    if {$drive == 1 || ![dict exists $sizing $type $drive core]} {
         error "dcvs: no width for role $role of $type at drive $drive"
     }
-    return [dict get $sizing $type $drive $role]
+    set core [dict get $sizing $type $drive core]
+    if {![string is double -strict $core] || $core < 1.0} {
+        error "dcvs: core factor '$core' of $type at drive $drive is not a number of at least 1"
+    }
+    set total [expr {[width $type 1 $role] * $core}]
+    set w [expr {round($total / [core_fingers $type $role] / 0.005) * 0.005}]
+    set text [format %.3f $w]
+    regsub {0$} $text {} text
+    return $text
+}
+
+# Fingers of the core plan for each device of a role at drive 1
+proc dcvs::core_fingers {type role} {
+    set counts {}
+    foreach drive {1 2} {
+        set count 0
+        foreach strip [dict get [plan $type $drive] strips] {
+            lassign $strip kind col0 roles sequence
+            set devices [expr {([llength $sequence] - 1) / 2}]
+            if {[llength $roles] == 1} { set roles [lrepeat $devices $roles] }
+            foreach name $roles { if {$name eq $role} { incr count } }
+        }
+        lappend counts $count
+    }
+    lassign $counts single scaled
+    if {$single == 0 || $scaled % $single != 0} {
+        error "dcvs: core plan of $type draws $scaled devices of role $role against $single at drive 1"
+    }
+    return [expr {$scaled / $single}]
 }
 
 # Channel length of a role: its entry in lengths, else the minimum. Up to

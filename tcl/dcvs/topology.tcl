@@ -37,6 +37,39 @@ namespace eval dcvs {
             mcon {3 4  8 7  11 4  8 2  14 2  17 4}
             pins {Q {1 ncut 1 pcut} Q_N {19 ncut 19 pcut}}
             fold {Q {left 1 li} Q_N {right 19 m1}}
+            core {
+                sites 14
+                strips {
+                    {n 2  {inv_n tree_t tree_t tree_t tree_t} {Q x_n VGND B m A x_n A m2 B VGND}}
+                    {n 16 {tree_f tree_f tree_f tree_f inv_n} {VGND A_N x A_N VGND B_N x B_N VGND x Q_N}}
+                    {p 2  inv_p                               {Q x_n VPWR}}
+                    {p 12 load                                {x_n x VPWR x_n x}}
+                    {p 24 inv_p                               {VPWR x Q_N}}
+                }
+                pads {3 x_n 5 B 7 A 11 B 13 x 15 x_n 17 A_N 21 B_N 25 x}
+                poly {
+                    A   {7 pad 9 pad}
+                    A   {9 ncut 9 pad}
+                    A_N {17 pad 19 pad}
+                    A_N {19 ncut 19 pad}
+                    B_N {21 pad 23 pad}
+                    B_N {23 ncut 23 pad}
+                }
+                li {
+                    Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                    Q_N {26 ncut 27 ncut 27 pcut 26 pcut}
+                    x   {13 pad 13 channel 25 channel 25 pad}
+                    x   {16 pcut 16 channel}
+                }
+                m1 {
+                    x_n {3 4 3 7 15 7 15 2 8 2}
+                    B   {5 4 5 3 11 3 11 4}
+                    x   {18 2 22 2 22 3 25 3 25 4}
+                }
+                mcon {3 4  12 7  15 4  8 2  5 4  11 4  18 2  22 2  25 4}
+                pins {Q {1 ncut 1 pcut} Q_N {27 ncut 27 pcut}}
+                fold {Q {left 1 li} Q_N {right 27 m1}}
+            }
         }
         xor2 {
             sites 15
@@ -208,8 +241,9 @@ proc dcvs::pad_level {plan column} {
     return pad
 }
 
-# Plan of a cell type at a drive. Drives 2 and 4 fold each output inverter
-# of the drive 1 plan into 3 and 5 fingers (see dcvs::fold).
+# Plan of a cell type at a drive. Drives 2 and 4 take the type's core plan,
+# where it has one, whose trees, loads and pull-ups carry parallel fingers,
+# and fold each output inverter into 3 and 5 fingers (see dcvs::fold).
 proc dcvs::plan {type {drive 1}} {
     variable topology
     variable fold_columns
@@ -217,6 +251,13 @@ proc dcvs::plan {type {drive 1}} {
         error "dcvs: unknown cell type '$type' (known: [join [dict keys $topology] {, }])"
     }
     set plan [dict get $topology $type]
+    if {[dict exists $plan core]} {
+        set core [dict get $plan core]
+        set plan [dict remove $plan core]
+        if {$drive != 1} {
+            set plan [dict merge [dict remove $plan pads pad_levels poly] $core]
+        }
+    }
     if {![dict exists $plan fold] || $drive == 1} {
         return $plan
     }
