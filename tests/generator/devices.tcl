@@ -54,6 +54,15 @@ proc common_length {first second} {
     return $length
 }
 
+# Read-back findings of a bare strip: its cut grid, widths and lengths. A
+# bare strip has no gate pads or pins, so its gate nets are left to the
+# readback suite.
+proc strip_findings {path devices} {
+    set rects [dcvs::gds::read_rects $path]
+    return [concat [dcvs::gds::grid_findings $rects 66/44 licon] [dcvs::gds::grid_findings $rects 67/44 mcon] \
+        [dcvs::gds::size_findings $rects $devices]]
+}
+
 proc layer {rects key} {
     if {[dict exists $rects $key]} { return [dict get $rects $key] }
     return {}
@@ -203,7 +212,7 @@ foreach type_name {ndcontact pdcontact polycont mcon locali metal1} { erase $typ
 dcvs::draw_strip_nodes n $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y
 set path [file join $scratch $name.gds]
 gds write $path
-set findings [dcvs::gds::check_cell $path $made 1]
+set findings [strip_findings $path $made]
 harness::report [expr {[llength $findings] == 0}] "n strip of 0.42 um and 0.84 um drawn at both widths" [join $findings "; "]
 
 # the step in the shared node sits 0.25 um past the wider gate
@@ -244,7 +253,7 @@ foreach type_name {ndcontact pdcontact polycont mcon locali metal1} { erase $typ
 dcvs::draw_strip_nodes p $column $sequence [lmap device $made { lrange $device 7 8 }] $cut_y 0 {0.15 0.19}
 set path [file join $scratch $name.gds]
 gds write $path
-set findings [dcvs::gds::check_cell $path $made 1]
+set findings [strip_findings $path $made]
 set rects [dcvs::gds::read_rects $path]
 set drawn [lmap device $made {
     format %.3f [dcvs::gds::gate_length $rects [dcvs::grid::x [lindex $device 2]] [expr {([lindex $device 7] + [lindex $device 8]) / 2.0}]]
@@ -254,7 +263,7 @@ harness::report [expr {[llength $findings] == 0 && $drawn eq {0.150 0.190}}] "p 
 
 # the read-back check finds a device drawn shorter than asked
 lset made 1 9 0.18
-set findings [dcvs::gds::check_cell $path $made 1]
+set findings [strip_findings $path $made]
 harness::report [expr {[llength $findings] == 1 && [string match "*PL.1*drawn length 0.190*requested 0.180*" [lindex $findings 0]]}] \
     "read-back finds a length of 0.19 um where 0.18 um was asked" [join $findings "; "]
 
@@ -292,7 +301,7 @@ dcvs::draw_strip_nodes p $column $sequence [lmap device $made { lrange $device 7
     {0.18 0.15} [lmap device $made { lindex $device 10 }]
 set path [file join $scratch $name.gds]
 gds write $path
-set findings [dcvs::gds::check_cell $path $made 1]
+set findings [strip_findings $path $made]
 set shifts [lmap device $made { format %.3f [lindex $device 10] }]
 harness::report [expr {[llength $findings] == 0 && $shifts eq {-0.010 0.000}}] \
     "p strip of 0.42 um at L = 0.18 um and 0.55 um drawn with the longer gate moved off the step" \
@@ -322,7 +331,7 @@ dcvs::draw_strip_nodes p $column $sequence [lmap device $made { lrange $device 7
     {0.19 0.15} [lmap device $made { lindex $device 10 }]
 set path [file join $scratch $name.gds]
 gds write $path
-set findings [dcvs::gds::check_cell $path $made 1]
+set findings [strip_findings $path $made]
 set shifts [lmap device $made { format %.3f [lindex $device 10] }]
 harness::report [expr {[llength $findings] == 0 && $shifts eq {0.000 0.015}}] \
     "beside a gate of 0.19 um the wider gate moves 0.015 um toward its end node" "shifts $shifts [join $findings {; }]"

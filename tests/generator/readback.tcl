@@ -256,6 +256,211 @@ if {$failed} {
 }
 
 # ============================================================================
+# Gate nets
+# ============================================================================
+
+# Findings that match a pattern
+proc matching {findings pattern} {
+    return [lsearch -all -inline -glob $findings $pattern]
+}
+
+# records of the drawn and2 whose gate net disagrees with the drawing, the
+# load strip's two gates each way round
+#   device  recorded  drawn
+set swaps {
+    P3.0    x_n       x
+    P3.1    x         x_n
+}
+
+if {!$failed && [llength $devices] > 0} {
+    foreach {name recorded drawn} $swaps {
+        set label "$name recorded with gate $recorded over a drawn $drawn gate"
+        set index [lsearch -index 0 $devices $name]
+        if {$index < 0} {
+            harness::report 0 $label "draw_plan returned no device $name"
+            continue
+        }
+        set device [lindex $devices $index]
+        set column [lindex $device 2]
+        set altered [lreplace $devices $index $index [lreplace $device 3 3 $recorded]]
+        set findings [dcvs::gds::check_cell $and2_gds $altered 1]
+        set wanted "device $name at column $column: gate net $recorded in the plan, but its poly joins $drawn (*"
+        harness::report [expr {[llength [matching $findings $wanted]] == 1}] $label [summary $findings]
+    }
+
+    # a gate record on a node column, and one whose extent holds no node cut
+    set index [lsearch -index 0 $devices N0.1]
+    set device [lindex $devices $index]
+    lassign $device name kind column gate left right w lo hi
+    set moved [lreplace $device 2 2 [expr {$column - 1}]]
+    set findings [dcvs::gds::check_cell $and2_gds [lreplace $devices $index $index $moved] 1]
+    harness::report [expr {[llength [matching $findings "device N0.1 at column [expr {$column - 1}]: no poly at its gate*"]] == 1}] \
+        "N0.1 recorded on node column [expr {$column - 1}] has no gate poly" [summary $findings]
+
+    # the poly end past the diffusion holds the gate but no cut
+    set raised [lreplace $device 7 8 [expr {$hi + 0.01}] [expr {$hi + 0.12}]]
+    set findings [dcvs::gds::check_cell $and2_gds [lreplace $devices $index $index $raised] 1]
+    set missing [matching $findings "device N0.1: no diffusion cut on its * node at column *"]
+    harness::report [expr {[llength $missing] == 2}] "N0.1 recorded above its diffusion finds no node cut" \
+        [summary $findings]
+}
+
+# and2 drawn again, with li1 or poly changed before it is written. Every
+# layout gets a cell of its own, because a cell written to GDS is never
+# drawn again (see tests/generator/free.tcl).
+proc changed_and2 {name change} {
+    global scratch
+    harness::fresh_cell $name
+    lassign [dcvs::draw_plan and2 1 1] width devices
+    set device [lsearch -inline -index 0 $devices N0.1]
+    set x [dcvs::grid::x [lindex $device 2]]
+    set pad [dcvs::level pad]
+    set hi [lindex $device 8]
+    set half [expr {$dcvs::li_width / 2.0}]
+    set rail [expr {$dcvs::rail_width / 2.0}]
+    set pad_lo [expr {$pad - $dcvs::cut / 2.0 - $dcvs::licon_poly_end}]
+    switch -- $change {
+        rail    { dcvs::paint_um locali [expr {$x - $half}] $rail [expr {$x + $half}] $pad }
+        gap     { dcvs::paint_um locali [expr {$x - $half}] [expr {$rail + 0.005}] [expr {$x + $half}] $pad }
+        cut     { dcvs::erase_um poly [expr {$x - 0.1}] [expr {$hi + 0.03}] [expr {$x + 0.1}] [expr {$pad_lo + 0.02}] }
+    }
+    set path [file join $scratch $name.gds]
+    gds write $path
+    return [list $path $devices]
+}
+
+# N0.1 is the B gate of the n tree at column 5, alone on its column.
+#   cell     change  label                                                    findings
+set changes {
+    rbrail   rail    "B gate pad run in li1 onto the VGND rail"               {
+        "device N0.1 at column 5: gate net B in the plan, but its poly joins VGND (*"
+        "nets B and VGND are joined: *"
+    }
+    rbgap    gap     "B gate pad run in li1 to 0.005 um short of the VGND rail" {}
+    rbcut    cut     "B gate poly cut from its pad"                           {
+        "device N0.1 at column 5: its poly reaches no node or pin of its gate net B"
+    }
+}
+
+foreach {cell change label patterns} $changes {
+    if {[catch {changed_and2 $cell $change} made]} {
+        harness::report 0 $label $made
+        continue
+    }
+    lassign $made path drawn
+    set findings [dcvs::gds::check_cell $path $drawn 1]
+    set ok [expr {[llength $findings] == [llength $patterns]}]
+    foreach pattern $patterns {
+        if {[llength [matching $findings $pattern]] != 1} { set ok 0 }
+    }
+    harness::report $ok $label [summary $findings]
+}
+
+# ============================================================================
+# Load strip swapped in the plan
+# ============================================================================
+
+# The gates of the and2 load strip exchanged in the topology, with its
+# wiring left as it was: the build must stop at the read-back and write no
+# GDS. Each build has a name of its own (drives 1, 2 and 4).
+set saved [dict get $dcvs::topology and2]
+set strips [dict get $saved strips]
+set load [lsearch -index 2 $strips load]
+set swapped [lreplace $strips $load $load {p 8 load {x_n x_n VPWR x x}}]
+
+#   drive  grid         plan     outcome
+set builds {
+    2      off          as-is    built
+    1      {0.24 0.37}  swapped  refused
+    4      off          swapped  refused
+}
+
+foreach {drive grid plan outcome} $builds {
+    set out [harness::folder build$drive]
+    set name dcvs_and2_$drive
+    set label "$name [expr {$grid eq "off" ? "free" : "gridded"}] with the load strip $plan is $outcome"
+    dict set dcvs::topology and2 strips [expr {$plan eq "swapped" ? $swapped : $strips}]
+    set refused [catch {dcvs::cell and2 -drive $drive -grid $grid -out $out} message]
+    dict set dcvs::topology and2 $saved
+
+    set folder [expr {$grid eq "off" ? [file join $out free gds] : [file join $out gds]}]
+    set written [glob -nocomplain -directory $folder *.gds .*.gds]
+    if {$outcome eq "built"} {
+        harness::report [expr {!$refused && [llength $written] == 1}] $label $message
+        continue
+    }
+
+    # the load gates where the fold of this drive puts them
+    foreach strip [dict get [dcvs::plan and2 $drive] strips] {
+        if {[lindex $strip 2 0] eq "load"} { set column0 [lindex $strip 1] }
+    }
+    set first [expr {$column0 + 1}]
+    set second [expr {$column0 + 3}]
+    set ok [expr {$refused && [string match "*$name failed its read-back check*" $message]
+                  && [string match "*device P3.0 at column $first: gate net x_n in the plan, but its poly joins x (*" $message]
+                  && [string match "*device P3.1 at column $second: gate net x in the plan, but its poly joins x_n (*" $message]
+                  && [llength $written] == 0}]
+    set detail [expr {$refused ? $message : "built $message"}]
+    if {[llength $written] > 0} { append detail "; wrote [join $written {, }]" }
+    harness::report $ok $label $detail
+}
+
+# ============================================================================
+# Components
+# ============================================================================
+
+proc component_count {rects} {
+    return [llength [lsort -unique [dict values [dcvs::gds::components $rects]]]]
+}
+
+#   label                                  rectangles                                       count
+set joins {
+    "li1 shapes sharing an edge"            {67/20 {0 0 1 1  1 0 2 1}}                      1
+    "li1 shapes sharing an edge 0.005 long" {67/20 {0 0 1 1  1 0.995 2 2}}                  1
+    "li1 shapes meeting at a corner"        {67/20 {0 0 1 1  1 1 2 2}}                      2
+    "li1 shapes 0.005 um apart"             {67/20 {0 0 1 1  1.005 0 2 1}}                  2
+    "li1 shape inside another"              {67/20 {0 0 3 3  1 1 2 2}}                      1
+    "poly and li1 under a licon"            {66/20 {0 0 1 1} 67/20 {0 0 1 1} 66/44 {0.4 0.4 0.6 0.6}}      1
+    "poly and li1 without a cut"            {66/20 {0 0 1 1} 67/20 {0 0 1 1}}              2
+    "licon 0.005 um past the poly"          {66/20 {0 0 1 1} 67/20 {0 0 2 1} 66/44 {1.005 0.4 1.2 0.6}}  2
+    "li1 and met1 under an mcon"            {67/20 {0 0 1 1} 68/20 {0 0 1 1} 67/44 {0.4 0.4 0.6 0.6}}      1
+    "poly and met1 under an mcon"           {66/20 {0 0 1 1} 68/20 {0 0 1 1} 67/44 {0.4 0.4 0.6 0.6}}      2
+    "poly and li1 over one diffusion"       {65/20 {0 0 2 1} 66/20 {0 0 0.5 1} 67/20 {1.5 0 2 1}}         2
+}
+
+# Every case also runs with each layer's list the other way round, because
+# the shapes of one layer are swept in order of their left edge.
+foreach {label rects wanted} $joins {
+    set counts {}
+    set flipped $rects
+    foreach key [dict keys $rects] { set flipped [reversed $flipped $key] }
+    foreach view [list $rects $flipped] {
+        if {[catch {component_count $view} count]} { set count $count }
+        lappend counts $count
+    }
+    harness::report [expr {$counts eq [list $wanted $wanted]}] "$label: $wanted component[expr {$wanted == 1 ? "" : "s"}]" \
+        "file order and reversed: [join $counts {, }]"
+}
+
+# port labels as terminals
+#   label                              labels                                   findings
+set pins {
+    "pin on its li1"                     {{67/5 A 0.5 0.5}}                       {}
+    "pin beside every li1"               {{67/5 A 1.5 0.5}}                       {"pin A at (1.500, 0.500) lies on no li1"}
+    "pin on met1 over no met1"           {{68/5 A 0.5 0.5}}                       {"pin A at (0.500, 0.500) lies on no met1"}
+    "pins A and B on one li1"            {{67/5 A 0.2 0.5} {67/5 B 0.8 0.5}}      {"nets A and B are joined: A (pin A), B (pin B)"}
+    "pins B and A on one li1"            {{67/5 B 0.2 0.5} {67/5 A 0.8 0.5}}      {"nets A and B are joined: B (pin B), A (pin A)"}
+    "pin on a well label layer"          {{64/5 VPB 9.0 9.0}}                     {}
+}
+foreach {label labels wanted} $pins {
+    if {[catch {dcvs::gds::connection_findings {67/20 {0 0 1 1}} $labels {}} findings]} {
+        harness::report 0 $label $findings
+        continue
+    }
+    harness::report [expr {$findings eq [lrange $wanted 0 end]}] $label [summary $findings]
+}
+
+# ============================================================================
 # Stream writer
 # ============================================================================
 
@@ -289,8 +494,21 @@ proc ascii {text} {
     return $text
 }
 
-# One library, one structure, one boundary on 66/44; coordinates in nm.
-proc write_stream {path coordinates} {
+# A text element on layer/texttype at a point in nm; an empty name leaves
+# out its STRING record.
+proc text_element {layer type name x y} {
+    set data [record 0x0c 0x00]
+    append data [record 0x0d 0x02 [binary format S $layer]]
+    append data [record 0x16 0x02 [binary format S $type]]
+    append data [record 0x10 0x03 [binary format I2 [list $x $y]]]
+    if {$name ne ""} { append data [record 0x19 0x06 [ascii $name]] }
+    append data [record 0x11 0x00]
+    return $data
+}
+
+# One library, one structure, one boundary on 66/44 and any further
+# elements; coordinates in nm.
+proc write_stream {path coordinates {elements ""}} {
     set stamp {2024 1 1 0 0 0 2024 1 1 0 0 0}
     set data ""
     append data [record 0x00 0x02 [binary format S 600]]
@@ -304,6 +522,7 @@ proc write_stream {path coordinates} {
     append data [record 0x0e 0x02 [binary format S 44]]
     append data [record 0x10 0x03 [binary format I* $coordinates]]
     append data [record 0x11 0x00]
+    append data $elements
     append data [record 0x07 0x00]
     append data [record 0x04 0x00]
     set channel [open $path wb]
@@ -333,6 +552,20 @@ if {[catch {dcvs::gds::read_rects $path} rects]} {
         "rectangle from the test writer reads back" "read $rects"
 }
 
+# writer check: a text label reads back with its name and point
+set square {0 0 170 0 170 170 0 170 0 0}
+set path [write_stream [file join $scratch label.gds] $square [text_element 67 5 A 85 85]]
+if {[catch {dcvs::gds::read_stream $path} stream]} {
+    harness::report 0 "text label from the test writer reads back" $stream
+} else {
+    set found [lmap label [lindex $stream 1] {
+        lassign $label key name x y
+        format "%s %s %.3f %.3f" $key $name $x $y
+    }]
+    harness::report [expr {$found eq {{67/5 A 0.085 0.085}}}] "text label from the test writer reads back" \
+        "read [lindex $stream 1]"
+}
+
 # a Magic stream cut short in the middle of its records
 set whole [write_cuts whole ndcontact $home]
 set channel [open $whole rb]
@@ -353,6 +586,8 @@ set garbled [list \
                                       {100 0 200 100 100 200 0 100 100 0}] \
     "crossed 5-point boundary"    [write_stream [file join $scratch crossed.gds] \
                                       {0 0 170 0 0 170 170 170 0 0}] \
+    "text label without a string" [write_stream [file join $scratch nameless.gds] $square \
+                                      [text_element 67 5 "" 85 85]] \
 ]
 
 foreach {label path} $garbled {
