@@ -36,6 +36,32 @@ proc char::role_of {type device} {
     error "char: device $device of $type has no sizing role"
 }
 
+# Sizes of a type and drive with the width of every role spelled out: a
+# drive-2 or drive-4 entry that holds a core factor gives the core roles
+# their finger widths from drive 1 of the sizing table under root.
+proc char::expand_sizes {root type drive sizes} {
+    if {$drive == 1 || ![dict exists $sizes core]} {
+        return $sizes
+    }
+    namespace eval ::dcvs {}
+    foreach part {topology sizing} {
+        uplevel #0 [list source [file join $root tcl dcvs $part.tcl]]
+    }
+    set widths {}
+    dict for {key value} $sizes {
+        if {![string match *:l $key]} { dict set widths $key $value }
+    }
+    dict set ::dcvs::sizing $type $drive $widths
+    set expanded $sizes
+    foreach role [dict keys [dict get $::dcvs::sizing $type 1]] {
+        if {![dict exists $expanded $role]} {
+            dict set expanded $role [::dcvs::width $type $drive $role]
+        }
+    }
+    dict unset expanded core
+    return $expanded
+}
+
 # CDL text with each device's w= and l= set from its role's sizes
 proc char::cdl_with_widths {text type sizes} {
     variable min_length
@@ -99,6 +125,6 @@ proc char::apply_widths {root type drive sizes} {
     set text [read $channel]
     close $channel
     set channel [open $cdl w]
-    puts -nonewline $channel [cdl_with_widths $text $type $sizes]
+    puts -nonewline $channel [cdl_with_widths $text $type [expand_sizes $root $type $drive $sizes]]
     close $channel
 }
