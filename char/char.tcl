@@ -36,9 +36,14 @@ namespace eval char {
     # step control of every transient, kept through reset as .options
     variable options {reltol 1e-4 chgtol 1e-17 trtol 1}
 
-    # table indices: input transition 20 % to 80 % (ns), output load (pF)
+    # table indices: input transition 20 % to 80 % (ns), and output load
+    # (pF) by drive
     variable slews {0.02 0.06 0.15 0.4 1.0}
-    variable loads {0.001 0.003 0.008 0.02 0.05}
+    variable loads {
+        1 {0.001 0.003 0.008 0.02 0.05}
+        2 {0.001 0.004 0.01  0.03 0.1}
+        4 {0.001 0.005 0.02  0.06 0.2}
+    }
 
     # cells without inputs, written from their layout alone
     variable ties {
@@ -61,13 +66,27 @@ namespace eval char {
 # circuit and its .options. The step is left to the truncation error
 # control, with a cap of a fiftieth of the run.
 
+# Load indices in pF of a drive's tables. The floor stays at 1 fF for every
+# drive, because a drive 4 cell may drive a single rail of a drive 1 input
+# pair with no wire.
+proc char::drive_loads {drive} {
+    variable loads
+    if {![dict exists $loads $drive]} { error "char: no load indices for drive $drive" }
+    return [dict get $loads $drive]
+}
+
+proc char::cell_loads {name} {
+    return [drive_loads [dict get [cell $name] drive]]
+}
+
 # Length in ns of one step slot at a table point: the ramp, the slowest
-# delay and transition expected there, and time to settle.
-proc char::slot_ns {corner slew load} {
+# delay and transition expected there, and time to settle. The load counts
+# per unit of drive, so that every drive keeps the time scale of drive 1.
+proc char::slot_ns {corner slew load drive} {
     variable corners
     set ramp [expr {$slew / 0.6}]
     set slow [dict get $corners $corner slow]
-    return [format %.3f [expr {$slow * (1.0 + 2.0 * $ramp + 40.0 * $load)}]]
+    return [format %.3f [expr {$slow * (1.0 + 2.0 * $ramp + 40.0 * $load / $drive)}]]
 }
 
 proc char::step_start {slot_ns index} {
@@ -108,13 +127,12 @@ proc char::rails {name tag} {
 proc char::char_circuit {corner name tag} {
     variable corners
     variable slews
-    variable loads
     set vdd [dict get $corners $corner vdd]
-    set slew [lindex $slews 0]
-    set load [lindex $loads 0]
-    set ramp [expr {$slew / 0.6}]
-    set slot [slot_ns $corner $slew $load]
     set info [cell $name]
+    set slew [lindex $slews 0]
+    set load [lindex [cell_loads $name] 0]
+    set ramp [expr {$slew / 0.6}]
+    set slot [slot_ns $corner $slew $load [dict get $info drive]]
     set lines [list "V${tag}_vdd ${tag}_vdd 0 {vdd}"]
     foreach {source node input invert} [rails $name $tag] {
         lappend lines "$source $node 0 PWL([join [rail_points $name $input $invert $vdd $ramp $slot] { }])"
@@ -164,9 +182,9 @@ proc char::leak_lines {corner name tag} {
 proc char::point_lines {corner point slew load name tag} {
     variable corners
     set vdd [dict get $corners $corner vdd]
-    set slot [slot_ns $corner $slew $load]
-    set ramp [expr {$slew / 0.6}]
     set info [cell $name]
+    set slot [slot_ns $corner $slew $load [dict get $info drive]]
+    set ramp [expr {$slew / 0.6}]
     set lines {}
     foreach {source node input invert} [rails $name $tag] {
         lappend lines "alter @[string tolower $source]\[pwl\] = \[ [join [rail_points $name $input $invert $vdd $ramp $slot] { }] \]"
@@ -224,7 +242,6 @@ proc char::save_line {name tag} {
 proc char::write_deck {corner path entries netlists} {
     variable corners
     variable slews
-    variable loads
     variable kit_gaps
     variable options
     set info [dict get $corners $corner]
@@ -262,7 +279,7 @@ proc char::write_deck {corner path entries netlists} {
         lappend lines [save_line $name $tag]
         set point 0
         foreach slew $slews {
-            foreach load $loads {
+            foreach load [cell_loads $name] {
                 lappend lines {*}[point_lines $corner $point $slew $load $name $tag]
                 incr point
             }
@@ -322,9 +339,9 @@ proc char::value {values name} {
 proc char::cell_results {corner name tag values} {
     variable corners
     variable slews
-    variable loads
     set info [cell $name]
     set vdd [dict get $corners $corner vdd]
+    set drive [dict get $info drive]
     set results [dict create]
 
     # events grouped by their input, one entry per event with its tables
@@ -334,9 +351,9 @@ proc char::cell_results {corner name tag values} {
         set tables [dict create]
         set point 0
         foreach slew $slews {
-            foreach load $loads {
+            foreach load [cell_loads $name] {
                 set id p${point}_${tag}_e$index
-                set slot [slot_ns $corner $slew $load]
+                set slot [slot_ns $corner $slew $load $drive]
                 set ramp [expr {$slew / 0.6}]
                 foreach output [dict get $info outputs] {
                     set o [string tolower $output]
@@ -429,7 +446,6 @@ proc char::prepare {corner folder entries} {
 # with the deck's options in force.
 proc char::collect {folder tags} {
     variable slews
-    variable loads
     variable options
     set log [file join $folder char.log]
     set values [read_log $log]
@@ -448,7 +464,7 @@ proc char::collect {folder tags} {
             }
         }
         incr events [llength [unique_events $name]]
-        for {set point 0} {$point < [llength $slews] * [llength $loads]} {incr point} {
+        for {set point 0} {$point < [llength $slews] * [llength [cell_loads $name]]} {incr point} {
             incr points [expr {int([value $values p${point}_${tag}_points])}]
             incr transients
         }

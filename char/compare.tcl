@@ -7,7 +7,7 @@
 # are built, extracted and run beside the present ones.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {cells balance} {
+foreach part {cells balance liberty_balance} {
     source [file join $root char $part.tcl]
 }
 
@@ -159,6 +159,7 @@ foreach corner {tt ss} {
     dict set results $corner [compare::run $corner $entries $netlists]
 }
 set lib [file join $root lib oscascodegrid__tt_025C_1v80.lib]
+set libraries [list tt $lib ss [file join $root lib oscascodegrid__ss_100C_1v60.lib]]
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set run "``make compare`` on commit $commit"
 set against [expr {$before eq "" ? "" : ", with the cells of commit $before beside them as before"}]
@@ -282,6 +283,18 @@ dict for {type description} $compare::types {
     }
     lappend lines "The limits are 10 % of skew and 15 % of rise/fall mismatch at both corners," \
         "at the standard point." ""
+
+    lappend lines "Balance across the load range" "=============================" "" \
+        "Each drive's tables span 1 fF to ten times its standard load, so that a" \
+        "lightly loaded cell of any drive stays inside them. The figures below are" \
+        "read from the committed Liberty files. Skew is \\|delay(Q) - delay(Q_N)\\| over their mean for" \
+        "one input event, and rise/fall mismatch is \\|tpLH - tpHL\\| over their mean for" \
+        "one arc, each the worst over the cell's arcs. Where the Liberty file merges" \
+        "side states into one arc, each output takes its slowest side state, so a" \
+        "figure at the standard point can differ from the balance bench." ""
+    foreach drive $compare::drives {
+        lappend lines {*}[liberty_balance::section [compare::cell $type $drive] $drive $libraries]
+    }
     compare::write_file [file join $root doc cells $type.rst] [join $lines "\n"]
 }
 puts "compare: wrote doc/compare.rst and [dict size $compare::types] datasheets ($run$against)"

@@ -38,19 +38,17 @@ proc char::table_max {tables} {
     return $result
 }
 
-proc char::values_text {values indent} {
-    variable loads
+proc char::values_text {values width indent} {
     set rows {}
-    set width [llength $loads]
     for {set i 0} {$i < [llength $values]} {incr i $width} {
         lappend rows "\"[join [lmap v [lrange $values $i [expr {$i + $width - 1}]] { format %.5f $v }] {, }]\""
     }
     return "values ( \\\n$indent[join $rows ", \\\n$indent"] ) ;"
 }
 
-proc char::table_group {kind template values indent} {
+proc char::table_group {kind template values width indent} {
     return [list "$indent$kind (\"$template\") \{" \
-        "$indent    [values_text $values "$indent        "]" "$indent\}"]
+        "$indent    [values_text $values $width "$indent        "]" "$indent\}"]
 }
 
 # Timing and power groups of every arc into one output
@@ -58,6 +56,8 @@ proc char::output_arcs {name results output indent} {
     set info [cell $name]
     set lines {}
     set count [llength [dict get $info outputs]]
+    set drive [dict get $info drive]
+    set width [llength [cell_loads $name]]
     foreach {input complement} [dict get $info inputs] {
         # events of this input by side state: {up event down event}
         set sides [dict create]
@@ -118,18 +118,18 @@ proc char::output_arcs {name results output indent} {
                     lappend lines "${indent}    when : \"[condition $name $side]\" ;" \
                         "${indent}    sdf_cond : \"[condition $name $side]\" ;"
                 }
-                lappend lines {*}[table_group cell_rise delay_template [table_max $rise_delay] "$indent    "] \
-                    {*}[table_group rise_transition delay_template [table_max $rise_slope] "$indent    "] \
-                    {*}[table_group cell_fall delay_template [table_max $fall_delay] "$indent    "] \
-                    {*}[table_group fall_transition delay_template [table_max $fall_slope] "$indent    "] \
+                lappend lines {*}[table_group cell_rise delay_template_$drive [table_max $rise_delay] $width "$indent    "] \
+                    {*}[table_group rise_transition delay_template_$drive [table_max $rise_slope] $width "$indent    "] \
+                    {*}[table_group cell_fall delay_template_$drive [table_max $fall_delay] $width "$indent    "] \
+                    {*}[table_group fall_transition delay_template_$drive [table_max $fall_slope] $width "$indent    "] \
                     "${indent}\}"
                 lappend lines "${indent}internal_power () \{" \
                     "${indent}    related_pin : \"$rail\" ;"
                 if {$side ne ""} {
                     lappend lines "${indent}    when : \"[condition $name $side]\" ;"
                 }
-                lappend lines {*}[table_group rise_power power_template [table_max $rise_energy] "$indent    "] \
-                    {*}[table_group fall_power power_template [table_max $fall_energy] "$indent    "] \
+                lappend lines {*}[table_group rise_power power_template_$drive [table_max $rise_energy] $width "$indent    "] \
+                    {*}[table_group fall_power power_template_$drive [table_max $fall_energy] $width "$indent    "] \
                     "${indent}\}"
             }
         }
@@ -138,10 +138,10 @@ proc char::output_arcs {name results output indent} {
 }
 
 # Input capacitance in pF of one rail: rise, fall, both at the table's centre
-proc char::pin_caps {results rail} {
+proc char::pin_caps {name results rail} {
     variable slews
-    variable loads
-    set centre [expr {([llength $slews] / 2) * [llength $loads] + [llength $loads] / 2}]
+    set width [llength [cell_loads $name]]
+    set centre [expr {([llength $slews] / 2) * $width + $width / 2}]
     set rise {}
     set fall {}
     foreach event [dict get $results events] {
@@ -192,7 +192,7 @@ proc char::logic_cell_lines {name results} {
     foreach {input complement} [dict get $info inputs] {
         foreach rail [list $input $complement] {
             if {$rail eq ""} continue
-            lassign [pin_caps $results $rail] rise fall both
+            lassign [pin_caps $name $results $rail] rise fall both
             lappend lines "        pin (\"$rail\") \{" "            direction : \"input\" ;" \
                 "            capacitance : [format %.6f $both] ;" \
                 "            rise_capacitance : [format %.6f $rise] ;" \
@@ -227,7 +227,6 @@ proc char::tie_cell_lines {name info} {
 proc char::write_liberty {path corner cells} {
     variable corners
     variable slews
-    variable loads
     variable ties
     set info [dict get $corners $corner]
     set vdd [dict get $info vdd]
@@ -250,13 +249,20 @@ proc char::write_liberty {path corner cells} {
         "    operating_conditions (\"$corner\") \{" "        process : 1.0 ;" "        voltage : $vdd ;" \
         "        temperature : [dict get $info temp] ;" "        tree_type : \"balanced_tree\" ;" "    \}" \
         "    voltage_map (\"VPWR\", $vdd) ;" "    voltage_map (\"VPB\", $vdd) ;" \
-        "    voltage_map (\"VGND\", 0.0) ;" "    voltage_map (\"VNB\", 0.0) ;" \
-        "    lu_table_template (\"delay_template\") \{" \
-        "        variable_1 : input_net_transition ;" "        variable_2 : total_output_net_capacitance ;" \
-        "        index_1 (\"[join $slews {, }]\") ;" "        index_2 (\"[join $loads {, }]\") ;" "    \}" \
-        "    power_lut_template (\"power_template\") \{" \
-        "        variable_1 : input_transition_time ;" "        variable_2 : total_output_net_capacitance ;" \
-        "        index_1 (\"[join $slews {, }]\") ;" "        index_2 (\"[join $loads {, }]\") ;" "    \}"]
+        "    voltage_map (\"VGND\", 0.0) ;" "    voltage_map (\"VNB\", 0.0) ;"]
+
+    # one pair of templates a drive, with that drive's loads
+    set drives [lsort -integer -unique [lmap cell [dict keys $cells] { dict get [cell $cell] drive }]]
+    foreach drive $drives {
+        set loads [drive_loads $drive]
+        lappend lines \
+            "    lu_table_template (\"delay_template_$drive\") \{" \
+            "        variable_1 : input_net_transition ;" "        variable_2 : total_output_net_capacitance ;" \
+            "        index_1 (\"[join $slews {, }]\") ;" "        index_2 (\"[join $loads {, }]\") ;" "    \}" \
+            "    power_lut_template (\"power_template_$drive\") \{" \
+            "        variable_1 : input_transition_time ;" "        variable_2 : total_output_net_capacitance ;" \
+            "        index_1 (\"[join $slews {, }]\") ;" "        index_2 (\"[join $loads {, }]\") ;" "    \}"
+    }
     dict for {cell results} $cells {
         lappend lines {*}[logic_cell_lines $cell $results]
     }

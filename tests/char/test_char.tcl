@@ -365,9 +365,9 @@ if {![file readable $lib] || ![file readable $netlist]} {
 # Sessions of the build
 # ============================================================================
 
-# One table point of the last cell of each corner's session against a second
-# deck with a 1 ps step: delay within 1 ps, transition within 2 %, charge
-# within 1 %.
+# Two table points of the last cell of each corner's session, at both ends
+# of its load range, against a second deck with a 1 ps step: delay within
+# 1 ps, transition within 2 %, charge within 1 %.
 foreach corner {tt ss} {
     set folder [file join $build char $corner]
     if {![file readable [file join $folder char.sp]] || ![file readable [file join $folder char.log]]} {
@@ -416,48 +416,54 @@ foreach corner {tt ss} {
         report 0 "$corner last cell against a second deck" "the last cell is $last; the second deck is written for dcvs_s2d_4"
         continue
     }
+    # the first load, and the last load of the drive's own range
     set info [dict get $char::corners $corner]
     set slew [lindex $char::slews 0]
-    set load [lindex $char::loads 0]
-    set deck [file join $scratch point_$corner.sp]
-    set channel [open $deck w]
-    puts $channel [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @PROCESS@ [dict get $info process] \
-        @NETLIST@ [file join $build extracted $last.spice] @TEMP@ [dict get $info temp] @VDD@ [dict get $info vdd] \
-        @RAMP@ [format %.6f [expr {$slew / 0.6}]] @LOAD@ $load @SLOT@ [char::slot_ns $corner $slew $load]] \
-        [read_file [file join $cases s2d_point.sp]]]
-    close $channel
-    char::ngspice $deck $deck.log
-    set second [dict create]
-    foreach line [split [read_file $deck.log] "\n"] {
-        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> name value]} { dict set second $name $value }
-    }
-    foreach output {q q_n} {
-        foreach {kind bound} {d 1e-12 t 0.02} {
-            set name ${output}_$kind
-            set ours p0_${tag}_e1_$name
-            if {![dict exists $second $name] || ![dict exists $values $ours]} {
-                report 0 "$corner $last $name against a second deck" "see $deck.log"
-                continue
-            }
-            set a [dict get $values $ours]
-            set b [dict get $second $name]
-            if {$kind eq "d"} {
-                report [expr {abs($a - $b) <= $bound}] "$corner $last $output delay within 1 ps of a 1 ps step" \
-                    [format "session %.2f ps, second deck %.2f ps" [expr {$a * 1e12}] [expr {$b * 1e12}]]
-            } else {
-                report [expr {abs($a - $b) <= $bound * abs($b)}] "$corner $last $output transition within 2 % of a 1 ps step" \
-                    [format "session %.2f ps, second deck %.2f ps" [expr {$a * 1e12}] [expr {$b * 1e12}]]
+    set loads [char::cell_loads $last]
+    foreach point [list 0 [expr {[llength $loads] - 1}]] {
+        set load [lindex $loads $point]
+        set at "$corner $last at [format %g [expr {$load * 1000}]] fF"
+        set deck [file join $scratch point_${corner}_$point.sp]
+        set channel [open $deck w]
+        puts $channel [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @PROCESS@ [dict get $info process] \
+            @NETLIST@ [file join $build extracted $last.spice] @TEMP@ [dict get $info temp] @VDD@ [dict get $info vdd] \
+            @RAMP@ [format %.6f [expr {$slew / 0.6}]] @LOAD@ $load \
+            @SLOT@ [char::slot_ns $corner $slew $load [dict get [char::cell $last] drive]]] \
+            [read_file [file join $cases s2d_point.sp]]]
+        close $channel
+        char::ngspice $deck $deck.log
+        set second [dict create]
+        foreach line [split [read_file $deck.log] "\n"] {
+            if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> name value]} { dict set second $name $value }
+        }
+        foreach output {q q_n} {
+            foreach {kind bound} {d 1e-12 t 0.02} {
+                set name ${output}_$kind
+                set ours p${point}_${tag}_e1_$name
+                if {![dict exists $second $name] || ![dict exists $values $ours]} {
+                    report 0 "$at $name against a second deck" "see $deck.log"
+                    continue
+                }
+                set a [dict get $values $ours]
+                set b [dict get $second $name]
+                if {$kind eq "d"} {
+                    report [expr {abs($a - $b) <= $bound}] "$at $output delay within 1 ps of a 1 ps step" \
+                        [format "session %.2f ps, second deck %.2f ps" [expr {$a * 1e12}] [expr {$b * 1e12}]]
+                } else {
+                    report [expr {abs($a - $b) <= $bound * abs($b)}] "$at $output transition within 2 % of a 1 ps step" \
+                        [format "session %.2f ps, second deck %.2f ps" [expr {$a * 1e12}] [expr {$b * 1e12}]]
+                }
             }
         }
-    }
-    set ours p0_${tag}_e1_q
-    if {[dict exists $second q] && [dict exists $values $ours]} {
-        set a [dict get $values $ours]
-        set b [dict get $second q]
-        report [expr {abs($a - $b) <= 0.01 * abs($b)}] "$corner $last supply charge within 1 % of a 1 ps step" \
-            [format "session %.2f fC, second deck %.2f fC" [expr {$a * 1e15}] [expr {$b * 1e15}]]
-    } else {
-        report 0 "$corner $last supply charge against a second deck" "see $deck.log"
+        set ours p${point}_${tag}_e1_q
+        if {[dict exists $second q] && [dict exists $values $ours]} {
+            set a [dict get $values $ours]
+            set b [dict get $second q]
+            report [expr {abs($a - $b) <= 0.01 * abs($b)}] "$at supply charge within 1 % of a 1 ps step" \
+                [format "session %.2f fC, second deck %.2f fC" [expr {$a * 1e15}] [expr {$b * 1e15}]]
+        } else {
+            report 0 "$at supply charge against a second deck" "see $deck.log"
+        }
     }
 }
 

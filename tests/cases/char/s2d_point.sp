@@ -1,6 +1,6 @@
-* second deck: dcvs_s2d_4, A rising at the first table point, 1 ps step
+* second deck: dcvs_s2d_4, A rising at a table point of the first slew, 1 ps step
 * A ramps from 0 to VDD in @RAMP@ ns, so its 20 % to 80 % time is the
-* table's first input transition; each output carries the first load
+* table's first input transition; each output carries the point's load
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @PROCESS@
 .include @NETLIST@
 .temp @TEMP@

@@ -142,7 +142,18 @@ for a deck of the first release's 162 events (`doc/ci_budget.rst`).
 | ss     | ss      | 1.60 V | 100 C       | `lib/oscascodegrid__ss_100C_1v60.lib` |
 
 Each table has five input transitions (0.02 to 1.0 ns, 20 % to 80 %) by
-five loads (1 to 50 fF), one range for all three drives. An input event moves both rails of the pair, so
+five loads, and the loads follow the drive. Every drive starts at 1 fF, so
+that a drive 4 cell on one rail of a drive 1 input pair with no wire stays
+inside its tables, and ends at ten times its standard load (5 fF per unit of
+drive). The loads of each drive are listed below.
+
+| Drive | Loads (fF)          | Standard point (fF) |
+|-------|---------------------|---------------------|
+| 1     | 1, 3, 8, 20, 50     | 5                   |
+| 2     | 1, 4, 10, 30, 100   | 10                  |
+| 4     | 1, 5, 20, 60, 200   | 20                  |
+
+An input event moves both rails of the pair, so
 the arcs from A and from A_N have the same tables with opposite senses, and
 each event's internal energy is shared between Q and Q_N. A power tool that
 sees both rails of a pair switch counts the event's energy once for each
@@ -158,7 +169,9 @@ stage builds, extracts and measures its best points, and whose tables are
 4 (`tclsh char/sweep.tcl STAGE DRIVE`). `make compare`
 runs the central cells and their nearest kit cells through the bench's
 standard point outside CI, and writes `doc/compare.rst` and the datasheets
-in `doc/cells/`.
+in `doc/cells/`. Each datasheet also gives the skew and rise/fall mismatch
+at both ends of every drive's load range and at the standard point, read
+from the committed Liberty tables at 0.06 ns (`char/liberty_balance.tcl`).
 
 ## Block
 
@@ -180,7 +193,15 @@ router's 108 mcons sat 0.08 um off a grid row (listed in
 | `make block`        | writes the netlist and simulates all 256 input pairs in Icarus with the cells' models, checking every cell's input pairs for complementary levels |
 | `make route`        | runs the flow and checks that every listed cell is in the routed database |
 | `make audit-routed` | audits the routed GDS, the cells' contacts and the router's mcons apart |
-| `make sta`          | reports the block's worst path at tt and ss from the Liberty files |
+| `make sta`          | reports the block's worst path at tt and ss from the Liberty files, and fails when any timed arc's input slew or load lies outside its cell's tables |
+
+`block/adder4.sdc` gives the ports the bench's standard point (0.06 ns
+input transition, 5 fF on every output), because OpenSTA would otherwise
+time the input converters at an ideal edge and the sum cells on an empty
+net, both below every table. The check of `make sta` (`block/ranges.tcl`)
+reads from OpenSTA the input slews and the net load of every arc that it
+times at each corner, leaves out arcs that constants disable (the tied
+carry-in), and names each instance pin that lies outside its tables.
 
 ## Repository
 
