@@ -58,15 +58,15 @@ namespace eval dcvs {
                 li {
                     Q   {2 ncut 1 ncut 1 pcut 2 pcut}
                     Q_N {26 ncut 27 ncut 27 pcut 26 pcut}
+                    B   {5 pad 5 channel 11 channel 11 pad}
                     x   {13 pad 13 channel 25 channel 25 pad}
                     x   {16 pcut 16 channel}
                 }
                 m1 {
                     x_n {3 4 3 7 15 7 15 2 8 2}
-                    B   {5 4 5 3 11 3 11 4}
                     x   {18 2 22 2 22 3 25 3 25 4}
                 }
-                mcon {3 4  12 7  15 4  8 2  5 4  11 4  18 2  22 2  25 4}
+                mcon {3 4  12 7  15 4  8 2  18 2  22 2  25 4}
                 pins {Q {1 ncut 1 pcut} Q_N {27 ncut 27 pcut}}
                 fold {Q {left 1 li} Q_N {right 27 m1}}
             }

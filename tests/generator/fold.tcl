@@ -40,8 +40,10 @@ proc pads_beside_li {plan} {
     return $found
 }
 
+# drives 2 and 4 fold the core plan where the type has one
 foreach type {and2 xor2 ao21 s2d} {
-    set sites1 [dict get [dcvs::plan $type 1] sites]
+    set base [dict get $dcvs::topology $type]
+    set sites1 [expr {[dict exists $base core] ? [dict get $base core sites] : [dict get $base sites]}]
     foreach drive {2 4} fingers {3 5} grown {4 8} {
         set plan [dcvs::plan $type $drive]
         foreach net {Q Q_N} {
@@ -53,7 +55,7 @@ foreach type {and2 xor2 ao21 s2d} {
         }
         set sites [dict get $plan sites]
         harness::report [expr {$sites == $sites1 + $grown}] \
-            "dcvs_${type}_$drive is $grown sites wider than drive 1" "$sites against $sites1"
+            "dcvs_${type}_$drive is $grown sites wider than its unfolded plan" "$sites against $sites1"
         set beside [pads_beside_li $plan]
         harness::report [expr {[llength $beside] == 0}] \
             "dcvs_${type}_$drive has no pad beside an output node's li1 column" [join $beside {; }]
