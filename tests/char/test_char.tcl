@@ -28,11 +28,13 @@ proc read_file {path} {
     return $text
 }
 
-# Runs a deck with its @PDK_ROOT@ and @NETLIST@ filled in; returns the
-# "name = value" lines as a dict
-proc run_deck {template netlist} {
-    set text [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @NETLIST@ $netlist] [read_file $template]]
-    set deck [file join $::scratch [file tail $template]]
+# Runs a deck with its @PDK_ROOT@ and @NETLIST@ and the pairs of fields
+# filled in, saved as file in the scratch folder (the template's name if
+# none); returns the "name = value" lines as a dict
+proc run_deck {template netlist {fields {}} {file ""}} {
+    if {$file eq ""} { set file [file tail $template] }
+    set text [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @NETLIST@ $netlist {*}$fields] [read_file $template]]
+    set deck [file join $::scratch $file]
     set channel [open $deck w]
     puts $channel $text
     close $channel
@@ -42,6 +44,21 @@ proc run_deck {template netlist} {
         if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
             dict set values [string tolower $name] $value
         }
+    }
+    return $values
+}
+
+# Runs the text of a bench deck, saved as file in the scratch folder;
+# returns its echoed "name = value" lines as a dict
+proc run_bench {text file} {
+    set deck [file join $::scratch $file]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    char::ngspice $deck $deck.log
+    set values [dict create]
+    foreach line [split [read_file $deck.log] "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} { dict set values $name $value }
     }
     return $values
 }
@@ -218,12 +235,36 @@ set forward [regexp {forward = 7(\s|$)} $log]
 set backward [regexp {backward = 7(\s|$)} $log]
 report [expr {$forward && $backward}] "bench keeps the worst of 3 and 7 in both orders"
 
+# The drive ratio takes the slower edge of each run: tpLH first in one
+# case, tpHL first in the other, 50 ps over 40 ps in both.
+set lines [list "* drive ratio with the slower edge in both orders" ".control"]
+foreach {tag base label values} {
+    a b forward  {a_tplh 50 a_tphl 30 b_tplh 40 b_tphl 20}
+    c d backward {c_tplh 30 c_tphl 50 d_tplh 20 d_tphl 40}
+} {
+    foreach {vector value} $values { lappend lines "let $vector = $value" }
+    lappend lines {*}[char::drive_ratio $tag $base $label]
+}
+lappend lines "quit" ".endc" ".end"
+set ratios [run_bench [join $lines "\n"] ratio.sp]
+set got [lmap label {forward backward} {
+    expr {[dict exists $ratios ${label}_drive_ratio] ? [dict get $ratios ${label}_drive_ratio] : "none"}
+}]
+report [expr {[string is double -strict [lindex $got 0]] && abs([lindex $got 0] - 1.25) < 1e-9
+              && [string is double -strict [lindex $got 1]] && abs([lindex $got 1] - 1.25) < 1e-9}] \
+    "drive ratio takes the slower edge of both runs in both orders" "[join $got { and }], 1.25 expected"
+
 # ============================================================================
 # Committed bench deck
 # ============================================================================
 
 report [expr {[string trim [read_file [file join $root benches balance.sp]]] eq [string trim [char::bench_deck]]}] \
     "benches/balance.sp is the deck that char/write_bench.tcl writes"
+if {[catch {char::balance_deck {dcvs_xor2_1 dcvs_and2_4} {} 0 1} message]} {
+    report [string match "*dcvs_and2_4 has no drive 1 (dcvs_and2_1)*" $message] "a ladder without drive 1 of a type refused" $message
+} else {
+    report 0 "a ladder without drive 1 of a type refused" "written"
+}
 
 # ============================================================================
 # Events and conditions
@@ -358,6 +399,100 @@ if {![file readable $lib] || ![file readable $netlist]} {
         set swapped [dict get $bench swapped_skew_signed_pct]
         report [expr {abs($plain) > 0.1 && abs($plain + $swapped) < 0.01 * abs($plain) + 0.01}] \
             "Q and Q_N exchanged reverse the signed skew" [format "%.2f %% against %.2f %%" $plain $swapped]
+    }
+}
+
+# ============================================================================
+# Drive ladder against a second deck
+# ============================================================================
+
+# Mismatches of a bench's tpLH and tpHL of dcvs_and2_1 and dcvs_and2_4 by
+# edge, over 2 ps, and of the drive ratio of dcvs_and2_4, past what 2 ps on
+# each slowest delay allows, against second, a dict of cell, edge and ps
+proc ladder_mismatches {bench second} {
+    set found {}
+    foreach cell {dcvs_and2_1 dcvs_and2_4} {
+        foreach edge {tplh tphl} {
+            set name ${cell}_${edge}_ps
+            if {![dict exists $bench $name]} {
+                lappend found "no $name"
+                continue
+            }
+            set ours [dict get $bench $name]
+            set theirs [dict get $second $cell $edge]
+            if {abs($ours - $theirs) > 2} {
+                lappend found [format "%s %.1f ps against %.1f ps" $name $ours $theirs]
+            }
+        }
+    }
+    set slowest [lmap cell {dcvs_and2_1 dcvs_and2_4} {
+        expr {max([dict get $second $cell tplh], [dict get $second $cell tphl])}
+    }]
+    lassign $slowest one four
+    set theirs [expr {$four / $one}]
+    set bound [expr {$theirs * (2.0 / $four + 2.0 / $one)}]
+    if {![dict exists $bench dcvs_and2_4_drive_ratio]} {
+        lappend found "no dcvs_and2_4_drive_ratio"
+    } elseif {abs([dict get $bench dcvs_and2_4_drive_ratio] - $theirs) > $bound} {
+        lappend found [format "dcvs_and2_4_drive_ratio %.4f against %.4f, %.4f allowed" \
+            [dict get $bench dcvs_and2_4_drive_ratio] $theirs $bound]
+    }
+    return $found
+}
+
+set netlists [lmap cell {dcvs_and2_1 dcvs_and2_4} { file join $build extracted $cell.spice }]
+if {![file readable [lindex $netlists 0]] || ![file readable [lindex $netlists 1]]} {
+    report 0 "netlists of dcvs_and2_1 and dcvs_and2_4 extracted" "run make extract first"
+} else {
+    # second deck, at 5 fF per output and unit of drive
+    set second [dict create]
+    foreach cell {dcvs_and2_1 dcvs_and2_4} netlist $netlists load {5 20} {
+        set values [run_deck [file join $cases and2_drive.sp] $netlist [list @CELL@ $cell @LOAD@ $load] $cell.sp]
+        set names {lh1 lh2 lh3 lh4 hl1 hl2 hl3 hl4}
+        if {[llength [lmap name $names { expr {[dict exists $values $name] ? [continue] : $name} }]] > 0} {
+            break
+        }
+        dict set second $cell tplh [expr {1e12 * max([dict get $values lh1], [dict get $values lh2], [dict get $values lh3], [dict get $values lh4])}]
+        dict set second $cell tphl [expr {1e12 * max([dict get $values hl1], [dict get $values hl2], [dict get $values hl3], [dict get $values hl4])}]
+    }
+
+    set header [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".param vdd=1.8" ".temp 25" {*}[lmap netlist $netlists { string cat ".include " $netlist }]]
+    set text [char::balance_deck {dcvs_and2_1 dcvs_and2_4} $header 0 1]
+    set bench [run_bench $text ladder.sp]
+    if {[dict size $second] != 2} {
+        report 0 "second deck measured tpLH and tpHL of dcvs_and2_1 and dcvs_and2_4" "see $scratch"
+    } else {
+        set found [ladder_mismatches $bench $second]
+        set figures [lmap cell {dcvs_and2_1 dcvs_and2_4} {
+            format "%s %s/%s ps against %.1f/%.1f ps" $cell \
+                [expr {[dict exists $bench ${cell}_tplh_ps] ? [format %.1f [dict get $bench ${cell}_tplh_ps]] : "none"}] \
+                [expr {[dict exists $bench ${cell}_tphl_ps] ? [format %.1f [dict get $bench ${cell}_tphl_ps]] : "none"}] \
+                [dict get $second $cell tplh] [dict get $second $cell tphl]
+        }]
+        lappend figures "ratio [expr {[dict exists $bench dcvs_and2_4_drive_ratio] ? [format %.4f [dict get $bench dcvs_and2_4_drive_ratio]] : "none"}]"
+        report [expr {[llength $found] == 0}] \
+            "tpLH and tpHL by edge within 2 ps of a second deck, and the drive ratio with them" \
+            [join [expr {[llength $found] > 0 ? $found : $figures}] "; "]
+
+        # Each mistake goes into a copy of the bench text, and the copy
+        # must then fail the comparison.
+        set light [regsub -all -line {^(C\S+ \S+ 0) 20f$} $text {\1 5f}]
+        foreach {case copy} [list \
+            "tpLH and tpHL labels exchanged" [string map {_tplh_ps _tphl_ps _tphl_ps _tplh_ps} $text] \
+            "every delay doubled" [string map {"* 1e12" "* 2e12"} $text] \
+            "drive 4 loaded with 5 fF" $light] {
+            if {$copy eq $text} {
+                report 0 "bench with $case fails against the second deck" "the mistake changed nothing"
+                continue
+            }
+            set found [ladder_mismatches [run_bench $copy ladder_mistake.sp] $second]
+            report [expr {[llength $found] > 0}] "bench with $case fails against the second deck" \
+                [expr {[llength $found] > 0 ? [join $found "; "] : "matched"}]
+        }
+        set found [ladder_mismatches [dict remove $bench dcvs_and2_4_drive_ratio] $second]
+        report [expr {$found eq [list "no dcvs_and2_4_drive_ratio"]}] "bench log without the drive ratio fails against the second deck" \
+            [join $found "; "]
     }
 }
 

@@ -151,8 +151,10 @@ tables.
 
 The balance bench `benches/balance.sp`, written by `char/write_bench.tcl`,
 gives sign-off the skew and rise/fall mismatch of every cell at the standard
-point. The widths come from the sizing sweep `char/sweep.tcl`, whose last
-stage builds, extracts and measures its best points, and whose tables are
+point, and for drives 2 and 4 the drive ratio, which is the slowest of tpLH
+and tpHL over that of drive 1 of the same type, each at its own load. The
+widths come from the sizing sweep `char/sweep.tcl`, whose last stage
+builds, extracts and measures its best points, and whose tables are
 `char/sweep_schematic.txt` and `char/sweep_extracted.txt` for drive 1 and
 `char/sweep_<stage>_2.txt` and `char/sweep_<stage>_4.txt` for drives 2 and
 4 (`tclsh char/sweep.tcl STAGE DRIVE`). `make compare`
