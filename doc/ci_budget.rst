@@ -15,59 +15,61 @@ Measured steps
 
 One CI run (``.ci/run`` on a fresh clone with an empty HOME) must end within
 60 minutes on any machine of the project's kind, two cores included, so the
-two-core column binds. The figures below are the step times that
-``.ci/run`` printed on a fresh clone on this eight-core machine, for the
-library of drives 1, 2 and 4: with all cores for commit 609c0e2, and
-restricted to two cores with ``taskset -c 0,1`` for commit a996ea0, which
-adds the free build's li1 fill to it. Both runs ended with exit 1 for a
-reason outside their times: the first on the free library's sign-off
-(finding Own 7 of the design review), the second on a Magic segmentation
-fault in the free-build test, whose cases now draw into cells of their own.
+two-core column binds. The table below gives the step times that
+``.ci/run`` printed on a fresh clone of commit 7206682, the landed build of
+the balance measures, restricted to two cores with ``taskset -c 0,1`` on
+this eight-core machine. The run ended with exit 0 and SIGNOFF OPEN (only
+the spec rows in the pending list open). The eight-core column is that of
+commit 609c0e2, before the session per corner.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
    * - Step
-     - 8 cores (s)
-     - 2 cores (s)
+     - 8 cores (s), 609c0e2
+     - 2 cores (s), 7206682
      - Plan, 2 cores (min)
    * - Build: 17 cells gridded and free, extraction, Liberty at tt and ss,
        Verilog, the adder block placed and routed (``make -j all``)
      - 545
-     - 1340
+     - 375
      - 3 + 2 + 18 + 6
-   * - of which the tt characterisation, three sessions side by side
+   * - of which the tt characterisation session
      - 349
-     - 1259
+     - 223
      -
-   * - of which the ss characterisation, three sessions side by side
+   * - of which the ss characterisation session
      - 534
-     - 1147
+     - 236
      -
    * - Own tests (``make check``)
      - 71
-     - 74
+     - 162
      - 4
-   * - ``signoff run``, six faults included
+   * - ``signoff run``, seven faults included
      - 141
-     - 285
+     - 727
      - 17
    * - Sign-off of the free library, drawn checks
      - 28
-     - 43
+     - 47
+     -
+   * - Area, grid audits and worst path of the block
+     - 6
+     - 7
      -
    * - Whole run
      - 791
-     - 1749
+     - 1318
      - 50
 
-The whole run takes 13 min on eight cores and 29 min on two, within the
-60 min of a run. The drive 1 library took 375 s and 434 s (commits e2969cb
-and c0439aa). Those runs characterised one session a drive at each corner,
-so six ngspice processes shared the cores; on two cores the two corners
-ended after 21 and 19 min. The session of one corner that replaced them is
-timed in the next section.
+The whole run takes 22 min on two cores, within the 60 min of a run. The
+characterisation sessions of tt and ss run side by side, one a core, and
+take 4 min, where the three sessions a corner of commit a996ea0 took 21 min.
+Sign-off now binds at 12 min on two cores, of which its faults take 7 min
+(each fault rebuilds and judges its cells again) and its arcs and logic
+checks 5 min.
 
 Each characterisation session runs in one ngspice process with one thread
 (``set num_threads=1`` in the run folder's .spiceinit). Without it ngspice
