@@ -9,8 +9,8 @@ namespace eval dcvs {
     variable sizing {
         and2 {
             1 {tree_t 0.84 tree_f 0.55 load 0.55 inv_n 0.97 inv_p 0.42}
-            2 {core 2 inv_n 0.97 inv_p 0.42}
-            4 {core 2 inv_n 0.97 inv_p 0.42}
+            2 {core 2 load 1.20 inv_n 0.84 inv_p 0.84}
+            4 {core 2 load 1.25 inv_n 0.97 inv_p 0.56}
         }
         xor2 {
             1 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.65 inv_p 0.67}
@@ -46,8 +46,8 @@ namespace eval dcvs {
     variable lengths {
         and2 {
             1 {inv_p 0.17}
-            2 {}
-            4 {}
+            2 {inv_p 0.19}
+            4 {inv_p 0.19}
         }
         xor2 {
             1 {}

@@ -69,6 +69,7 @@ namespace eval dcvs {
                 mcon {3 4  12 7  15 4  8 2  18 2  22 2  25 4}
                 pins {Q {1 ncut 1 pcut} Q_N {27 ncut 27 pcut}}
                 fold {Q {left 1 li} Q_N {right 27 m1}}
+                p_fingers {2 1 4 3}
             }
         }
         xor2 {
@@ -267,19 +268,27 @@ proc dcvs::plan {type {drive 1}} {
     set delta [dict get $fold_columns $drive]
     set folds [dict get $plan fold]
     dict unset plan fold
+    set p_pairs [expr {$delta / 4}]
+    if {[dict exists $plan p_fingers $drive]} {
+        set p_pairs [expr {([dict get $plan p_fingers $drive] - 1) / 2}]
+        if {$p_pairs < 0 || $p_pairs > $delta / 4 || [dict get $plan p_fingers $drive] % 2 != 1} {
+            error "dcvs: $type at drive $drive cannot fold its inverter pfets into [dict get $plan p_fingers $drive] fingers"
+        }
+    }
+    if {[dict exists $plan p_fingers]} { dict unset plan p_fingers }
     # the left fold first, so that the right pin is found where it moved to
     set moved 0
     dict for {net how} $folds {
         lassign $how side pin join
         if {$side eq "left"} {
-            set plan [fold $plan $net left $pin $join $delta]
+            set plan [fold $plan $net left $pin $join $delta $p_pairs]
             set moved $delta
         }
     }
     dict for {net how} $folds {
         lassign $how side pin join
         if {$side eq "right"} {
-            set plan [fold $plan $net right [expr {$pin + $moved}] $join $delta]
+            set plan [fold $plan $net right [expr {$pin + $moved}] $join $delta $p_pairs]
         }
     }
     dict set plan sites [expr {[dict get $plan sites] + [dict size $folds] * $delta / 2}]
@@ -320,7 +329,8 @@ proc dcvs::fold_points {points side pin join delta} {
     return $out
 }
 
-proc dcvs::fold {plan net side pin join delta} {
+proc dcvs::fold {plan net side pin join delta {p_pairs ""}} {
+    if {$p_pairs eq ""} { set p_pairs [expr {$delta / 4}] }
     if {$side ni {left right} || $join ni {li m1} || ($side eq "right" && $join ne "m1")} {
         error "dcvs: fold of $net is '$side $join'; a left fold joins by li or m1, a right one by m1"
     }
@@ -351,19 +361,21 @@ proc dcvs::fold {plan net side pin join delta} {
         set count [expr {([llength $sequence] - 1) / 2}]
         if {[llength $roles] == 1} { set roles [lrepeat $count $roles] }
         set last [expr {$col0 + [llength $sequence] - 1}]
+        set pairs [expr {$kind eq "p" ? $p_pairs : $delta / 4}]
         if {$side eq "left" && $col0 == $node && [lindex $sequence 0] eq $net} {
             set supply [lindex $sequence 2]
             set extra {}
-            for {set k 0} {$k < $delta / 4} {incr k} { lappend extra $net $gate $supply $gate }
+            for {set k 0} {$k < $pairs} {incr k} { lappend extra $net $gate $supply $gate }
             set sequence [concat $extra $sequence]
-            set roles [concat [lrepeat [expr {$delta / 2}] [lindex $roles 0]] $roles]
+            set roles [concat [lrepeat [expr {2 * $pairs}] [lindex $roles 0]] $roles]
+            set col0 [expr {$col0 + $delta - 4 * $pairs}]
             incr folded
         } elseif {$side eq "right" && $last == $node && [lindex $sequence end] eq $net} {
             set supply [lindex $sequence end-2]
             set extra {}
-            for {set k 0} {$k < $delta / 4} {incr k} { lappend extra $gate $supply $gate $net }
+            for {set k 0} {$k < $pairs} {incr k} { lappend extra $gate $supply $gate $net }
             set sequence [concat $sequence $extra]
-            set roles [concat $roles [lrepeat [expr {$delta / 2}] [lindex $roles end]]]
+            set roles [concat $roles [lrepeat [expr {2 * $pairs}] [lindex $roles end]]]
             incr folded
         } else {
             set col0 [{*}$map $col0]
@@ -403,31 +415,49 @@ proc dcvs::fold {plan net side pin join delta} {
     # delta columns from the pad's column of the drive 1 plan
     set bar_pad [{*}$map $pad]
     dict lappend plan poly $gate [list $pad pad [expr {$pad + $delta}] pad]
+    if {$side eq "left"} {
+        set p_first [expr {$pad + $delta - 4 * $p_pairs}]
+        set p_last [expr {$pad + $delta}]
+    } else {
+        set p_first $pad
+        set p_last [expr {$pad + 4 * $p_pairs}]
+    }
     for {set column $pad} {$column <= $pad + $delta} {incr column 2} {
         if {$column != $bar_pad} {
-            dict lappend plan poly $gate [list $column ncut $column pcut]
+            set top [expr {$column >= $p_first && $column <= $p_last ? "pcut" : "pad"}]
+            dict lappend plan poly $gate [list $column ncut $column $top]
         }
     }
 
-    # inner output nodes to the pin
+    # inner output nodes to the pin; with fewer pfet fingers than nfet
+    # fingers, the p nodes are those next to the drive 1 inverter
     if {$side eq "left"} {
         set inner {}
-        for {set column [expr {$node + 4}]} {$column <= $node + $delta} {incr column 4} { lappend inner $column }
+        set p_nodes {}
+        for {set column [expr {$node + 4}]} {$column <= $node + $delta} {incr column 4} {
+            lappend inner $column
+            if {$column >= $node + $delta - 4 * $p_pairs} { lappend p_nodes $column }
+        }
         set outer_pin $pin
     } else {
         set inner {}
-        for {set column $node} {$column < $node + $delta} {incr column 4} { lappend inner $column }
+        set p_nodes {}
+        for {set column $node} {$column < $node + $delta} {incr column 4} {
+            lappend inner $column
+            if {$column <= $node + 4 * $p_pairs} { lappend p_nodes $column }
+        }
         set outer_pin [expr {$pin + $delta}]
     }
     if {$join eq "li"} {
         foreach column $inner {
-            dict lappend plan li $net [list $column ncut $column pcut]
+            set top [expr {$column in $p_nodes ? "pcut" : "channel"}]
+            dict lappend plan li $net [list $column ncut $column $top]
         }
         dict lappend plan li $net [list $outer_pin channel [lindex $inner end] channel]
     } else {
         set far [expr {$side eq "left" ? [lindex $inner end] : [lindex $inner 0]}]
-        foreach level {ncut pcut} {
-            foreach column [concat $inner $outer_pin] {
+        foreach level {ncut pcut} columns [list $inner $p_nodes] {
+            foreach column [concat $columns $outer_pin] {
                 dict lappend plan mcon $column $level
             }
             dict lappend plan m1 $net [list $outer_pin $level $far $level]
