@@ -13,23 +13,23 @@ XF2 x A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XF3 x B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XF4 x B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * cross-coupled loads
-XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
-XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
+XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 * output inverters, 5 nfet and 3 pfet fingers each
 XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.19
-XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.19
-XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.19
+XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
 XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
 XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.19
-XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.19
-XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.19
+XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
 .ENDS

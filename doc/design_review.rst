@@ -13,8 +13,10 @@ Design review findings
 Findings 1 to 9 are those of the design review of the architecture, made
 before design work began, findings 10 to 14 those of its review after the
 first cells, and findings 15 to 18 those of its review of the balance and
-characterisation changes. Cases 1 to 3 are those of the second review of
-the plan, "Cases from a second review of the plan". Own findings were made
+characterisation changes, and findings 19 to 21 those of its review of the
+drive ladder. Cases 1 to 3 are those of the second review of the plan,
+"Cases from a second review of the plan", and cases 4 and 5 the repairs
+that the review of the drive ladder asked for. Own findings were made
 during the work.
 
 Findings and status
@@ -332,6 +334,44 @@ that covers it and its status in the present build.
        defaults when ``option`` runs straight after ``reset`` and the
        deck's options once an analysis has run, so each cell's options
        are printed after its transients.
+   * - 19
+     - The dcvs_and2_2 point that the probe quoted as "drive-1 core x 2"
+       scaled loads of 1.00 um, so loads of 2.00 um faced trees of 1.68
+       and 1.10 um, and its ss delay was 1.85 times its tt delay against
+       1.49 at drive 1. Every probed point that kept drive 1's ratio of
+       load to tree missed a balance row, the best by 0.1 point of skew.
+     - medium
+     - No point for dcvs_and2_2 is taken from the probe. Its sweep covers
+       the core factor with the inverter pfets' width, length and finger
+       count on the core plan.
+     - char/sweep_extracted_2.txt, the sweep of drive 2 on extracted
+       netlists, and sign-off's skew and rise/fall rows of dcvs_and2_2
+     - STATUS19
+   * - 20
+     - Skew, rise/fall and the drive ratio are all ratios of bench delays,
+       so a bench that exchanges the tpLH and tpHL labels or doubles every
+       delay leaves all three as they were, while the datasheets print
+       wrong delays. A one-point test on a drive-1 cell would also miss a
+       drive-4 load left at 5 fF.
+     - medium
+     - The bench's tpLH and tpHL are compared edge by edge, and its drive
+       ratio, for a drive-1 and a drive-4 cell against a second deck.
+     - tests/char/test_char.tcl: dcvs_and2_1 and dcvs_and2_4 against the
+       second deck tests/cases/char/and2_drive.sp within 2 ps an edge,
+       and copies of the bench with the edge labels exchanged, every
+       delay doubled and the drive-4 load at 5 fF, each of which must
+       fail
+     - Built.
+   * - 21
+     - dcvs_s2d_2 was slowest at 315.8 ps at tt and 566.3 ps at ss against
+       237.1 and 395.8 ps for dcvs_s2d_1, ratios of 1.33 and 1.43 over the
+       1.3 bound, and the plan had no point for it.
+     - medium
+     - dcvs_s2d_2 takes a core plan and joins the sweep of drive 2 at core
+       factors 1.5 and 2 with inverter pfets at L = 0.19 um. Its ratio
+       rows stay pending until a point passes.
+     - The drive-ratio rows of dcvs_s2d_2 at tt and ss (signoff/dcvs.toml)
+     - STATUS21
    * - Case 1
      - The block simulation cannot detect a complement rail wired to the
        wrong net.
@@ -362,6 +402,33 @@ that covers it and its status in the present build.
        pitch study will rank only (0.24, 0.37) and (0.24, 0.555).
      - tests/generator/bad_input.tcl, case {0.48 0.37}
      - Fixed in the generator.
+   * - Case 4
+     - Two pending rows no longer held at commit 7206682. The row of the
+       router's mcons said that 7 of 108 sat off a row, where ``make
+       audit-routed`` counted none of 107, and the row of the datasheets
+       said that doc/cells held drive 1 only, where the datasheets of
+       drives 2 and 4 were there.
+     - low
+     - Each row is removed once the rebuilt block and datasheets confirm
+       it, and kept where it holds again.
+     - ``make audit-routed`` on the routed block of this build, and the
+       datasheets that ``make compare`` writes
+     - STATUSC4
+   * - Case 5
+     - A strip's gate nets were never checked against the drawing.
+       Exchanging the gate nets of the load strip of dcvs_and2 in the
+       topology (``{x_n x VPWR x_n x}`` to ``{x_n x_n VPWR x x}``) built
+       the same GDS, and every check passed.
+     - medium
+     - The generator's read-back joins poly, li1 and met1 through their
+       cuts and checks that every drawn gate reaches its own net and no
+       other, and that gates of one net join and those of two nets do
+       not, before a cell is written.
+     - tests/generator/readback.tcl: the load-strip swap refused at
+       drive 1 gridded and drive 4 free, with the device, column and
+       nets named, a gate shorted to VGND refused, and an unswapped
+       build written
+     - Fixed.
    * - Own 1
      - The nfet diffusion was held only 0.135 um above the cell edge, so
        the gate poly of an nfet wider than 0.97 um would end 0.005 um from

@@ -9,13 +9,13 @@ namespace eval dcvs {
     variable sizing {
         and2 {
             1 {tree_t 0.84 tree_f 0.55 load 0.55 inv_n 0.97 inv_p 0.42}
-            2 {core 2 load 1.20 inv_n 0.84 inv_p 0.84}
-            4 {core 2 load 1.25 inv_n 0.97 inv_p 0.56}
+            2 {core 2.00 load 1.25 inv_n 0.65 inv_p 0.95}
+            4 {core 2.00 load 1.10 inv_n 0.97 inv_p 0.50}
         }
         xor2 {
             1 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.65 inv_p 0.67}
             2 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.84 inv_p 0.52}
-            4 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.97 inv_p 0.50}
+            4 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.97 inv_p 0.75}
         }
         ao21 {
             1 {tree_t 0.88 tree_b 0.68 tree_f 0.97 load 0.55 inv_n 0.97 inv_p 0.42 pullup 0.42}
@@ -46,8 +46,8 @@ namespace eval dcvs {
     variable lengths {
         and2 {
             1 {inv_p 0.17}
-            2 {inv_p 0.19}
-            4 {inv_p 0.19}
+            2 {inv_p 0.17}
+            4 {inv_p 0.17}
         }
         xor2 {
             1 {}
