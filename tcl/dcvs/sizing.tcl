@@ -15,7 +15,7 @@ namespace eval dcvs {
         xor2 {
             1 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.65 inv_p 0.67}
             2 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.84 inv_p 0.52}
-            4 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.97 inv_p 0.75}
+            4 {tree 0.60 pullup 0.84 load 0.84 inv_n 0.75 inv_p 0.65}
         }
         ao21 {
             1 {tree_t 0.88 tree_b 0.68 tree_f 0.97 load 0.55 inv_n 0.97 inv_p 0.42 pullup 0.42}

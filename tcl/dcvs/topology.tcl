@@ -109,6 +109,7 @@ namespace eval dcvs {
             mcon {1 5  10 5  6 7  6 2  14 2  16 7  19 4  25 4  20 7  27 4}
             pins {Q {29 ncut 29 pcut} Q_N {23 ncut 23 pcut}}
             fold {Q_N {left 23 li} Q {right 29 m1}}
+            fold_columns {4 4}
         }
         ao21 {
             sites 16
@@ -262,10 +263,16 @@ proc dcvs::plan {type {drive 1}} {
     if {![dict exists $plan fold] || $drive == 1} {
         return $plan
     }
-    if {![dict exists $fold_columns $drive]} {
+    # a plan may fold a drive into fewer, wider fingers
+    set columns $fold_columns
+    if {[dict exists $plan fold_columns]} {
+        set columns [dict merge $columns [dict get $plan fold_columns]]
+        dict unset plan fold_columns
+    }
+    if {![dict exists $columns $drive]} {
         error "dcvs: $type has no fold for drive '$drive'"
     }
-    set delta [dict get $fold_columns $drive]
+    set delta [dict get $columns $drive]
     set folds [dict get $plan fold]
     dict unset plan fold
     set p_pairs [expr {$delta / 4}]
