@@ -24,8 +24,8 @@ namespace eval dcvs {
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
-            2 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.20 inv_n 0.97 inv_p 0.42 pass_n 0.42 pass_p 0.70}
-            4 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.25 inv_n 0.97 inv_p 0.42 pass_n 0.42 pass_p 0.70}
+            2 {core 2 inv_n 0.97 inv_p 0.42}
+            4 {core 2 inv_n 0.97 inv_p 0.42}
         }
         conb {
             1 {tie_n 0.42 tie_p 0.42}
@@ -61,8 +61,8 @@ namespace eval dcvs {
         }
         s2d {
             1 {}
-            2 {}
-            4 {}
+            2 {inv_p 0.19}
+            4 {inv_p 0.19}
         }
     }
 }

@@ -175,6 +175,52 @@ namespace eval dcvs {
             mcon {3 4  6 2  14 7  23 4  15 4  21 4  16 2  19 4}
             pins {Q {1 ncut 1 pcut} Q_N {27 ncut 27 pcut}}
             fold {Q {left 1 m1} Q_N {right 27 m1}}
+            core {
+                sites 18
+                strips {
+                    {n 2  {inv_n tree tree}             {Q x_n VGND a_d x_n a_d VGND}}
+                    {n 13 pass_n                        {a_d VPWR A}}
+                    {n 18 in_tree                       {VGND A a_n}}
+                    {n 24 tree                          {VGND a_n x a_n VGND}}
+                    {n 32 inv_n                         {VGND x Q_N}}
+                    {p 2  inv_p                         {Q x_n VPWR}}
+                    {p 9  pass_p                        {a_d VGND A}}
+                    {p 16 {in_p in_p load load}         {VPWR A a_n A VPWR x x_n x VPWR}}
+                    {p 28 {load load inv_p}             {VPWR x_n x x_n VPWR x Q_N}}
+                }
+                pads {3 x_n 5 a_d 7 a_d 10 VGND 14 VPWR 17 A 23 x 25 a_n 31 x_n 33 x}
+                pad_levels {10 1 14 8}
+                poly {
+                    A   {17 pad 19 pad}
+                    A   {19 ncut 19 pcut}
+                    x   {21 pad 23 pad}
+                    x   {21 pad 21 pcut}
+                    a_n {25 pad 27 pad}
+                    a_n {27 ncut 27 pad}
+                    x_n {29 pad 31 pad}
+                    x_n {29 pad 29 pcut}
+                }
+                li {
+                    Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                    Q_N {34 ncut 35 ncut 35 pcut 34 pcut}
+                    a_d {9 pcut 9 channel 5 channel 5 pad 13 pad 13 ncut}
+                    A   {11 pcut 11 channel 15 channel 15 ncut}
+                    A   {15 pad 17 pad}
+                    a_n {18 pcut 18 channel 25 channel 25 pad}
+                    a_n {20 ncut 20 channel}
+                    x   {30 pcut 30 channel 33 channel 33 pad}
+                }
+                m1 {
+                    x_n {3 4 3 3 8 3 8 6 31 6 31 4}
+                    x_n {6 2 6 3}
+                    x_n {22 7 22 6}
+                    x   {23 4 23 3 33 3 33 4}
+                    x   {26 2 26 3}
+                }
+                mcon {3 4  6 2  22 7  31 4  23 4  26 2  33 4}
+                pins {Q {1 ncut 1 pcut} Q_N {35 ncut 35 pcut}}
+                fold {Q {left 1 m1} Q_N {right 35 m1}}
+            }
         }
         conb {
             sites 4

@@ -40,8 +40,14 @@ proc pads_beside_li {plan} {
     return $found
 }
 
+# a type with a core plan grows from the core's sites, not from drive 1's
 foreach type {and2 xor2 ao21 s2d} {
     set sites1 [dict get [dcvs::plan $type 1] sites]
+    set base "drive 1"
+    if {[dict exists $dcvs::topology $type core sites]} {
+        set sites1 [dict get $dcvs::topology $type core sites]
+        set base "its core plan"
+    }
     foreach drive {2 4} fingers {3 5} grown {4 8} {
         set plan [dcvs::plan $type $drive]
         foreach net {Q Q_N} {
@@ -53,7 +59,7 @@ foreach type {and2 xor2 ao21 s2d} {
         }
         set sites [dict get $plan sites]
         harness::report [expr {$sites == $sites1 + $grown}] \
-            "dcvs_${type}_$drive is $grown sites wider than drive 1" "$sites against $sites1"
+            "dcvs_${type}_$drive is $grown sites wider than $base" "$sites against $sites1"
         set beside [pads_beside_li $plan]
         harness::report [expr {[llength $beside] == 0}] \
             "dcvs_${type}_$drive has no pad beside an output node's li1 column" [join $beside {; }]
