@@ -24,7 +24,7 @@ namespace eval dcvs {
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
-            2 {core 2 inv_n 0.97 inv_p 0.42}
+            2 {core 1.5 inv_n 0.97 inv_p 0.42 pass_p 0.83}
             4 {core 2 inv_n 0.97 inv_p 0.42}
         }
         conb {
