@@ -40,18 +40,27 @@ proc pads_beside_li {plan} {
     return $found
 }
 
-# drives 2 and 4 fold the core plan where the type has one
+# Drives 2 and 4 fold the core plan where the type has one, by the fold
+# columns of the type where it names them, with its pfet finger count
+# where it names one.
 foreach type {and2 xor2 ao21 s2d} {
     set base [dict get $dcvs::topology $type]
-    set sites1 [expr {[dict exists $base core] ? [dict get $base core sites] : [dict get $base sites]}]
-    foreach drive {2 4} fingers {3 5} grown {4 8} {
+    set unfolded [expr {[dict exists $base core] ? [dict get $base core] : $base}]
+    set sites1 [dict get $unfolded sites]
+    set columns $dcvs::fold_columns
+    if {[dict exists $base fold_columns]} { set columns [dict merge $columns [dict get $base fold_columns]] }
+    foreach drive {2 4} {
+        set grown [dict get $columns $drive]
+        set fingers [expr {1 + $grown / 2}]
+        set p_fingers $fingers
+        if {[dict exists $unfolded p_fingers $drive]} { set p_fingers [dict get $unfolded p_fingers $drive] }
         set plan [dcvs::plan $type $drive]
         foreach net {Q Q_N} {
             set kinds [output_devices $plan $net]
             set n [llength [lsearch -all $kinds n]]
             set p [llength [lsearch -all $kinds p]]
-            harness::report [expr {$n == $fingers && $p == $fingers}] \
-                "dcvs_${type}_$drive $net inverter has $fingers n and $fingers p fingers" "$n n, $p p"
+            harness::report [expr {$n == $fingers && $p == $p_fingers}] \
+                "dcvs_${type}_$drive $net inverter has $fingers n and $p_fingers p fingers" "$n n, $p p"
         }
         set sites [dict get $plan sites]
         harness::report [expr {$sites == $sites1 + $grown}] \
@@ -93,6 +102,28 @@ foreach {what arguments pattern} {
         harness::report 0 "$what refused" "folded"
     }
 }
+# pfet finger counts of a core plan: odd, and at most the nfet fingers
+set saved [dict get $dcvs::topology and2]
+foreach {drive count outcome} {
+    2 1 folded
+    2 2 refused
+    2 5 refused
+    4 3 folded
+    4 5 folded
+    4 7 refused
+} {
+    dict set dcvs::topology and2 core p_fingers [dict create $drive $count]
+    set refused [catch {dcvs::plan and2 $drive} message]
+    dict set dcvs::topology and2 $saved
+    if {$outcome eq "refused"} {
+        harness::report [expr {$refused && [string match "*cannot fold its inverter pfets into $count fingers*" $message]}] \
+            "dcvs_and2_$drive with $count pfet fingers refused" $message
+    } else {
+        set p [llength [lsearch -all [output_devices $message Q] p]]
+        harness::report [expr {!$refused && $p == $count}] "dcvs_and2_$drive with $count pfet fingers folded" "$p p"
+    }
+}
+
 if {[catch {dcvs::plan and2 3} message]} {
     harness::report [string match "*no fold for drive '3'*" $message] "drive 3 refused" $message
 } else {
