@@ -24,7 +24,7 @@ namespace eval dcvs {
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
-            2 {core 1.5 inv_n 0.97 inv_p 0.42 pass_p 0.83}
+            2 {core 1.5 inv_n 0.97 inv_p 0.42}
             4 {core 2 inv_n 0.97 inv_p 0.42}
         }
         conb {
@@ -69,7 +69,9 @@ namespace eval dcvs {
 
 # Width of each finger of a role. At drives 2 and 4 a role that the table
 # does not name is drive 1's width times the core factor, shared among the
-# fingers that the core plan draws for each device of drive 1.
+# fingers that the core plan draws for each device of drive 1. It is
+# rounded to 0.01 um, because the gencell draws a width such as 0.825 um
+# as 0.83 um and the read-back would then refuse the cell.
 proc dcvs::width {type drive role} {
     variable sizing
     if {[dict exists $sizing $type $drive $role]} {
@@ -83,7 +85,7 @@ proc dcvs::width {type drive role} {
         error "dcvs: core factor '$core' of $type at drive $drive is not a number of at least 1"
     }
     set total [expr {[width $type 1 $role] * $core}]
-    set w [expr {round($total / [core_fingers $type $role] / 0.005) * 0.005}]
+    set w [expr {round($total / [core_fingers $type $role] / 0.01) * 0.01}]
     set text [format %.3f $w]
     regsub {0$} $text {} text
     return $text

@@ -281,6 +281,42 @@ harness::report [expr {[dcvs::length xor2 1 inv_p] == 0.19 && [dcvs::length xor2
     "a role without a length takes the minimum, one with a length its own"
 
 # ============================================================================
+# Core factor
+# ============================================================================
+
+# Finger widths of the and2 core plan (two tree fingers a device, one load
+# finger) worked out by hand: 0.84 x 1.5 / 2 = 0.63, 0.55 x 1.5 / 2 =
+# 0.4125 to 0.41, 0.55 x 1.5 = 0.825 to 0.83, and named roles as named.
+set saved_sizing $dcvs::sizing
+dict set dcvs::sizing and2 2 {core 1.5 inv_n 0.65 inv_p 0.95}
+set widths [lmap role {tree_t tree_f load inv_n inv_p} { dcvs::width and2 2 $role }]
+harness::report [expr {$widths eq {0.63 0.41 0.83 0.65 0.95}}] "core factor 1.5 gives the and2 fingers of a hand calculation" $widths
+dict set dcvs::sizing and2 2 {core 1.5 load 1.25 inv_n 0.65 inv_p 0.95}
+harness::report [expr {[dcvs::width and2 2 load] == 1.25}] "a role that a core entry names keeps its own width"
+foreach {core case} {0.95 "under 1" two "not a number"} {
+    dict set dcvs::sizing and2 2 [list core $core inv_n 0.65 inv_p 0.95]
+    if {[catch {dcvs::width and2 2 tree_t} message]} {
+        harness::report [harness::names $message $core] "core factor $core refused, $case" $message
+    } else {
+        harness::report 0 "core factor $core refused, $case" "taken as $message"
+    }
+}
+dict set dcvs::sizing and2 2 {inv_n 0.65 inv_p 0.95}
+harness::report [catch {dcvs::width and2 2 tree_t}] "a role missing from an entry without a core factor refused"
+set dcvs::sizing $saved_sizing
+
+# a core plan whose fingers are no whole multiple of drive 1's devices
+set saved_plan [dict get $dcvs::topology and2]
+set strips [dict get $saved_plan core strips]
+dict set dcvs::topology and2 core strips [lreplace $strips 1 1 {n 16 {tree_f tree_f tree_f tree_t inv_n} {VGND A_N x A_N VGND B_N x B_N VGND x Q_N}}]
+if {[catch {dcvs::core_fingers and2 tree_f} message]} {
+    harness::report [string match "*3 devices of role tree_f against 2*" $message] "three tree_f fingers against two refused" $message
+} else {
+    harness::report 0 "three tree_f fingers against two refused" "taken as $message"
+}
+dict set dcvs::topology and2 $saved_plan
+
+# ============================================================================
 # Longer gate beside a width step
 # ============================================================================
 
