@@ -27,7 +27,8 @@ namespace eval sweep {
 
     # widths tried on the schematic, by drive and type; roles not named keep
     # the present widths. n widths stay within one finger (0.97 um); at
-    # drives 2 and 4 an inverter width is that of each of its 3 or 5 fingers.
+    # drives 2 and 4 an inverter width is that of each of its fingers, and a
+    # core factor scales the other roles of drive 1 (tcl/dcvs/sizing.tcl).
     variable grids {
         1 {
             and2 {tree_f {0.55 0.65} load {0.42 0.50 0.55} inv_n {0.75 0.84 0.97}
@@ -38,18 +39,18 @@ namespace eval sweep {
             s2d  {pass_p {0.55 0.70 0.84} in_tree {0.42 0.60} inv_p {0.55 0.65} load {1.00 1.20}}
         }
         2 {
-            and2 {core {2} load {1.25} inv_n {0.65 0.84} inv_p {0.75 0.84 0.95} inv_p:l {0.17 0.19}}
+            and2 {core {1.75 2} load {1.25} inv_n {0.65 0.84} inv_p {0.84 0.95} inv_p:l {0.17 0.19}}
             ao21 {tree_b {0.42 0.55 0.65 0.84} tree_t {0.84 0.97} tree_f {0.84 0.97}
                   load {0.84 1.00 1.20} inv_n {0.67 0.75 0.84}}
             xor2 {load {0.84 0.92 1.00} inv_n {0.60 0.67 0.75 0.84} inv_p {0.42}}
-            s2d  {load {1.00 1.20} inv_n {0.67 0.75 0.84 0.97} inv_p {0.42 0.45}}
+            s2d  {core {1.5 2} inv_n {0.84 0.97} inv_p {0.42 0.50} inv_p:l {0.17 0.19}}
         }
         4 {
-            and2 {core {2} load {1.10} inv_n {0.84 0.97} inv_p {0.42 0.46 0.50 0.56} inv_p:l {0.17 0.19}}
+            and2 {core {1.75 2} load {1.10} inv_n {0.84 0.97} inv_p {0.46 0.50 0.56} inv_p:l {0.17}}
             ao21 {tree_b {0.42 0.55 0.65 0.84} tree_t {0.84 0.97} tree_f {0.84 0.97}
                   load {1.00 1.20} inv_n {0.70 0.80 0.97}}
             xor2 {pullup {0.63 0.84} load {0.84 0.95} inv_n {0.75 0.84} inv_p {0.65 0.75}}
-            s2d  {load {1.20 1.25} inv_n {0.80 0.90 0.97} inv_p {0.42}}
+            s2d  {core {1.5 2} inv_n {0.84 0.97} inv_p {0.42 0.50} inv_p:l {0.19}}
         }
     }
     # best schematic points of each type built and extracted
