@@ -140,6 +140,57 @@ namespace eval dcvs {
             mcon {10 2  3 4  6 7  27 4  18 2  22 2  5 4  25 4}
             pins {Q {1 ncut 1 pcut} Q_N {31 ncut 31 pcut}}
             fold {Q {left 1 li} Q_N {right 31 m1}}
+            core {
+                sites 26
+                strips {
+                    {n 2  inv_n                                {Q x_n VGND}}
+                    {n 8  tree_t                               {m A1 x_n A1 m}}
+                    {n 16 {tree_t tree_t tree_b tree_b}        {VGND A2 m A2 VGND B1 x_n B1 VGND}}
+                    {n 28 tree_f                               {VGND A1_N m_n A1_N VGND A2_N m_n A2_N VGND}}
+                    {n 40 tree_f                               {x B1_N m_n B1_N x}}
+                    {n 48 inv_n                                {VGND x Q_N}}
+                    {p 2  {inv_p load}                         {Q x_n VPWR x x_n}}
+                    {p 18 pullup                               {m A2 u_t B1 VPWR}}
+                    {p 30 pullup                               {VPWR A1_N u_f A2_N m_n}}
+                    {p 46 {load inv_p}                         {x x_n VPWR x Q_N}}
+                }
+                pads {3 x_n 5 x 9 A1 19 A2 21 B1 31 A1_N 33 A2_N 41 B1_N 47 x_n 49 x}
+                poly {
+                    A1   {9 pad 11 pad}
+                    A1   {11 ncut 11 pad}
+                    A2   {17 pad 19 pad}
+                    A2   {17 ncut 17 pad}
+                    B1   {21 pad 23 pad}
+                    B1   {23 ncut 23 pad}
+                    A1_N {29 pad 31 pad}
+                    A1_N {29 ncut 29 pad}
+                    A2_N {33 pad 35 pad}
+                    A2_N {35 ncut 35 pad}
+                    B1_N {41 pad 43 pad}
+                    B1_N {43 ncut 43 pad}
+                }
+                li {
+                    Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                    Q_N {50 ncut 51 ncut 51 pcut 50 pcut}
+                    m   {8 ncut 8 y1.06 7 y1.06 7 channel 18 channel 18 pcut}
+                    m   {12 ncut 12 y1.06 13 y1.06 13 channel}
+                    m_n {34 pcut 34 channel 35 channel 35 pad}
+                    x   {40 ncut 40 y1.06 39 y1.06 39 channel 49 channel 49 pad}
+                    x   {44 ncut 44 y1.06 45 y1.06 45 channel}
+                    x   {46 pcut 46 channel 45 channel}
+                }
+                m1 {
+                    x_n {22 2 22 3 3 3 3 4 3 7 47 7 47 4}
+                    x_n {10 2 10 3}
+                    m   {12 2 18 2}
+                    m_n {30 2 42 2}
+                    m_n {35 4 35 3 34 3 34 2}
+                    x   {5 4 5 5 39 5 39 4}
+                }
+                mcon {22 2  10 2  3 4  6 7  47 4  12 2  18 2  30 2  34 2  42 2  35 4  5 4  39 4}
+                pins {Q {1 ncut 1 pcut} Q_N {51 ncut 51 pcut}}
+                fold {Q {left 1 li} Q_N {right 51 m1}}
+            }
         }
         s2d {
             sites 14

@@ -41,7 +41,11 @@ proc pads_beside_li {plan} {
 }
 
 foreach type {and2 xor2 ao21 s2d} {
-    set sites1 [dict get [dcvs::plan $type 1] sites]
+    # a type with a core plan folds that plan, not drive 1's
+    set unfolded [dict get [dcvs::plan $type 1] sites]
+    if {[dict exists $dcvs::topology $type core sites]} {
+        set unfolded [dict get $dcvs::topology $type core sites]
+    }
     foreach drive {2 4} fingers {3 5} grown {4 8} {
         set plan [dcvs::plan $type $drive]
         foreach net {Q Q_N} {
@@ -52,8 +56,8 @@ foreach type {and2 xor2 ao21 s2d} {
                 "dcvs_${type}_$drive $net inverter has $fingers n and $fingers p fingers" "$n n, $p p"
         }
         set sites [dict get $plan sites]
-        harness::report [expr {$sites == $sites1 + $grown}] \
-            "dcvs_${type}_$drive is $grown sites wider than drive 1" "$sites against $sites1"
+        harness::report [expr {$sites == $unfolded + $grown}] \
+            "dcvs_${type}_$drive is $grown sites wider than its unfolded plan" "$sites against $unfolded"
         set beside [pads_beside_li $plan]
         harness::report [expr {[llength $beside] == 0}] \
             "dcvs_${type}_$drive has no pad beside an output node's li1 column" [join $beside {; }]
