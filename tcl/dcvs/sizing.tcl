@@ -19,7 +19,7 @@ namespace eval dcvs {
         }
         ao21 {
             1 {tree_t 0.88 tree_b 0.68 tree_f 0.97 load 0.55 inv_n 0.97 inv_p 0.42 pullup 0.42}
-            2 {core 1.5 inv_n 0.84 inv_p 0.42 load 0.83}
+            2 {core 2 inv_n 0.97 inv_p 0.42}
             4 {core 2 inv_n 0.97 inv_p 0.42}
         }
         s2d {

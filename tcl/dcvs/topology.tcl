@@ -141,20 +141,21 @@ namespace eval dcvs {
             pins {Q {1 ncut 1 pcut} Q_N {31 ncut 31 pcut}}
             fold {Q {left 1 li} Q_N {right 31 m1}}
             core {
-                sites 26
+                sites 28
                 strips {
                     {n 2  inv_n                                {Q x_n VGND}}
                     {n 8  tree_t                               {m A1 x_n A1 m}}
                     {n 16 {tree_t tree_t tree_b tree_b}        {VGND A2 m A2 VGND B1 x_n B1 VGND}}
-                    {n 28 tree_f                               {VGND A1_N m_n A1_N VGND A2_N m_n A2_N VGND}}
-                    {n 40 tree_f                               {x B1_N m_n B1_N x}}
-                    {n 48 inv_n                                {VGND x Q_N}}
-                    {p 2  {inv_p load}                         {Q x_n VPWR x x_n}}
+                    {n 32 tree_f                               {VGND A1_N m_n A1_N VGND A2_N m_n A2_N VGND}}
+                    {n 44 tree_f                               {x B1_N m_n B1_N x}}
+                    {n 52 inv_n                                {VGND x Q_N}}
+                    {p 2  inv_p                                {Q x_n VPWR}}
                     {p 18 pullup                               {m A2 u_t B1 VPWR}}
-                    {p 30 pullup                               {VPWR A1_N u_f A2_N m_n}}
-                    {p 46 {load inv_p}                         {x x_n VPWR x Q_N}}
+                    {p 26 load                                 {x_n x VPWR x_n x}}
+                    {p 34 pullup                               {VPWR A1_N u_f A2_N m_n}}
+                    {p 52 inv_p                                {VPWR x Q_N}}
                 }
-                pads {3 x_n 5 x 9 A1 19 A2 21 B1 31 A1_N 33 A2_N 41 B1_N 47 x_n 49 x}
+                pads {3 x_n 9 A1 19 A2 21 B1 27 x 29 x_n 35 A1_N 37 A2_N 45 B1_N 53 x}
                 poly {
                     A1   {9 pad 11 pad}
                     A1   {11 ncut 11 pad}
@@ -162,34 +163,38 @@ namespace eval dcvs {
                     A2   {17 ncut 17 pad}
                     B1   {21 pad 23 pad}
                     B1   {23 ncut 23 pad}
-                    A1_N {29 pad 31 pad}
-                    A1_N {29 ncut 29 pad}
-                    A2_N {33 pad 35 pad}
-                    A2_N {35 ncut 35 pad}
-                    B1_N {41 pad 43 pad}
-                    B1_N {43 ncut 43 pad}
+                    A1_N {33 pad 35 pad}
+                    A1_N {33 ncut 33 pad}
+                    A2_N {37 pad 39 pad}
+                    A2_N {39 ncut 39 pad}
+                    B1_N {45 pad 47 pad}
+                    B1_N {47 ncut 47 pad}
                 }
                 li {
                     Q   {2 ncut 1 ncut 1 pcut 2 pcut}
-                    Q_N {50 ncut 51 ncut 51 pcut 50 pcut}
-                    m   {8 ncut 8 y1.06 7 y1.06 7 channel 18 channel 18 pcut}
+                    Q_N {54 ncut 55 ncut 55 pcut 54 pcut}
+                    m   {8 ncut 8 y1.06 7 y1.06 7 channel 13 channel 18 channel 18 pcut}
                     m   {12 ncut 12 y1.06 13 y1.06 13 channel}
-                    m_n {34 pcut 34 channel 35 channel 35 pad}
-                    x   {40 ncut 40 y1.06 39 y1.06 39 channel 49 channel 49 pad}
-                    x   {44 ncut 44 y1.06 45 y1.06 45 channel}
-                    x   {46 pcut 46 channel 45 channel}
+                    x   {30 pcut 30 channel 27 channel 27 pad}
+                    x   {30 channel 31 channel 31 pad}
+                    m_n {38 pcut 38 channel 39 channel 39 pad}
+                    x   {44 ncut 44 y1.06 43 y1.06 43 pad}
+                    x   {48 ncut 48 y1.06 49 y1.06 49 channel 53 channel 53 pad}
                 }
                 m1 {
-                    x_n {22 2 22 3 3 3 3 4 3 7 47 7 47 4}
+                    x_n {3 4 3 3 10 3 22 3 25 3 25 7 26 7}
                     x_n {10 2 10 3}
+                    x_n {22 2 22 3}
+                    x_n {25 6 29 6 29 4}
                     m   {12 2 18 2}
-                    m_n {30 2 42 2}
-                    m_n {35 4 35 3 34 3 34 2}
-                    x   {5 4 5 5 39 5 39 4}
+                    m_n {34 2 38 2 46 2}
+                    m_n {39 4 39 3 38 3 38 2}
+                    x   {31 4 31 5 43 5 49 5 49 4}
+                    x   {43 4 43 5}
                 }
-                mcon {22 2  10 2  3 4  6 7  47 4  12 2  18 2  30 2  34 2  42 2  35 4  5 4  39 4}
-                pins {Q {1 ncut 1 pcut} Q_N {51 ncut 51 pcut}}
-                fold {Q {left 1 li} Q_N {right 51 m1}}
+                mcon {3 4  10 2  22 2  26 7  29 4  12 2  18 2  34 2  38 2  46 2  39 4  31 4  43 4  49 4}
+                pins {Q {1 ncut 1 pcut} Q_N {55 ncut 55 pcut}}
+                fold {Q {left 1 m1} Q_N {right 55 m1}}
             }
         }
         s2d {
