@@ -81,12 +81,14 @@ proc char::cell_loads {name} {
 
 # Length in ns of one step slot at a table point: the ramp, the slowest
 # delay and transition expected there, and time to settle. The load counts
-# per unit of drive, so that every drive keeps the time scale of drive 1.
+# per unit of drive. The drive-4 tables reach ten times the standard load,
+# where the rising output of dcvs_and2_4 (three pfet fingers) takes over
+# 1.2 ns from 20 % to 80 % at tt, so a pF per unit of drive takes 60 ns.
 proc char::slot_ns {corner slew load drive} {
     variable corners
     set ramp [expr {$slew / 0.6}]
     set slow [dict get $corners $corner slow]
-    return [format %.3f [expr {$slow * (1.0 + 2.0 * $ramp + 40.0 * $load / $drive)}]]
+    return [format %.3f [expr {$slow * (1.0 + 2.0 * $ramp + 60.0 * $load / $drive)}]]
 }
 
 proc char::step_start {slot_ns index} {

@@ -197,6 +197,7 @@ namespace eval dcvs {
                 mcon {3 4  10 2  22 2  26 7  29 4  12 2  18 2  34 2  38 2  46 2  39 4  31 4  43 4  49 4}
                 pins {Q {1 ncut 1 pcut} Q_N {55 ncut 55 pcut}}
                 fold {Q {left 1 m1} Q_N {right 55 m1}}
+                p_fingers {4 3}
             }
         }
         s2d {
