@@ -21,24 +21,24 @@ XL2 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 XL3 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 XL4 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 * output inverters, 5 fingers each
-XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQ4 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQ5 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQN4 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQN5 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
+XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQ4 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQ5 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQN4 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
+XPQN5 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.19
 .ENDS

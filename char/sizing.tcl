@@ -110,6 +110,8 @@ proc char::apply_widths {root type drive sizes} {
     dict for {key value} $sizes {
         if {[string match *:l $key]} {
             lappend lengths [string range $key 0 end-2] [width_text $value]
+        } elseif {$key eq "core"} {
+            lappend widths core [expr {$value + 0}]
         } else {
             lappend widths $key [width_text $value]
         }

@@ -9,8 +9,8 @@ namespace eval dcvs {
     variable sizing {
         and2 {
             1 {tree_t 0.84 tree_f 0.55 load 0.55 inv_n 0.97 inv_p 0.42}
-            2 {core 2.00 load 1.25 inv_n 0.65 inv_p 0.95}
-            4 {core 2.00 load 1.10 inv_n 0.97 inv_p 0.50}
+            2 {core 2 load 1.25 inv_n 0.65 inv_p 0.95}
+            4 {core 2 load 1.10 inv_n 0.97 inv_p 0.50}
         }
         xor2 {
             1 {tree 0.60 pullup 0.42 load 0.84 inv_n 0.65 inv_p 0.67}
@@ -24,8 +24,8 @@ namespace eval dcvs {
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
-            2 {core 1.5 inv_n 0.97 inv_p 0.42}
-            4 {core 2 inv_n 0.97 inv_p 0.42}
+            2 {core 2 inv_n 0.84 inv_p 0.50}
+            4 {core 2 inv_n 0.84 inv_p 0.50}
         }
         conb {
             1 {tie_n 0.42 tie_p 0.42}
@@ -61,7 +61,7 @@ namespace eval dcvs {
         }
         s2d {
             1 {}
-            2 {inv_p 0.19}
+            2 {inv_p 0.17}
             4 {inv_p 0.19}
         }
     }

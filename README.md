@@ -88,14 +88,14 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 | dcvs_xor2_1 | Q = A ^ B                 | 15    | 7.20       | 23.98      | xor2_1 (8.76)         |
 | dcvs_ao21_1 | Q = (A1 & A2) \| B1       | 16    | 7.68       | 25.57      | a21o_1 (7.51)         |
 | dcvs_s2d_1  | Q = A, Q_N = !A           | 14    | 6.72       | 22.38      | none                  |
-| dcvs_and2_2 | Q = A & B                 | 14    | 6.72       | 22.38      | and2_2 (7.51)         |
+| dcvs_and2_2 | Q = A & B                 | 18    | 8.64       | 28.77      | and2_2 (7.51)         |
 | dcvs_xor2_2 | Q = A ^ B                 | 19    | 9.12       | 30.37      | xor2_2 (16.27)        |
-| dcvs_ao21_2 | Q = (A1 & A2) \| B1       | 20    | 9.60       | 31.97      | a21o_2 (8.76)         |
-| dcvs_s2d_2  | Q = A, Q_N = !A           | 18    | 8.64       | 28.77      | none                  |
-| dcvs_and2_4 | Q = A & B                 | 18    | 8.64       | 28.77      | and2_4 (8.76)         |
-| dcvs_xor2_4 | Q = A ^ B                 | 23    | 11.04      | 36.76      | xor2_4 (27.53)        |
-| dcvs_ao21_4 | Q = (A1 & A2) \| B1       | 24    | 11.52      | 38.36      | a21o_4 (15.01)        |
-| dcvs_s2d_4  | Q = A, Q_N = !A           | 22    | 10.56      | 35.16      | none                  |
+| dcvs_ao21_2 | Q = (A1 & A2) \| B1       | 32    | 15.36      | 51.15      | a21o_2 (8.76)         |
+| dcvs_s2d_2  | Q = A, Q_N = !A           | 22    | 10.56      | 35.16      | none                  |
+| dcvs_and2_4 | Q = A & B                 | 22    | 10.56      | 35.16      | and2_4 (8.76)         |
+| dcvs_xor2_4 | Q = A ^ B                 | 19    | 9.12       | 30.37      | xor2_4 (27.53)        |
+| dcvs_ao21_4 | Q = (A1 & A2) \| B1       | 36    | 17.28      | 57.54      | a21o_4 (15.01)        |
+| dcvs_s2d_4  | Q = A, Q_N = !A           | 26    | 12.48      | 41.56      | none                  |
 | dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       | conb_1 (3.75)         |
 | dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
 | dcvs_fill_1, _2, _4 | filler            | 1, 2, 4 | 0.48 to 1.92 | 1.60 to 6.39 | fill_1 to fill_4 |
@@ -104,18 +104,35 @@ Neighbouring devices of a row share their source or drain diffusion, and
 every input pad and output pin sits on a pin column. The free build
 (`-grid off`) places the same plan's columns by the design rules, and
 `make area` prints both widths. The contact grid costs dcvs_and2 no site
-at drive 1 and one at drives 2 and 4, dcvs_xor2 one and two, dcvs_ao21 two
-and three, and dcvs_s2d two at every drive (the build of the balance
-measures). The study in `doc/grid_study.rst` was run before them.
+at drive 1 and one and two at drives 2 and 4, dcvs_xor2 one at drive 1
+and two at drives 2 and 4, dcvs_ao21 two, seven and seven, and dcvs_s2d
+two at every drive (the build of the drive ladder). The study in
+`doc/grid_study.rst` was run before the balance measures.
 
-Drives 2 and 4 keep the drive 1 plan and fold each output inverter into 3
-and 5 fingers that share their diffusion, added beside the output pin
-(`dcvs::fold` in `tcl/dcvs/topology.tcl`), so each costs 2 and 4 sites a
-side. The fingers' gates join by a poly bar on the pad row under one pad,
-because a pad beside an inner output node would leave no room for its li1.
-Inner output nodes reach the pin either in li1 on their own column and a
-channel run, or through mcons on the cut rows and met1 along them. The
-sizing sweep sets the fingers' width and the loads of each drive.
+A drive-N cell must drive N times the load of drive 1 about as fast as
+drive 1 drives its own, so drives 2 and 4 scale the core as well as the
+output inverters. A type's core plan (`core` in `tcl/dcvs/topology.tcl`)
+draws the trees, loads and stack pull-ups of drive 1 with two fingers of
+every device that a core factor of 2 would take past one finger (0.97 um
+for an nfet, 1.255 um for a pfet), and `tcl/dcvs/sizing.tcl` gives each
+drive its core factor, from which every finger's width follows, to
+0.01 um. The core plans of dcvs_and2, dcvs_ao21 and dcvs_s2d are 14, 28
+and 18 sites wide. dcvs_xor2 keeps its drive 1 plan: its tree stays at
+0.60 um, the most that the poly run of input A under the tree allows, and
+only its pull-ups (twice drive 1's width at drive 4) and inverters grow.
+
+Each output inverter is then folded into fingers that share their
+diffusion, added beside the output pin (`dcvs::fold`): 3 nfet fingers at
+drive 2 and 5 at drive 4, 3 at drive 4 for dcvs_xor2, which takes wider
+fingers instead. The pfets may be folded into fewer fingers than the
+nfets (`p_fingers` of a plan), because the balance needs a weaker pull-up
+than the fold's finger count gives: dcvs_and2 takes 1 and 3 pfet fingers
+at drives 2 and 4, and dcvs_ao21 3 at drive 4. The fingers' gates join by
+a poly bar on the pad row under one pad, because a pad beside an inner
+output node would leave no room for its li1. Inner output nodes reach the
+pin either in li1 on their own column and a channel run, or through mcons
+on the cut rows and met1 along them. The sizing sweep sets the core
+factor and the inverters of each drive.
 
 The row template and its rules are in `doc/template.rst`, and the findings of
 the design review with the tests that cover them are in
