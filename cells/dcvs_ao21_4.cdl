@@ -25,20 +25,20 @@ XUT2 m A2 u_t VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.19
 XUF1 u_f A1_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.19
 XUF2 m_n A2_N u_f VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.19
 * output inverters, 5 nfet and 3 pfet fingers each
-XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.97 l=0.15
-XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
-XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.19
+XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ4 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQ5 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQ2 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQ3 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN4 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNQN5 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQN2 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQN3 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
 .ENDS

@@ -352,7 +352,10 @@ if {$stage eq "apply"} {
     sweep::apply
     exit 0
 }
-set scratch [file join $root build sweep $stage$sweep::drive]
+
+# a scratch folder for each set of types, so that sweeps of other types at
+# the same drive may run beside it
+set scratch [file join $root build sweep $stage$sweep::drive[join [concat {} $sweep::types] _]]
 file delete -force $scratch
 file mkdir $scratch
 set started [clock seconds]

@@ -20,7 +20,7 @@ namespace eval dcvs {
         ao21 {
             1 {tree_t 0.88 tree_b 0.68 tree_f 0.97 load 0.55 inv_n 0.97 inv_p 0.42 pullup 0.42}
             2 {core 2 inv_n 0.97 inv_p 0.42}
-            4 {core 2 inv_n 0.97 inv_p 0.42}
+            4 {core 2 inv_n 0.84 inv_p 0.50 load 1.10}
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
@@ -57,7 +57,7 @@ namespace eval dcvs {
         ao21 {
             1 {inv_p 0.19 pullup 0.19}
             2 {inv_p 0.19 pullup 0.19}
-            4 {inv_p 0.19 pullup 0.19}
+            4 {inv_p 0.17 pullup 0.19}
         }
         s2d {
             1 {}
