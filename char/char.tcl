@@ -37,8 +37,9 @@ namespace eval char {
     variable options {reltol 1e-4 chgtol 1e-17 trtol 1}
 
     # table indices: input transition 20 % to 80 % (ns), and output load
-    # (pF) by drive
-    variable slews {0.02 0.06 0.15 0.4 1.0}
+    # (pF) by drive. The first transition is 0.01 ns, because a drive-2
+    # output falls in 0.016 ns onto a single input pair in the block.
+    variable slews {0.01 0.06 0.15 0.4 1.0}
     variable loads {
         1 {0.001 0.003 0.008 0.02 0.05}
         2 {0.001 0.004 0.01  0.03 0.1}

@@ -346,7 +346,10 @@ that covers it and its status in the present build.
        count on the core plan.
      - char/sweep_extracted_2.txt, the sweep of drive 2 on extracted
        netlists, and sign-off's skew and rise/fall rows of dcvs_and2_2
-     - STATUS19
+     - Built. dcvs_and2_2 draws the core plan at a core factor of 2 with
+       one inverter pfet finger of 0.95 um at L = 0.17 um. In sign-off's
+       bench of this build it has 8.7 % skew and 8.4 % rise/fall at tt,
+       5.4 % and 7.3 % at ss, and 0.90 times drive 1's slowest delay.
    * - 20
      - Skew, rise/fall and the drive ratio are all ratios of bench delays,
        so a bench that exchanges the tpLH and tpHL labels or doubles every
@@ -371,7 +374,10 @@ that covers it and its status in the present build.
        factors 1.5 and 2 with inverter pfets at L = 0.19 um. Its ratio
        rows stay pending until a point passes.
      - The drive-ratio rows of dcvs_s2d_2 at tt and ss (signoff/dcvs.toml)
-     - STATUS21
+     - Built. dcvs_s2d_2 draws the core plan at a core factor of 2 (1.5
+       was 0.3 points worse in the sweep and slower), and its slowest
+       delay is 0.90 times drive 1's at tt and 0.87 times at ss in
+       sign-off's bench of this build.
    * - Case 1
      - The block simulation cannot detect a complement rail wired to the
        wrong net.
@@ -552,4 +558,49 @@ that covers it and its status in the present build.
      - medium
      - The placement's poly contact to p diffusion spacing is 0.235 um.
      - The free library's sign-off drc of dcvs_s2d at drives 1, 2 and 4
+     - Fixed.
+   * - Own 12
+     - With the drive-4 tables reaching 200 fF, the rising output of
+       dcvs_and2_4 (three pfet fingers) took over 1.2 ns from 20 % to
+       80 % at tt, past the step slot of 40 ns a pF per unit of drive,
+       and the tt session stopped with "does not settle in its slot".
+     - medium
+     - The slot allows 60 ns a pF per unit of drive. The check that every
+       output settles inside its slot stays.
+     - Every characterisation session, which stops on an output that does
+       not settle, and the accuracy test of finding 18 at the largest load
+       of dcvs_s2d_4
+     - Fixed.
+   * - Own 13
+     - A core factor of 1.5 gave the pass gate pfet of dcvs_s2d_2 a width
+       of 0.825 um, which the gencell draws as 0.83 um, so the read-back
+       refused the cell.
+     - low
+     - Widths that a core factor derives are rounded to 0.01 um.
+     - tests/generator/devices.tcl (finger widths of a core factor of 1.5
+       against a hand calculation, 0.4125 um to 0.41 um and 0.825 um to
+       0.83 um)
+     - Fixed.
+   * - Own 14
+     - Two sweeps of different types at one drive shared one scratch
+       folder, so the later one deleted the decks and copies of the
+       earlier one while it ran.
+     - low
+     - Each set of swept types has a scratch folder of its own. Two sweeps
+       of one drive still write one table, each keeping the other's rows
+       as it found them when it ends.
+     - The sweeps of dcvs_and2 and dcvs_s2d at drives 2 and 4 of this
+       build, run side by side
+     - Fixed.
+   * - Own 15
+     - The first core plan of dcvs_ao21 kept the loads at the cell edges
+       as drive 1 does, so x and x_n crossed the whole 28-site core (about
+       4.5 fF on x_n), and the core factor of 1.5 left 27.5 % of skew at
+       tt at drive 2 and 23.7 % at drive 4.
+     - medium
+     - Both loads sit in one strip between the two trees, and the Q
+       inverter folds with a met1 join, which keeps the x_n pad beside the
+       trees.
+     - char/sweep_extracted_2.txt and char/sweep_extracted_4.txt of
+       dcvs_ao21, and sign-off's rows of dcvs_ao21_2 and dcvs_ao21_4
      - Fixed.

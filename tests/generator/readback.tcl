@@ -363,7 +363,9 @@ foreach {cell change label patterns} $changes {
 # The gates of the and2 load strip exchanged in the topology, with its
 # wiring left as it was: the build must stop at the read-back and write no
 # GDS. Each build has a name of its own (drives 1, 2 and 4). Drives 2 and 4
-# draw the core plan, whose load strip is swapped alike.
+# draw the core plan, whose load strip is swapped alike, and whose pads on
+# the load gates are swapped with it, so that only the read-back can see
+# that the wiring still joins each gate to the other net.
 set saved [dict get $dcvs::topology and2]
 set strips [dict get $saved strips]
 set load [lsearch -index 2 $strips load]
@@ -372,6 +374,10 @@ set core_strips [dict get $saved core strips]
 set core_load [lsearch -index 2 $core_strips load]
 set core_swapped [lreplace $core_strips $core_load $core_load \
     [list p [lindex $core_strips $core_load 1] load {x_n x_n VPWR x x}]]
+set core_pads [dict get $saved core pads]
+set gate [expr {[lindex $core_strips $core_load 1] + 1}]
+set core_swapped_pads [dict replace $core_pads $gate [dict get $core_pads [expr {$gate + 2}]] \
+    [expr {$gate + 2}] [dict get $core_pads $gate]]
 
 #   drive  grid         plan     outcome
 set builds {
@@ -386,6 +392,7 @@ foreach {drive grid plan outcome} $builds {
     set label "$name [expr {$grid eq "off" ? "free" : "gridded"}] with the load strip $plan is $outcome"
     dict set dcvs::topology and2 strips [expr {$plan eq "swapped" ? $swapped : $strips}]
     dict set dcvs::topology and2 core strips [expr {$plan eq "swapped" ? $core_swapped : $core_strips}]
+    dict set dcvs::topology and2 core pads [expr {$plan eq "swapped" ? $core_swapped_pads : $core_pads}]
     set refused [catch {dcvs::cell and2 -drive $drive -grid $grid -out $out} message]
     dict set dcvs::topology and2 $saved
 

@@ -158,7 +158,7 @@ for a deck of the first release's 162 events (`doc/ci_budget.rst`).
 | tt     | tt      | 1.80 V | 25 C        | `lib/oscascodegrid__tt_025C_1v80.lib` |
 | ss     | ss      | 1.60 V | 100 C       | `lib/oscascodegrid__ss_100C_1v60.lib` |
 
-Each table has five input transitions (0.02 to 1.0 ns, 20 % to 80 %) by
+Each table has five input transitions (0.01 to 1.0 ns, 20 % to 80 %) by
 five loads, and the loads follow the drive. Every drive starts at 1 fF, so
 that a drive 4 cell on one rail of a drive 1 input pair with no wire stays
 inside its tables, and ends at ten times its standard load (5 fF per unit of
