@@ -2,7 +2,7 @@
 # test_char.tcl  characteriser and balance bench against second decks
 # ----------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] suite.tcl]
 source [file join $root char char.tcl]
 source [file join $root char balance.tcl]
 source [file join $root char verilog.tcl]
@@ -11,22 +11,7 @@ source [file join $root char sizing.tcl]
 set cases [file join $root tests cases char]
 set build [file join $root build]
 if {[info exists ::env(DCVS_BUILD)]} { set build $::env(DCVS_BUILD) }
-set scratch [file join [expr {[info exists ::env(DCVS_TEST_SCRATCH)] ? $::env(DCVS_TEST_SCRATCH) : "/tmp"}] char.[pid]]
-file mkdir $scratch
-set count 0
-
-proc report {ok what {detail ""}} {
-    incr ::count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] char: $what[expr {$detail ne "" ? " ($detail)" : ""}]"
-    flush stdout
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set scratch [suite_start char]
 
 # Runs a deck with its @PDK_ROOT@ and @NETLIST@ and the pairs of fields
 # filled in, saved as file in the scratch folder (the template's name if

@@ -2,32 +2,11 @@
 # test_datasheet.tcl  skew and rise/fall from the Liberty tables
 # ----------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] suite.tcl]
 source [file join $root char liberty_balance.tcl]
 
 set cases [file join $root tests cases char]
-set scratch [file join [expr {[info exists ::env(DCVS_TEST_SCRATCH)] ? $::env(DCVS_TEST_SCRATCH) : "/tmp"}] datasheet.[pid]]
-file mkdir $scratch
-set count 0
-
-proc report {ok what {detail ""}} {
-    incr ::count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] datasheet: $what[expr {$detail ne "" ? " ($detail)" : ""}]"
-    flush stdout
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
+set scratch [suite_start datasheet]
 
 proc near {a b} { return [expr {$a ne "" && abs($a - $b) < 0.01}] }
 

@@ -2,16 +2,10 @@
 # test_switch.tcl  switch-level walk of the CDLs and its cases
 # ----------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] suite.tcl]
 source [file join $root char switch.tcl]
 set cases [file join $root tests cases switch]
-set count 0
-
-proc report {ok what {detail ""}} {
-    incr ::count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] switch: $what[expr {$detail ne "" ? " ($detail)" : ""}]"
-    flush stdout
-}
+suite_start switch
 
 # ============================================================================
 # Cases

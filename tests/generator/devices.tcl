@@ -285,7 +285,7 @@ harness::report [expr {[dcvs::length xor2 1 inv_p] == 0.19 && [dcvs::length xor2
 # ============================================================================
 
 # Finger widths of the and2 core plan (two tree fingers a device, one load
-# finger) worked out by hand: 0.84 x 1.5 / 2 = 0.63, 0.55 x 1.5 / 2 =
+# finger) against a hand calculation: 0.84 x 1.5 / 2 = 0.63, 0.55 x 1.5 / 2 =
 # 0.4125 to 0.41, 0.55 x 1.5 = 0.825 to 0.83, and named roles as named.
 set saved_sizing $dcvs::sizing
 dict set dcvs::sizing and2 2 {core 1.5 inv_n 0.65 inv_p 0.95}

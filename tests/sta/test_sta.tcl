@@ -2,32 +2,11 @@
 # test_sta.tcl  table range check of the block's timing
 # ----------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] suite.tcl]
 source [file join $root block ranges.tcl]
 
 set cases [file join $root tests cases sta]
-set scratch [file join [expr {[info exists ::env(DCVS_TEST_SCRATCH)] ? $::env(DCVS_TEST_SCRATCH) : "/tmp"}] sta.[pid]]
-file mkdir $scratch
-set count 0
-
-proc report {ok what {detail ""}} {
-    incr ::count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] sta: $what[expr {$detail ne "" ? " ($detail)" : ""}]"
-    flush stdout
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set scratch [suite_start sta]
 
 # The check in OpenSTA on the one-gate netlist, with the input transition
 # and output load of the case. Returns {status output}.
