@@ -202,10 +202,10 @@ carry-in tied by dcvs_conb_1, dual-rail sum and carry-out), and refuses one that
 leaves out a listed row cell. The flow adds dcvs_tap_1 every 14 um and the
 fillers, keeps every written instance, and puts its met1 tracks on the
 0.37 um rows of the contact grid. Sign-off judges the routed block as
-`[routed]`. In the build of commit 27b48bd OpenSTA's worst path through
-the written block was 2.03 ns at tt and 4.76 ns at ss, and 7 of the
-router's 108 mcons sat 0.08 um off a grid row (listed in
-`signoff/pending`).
+`[routed]`. In the build of commit a9e0af3 OpenSTA's worst path through
+the written block was 1.26 ns at tt and 1.99 ns at ss, every timed arc lay
+inside its tables, and 1 of the router's 105 mcons sat 0.08 um off a grid row
+(listed in `signoff/pending`).
 
 | Target              | Does |
 |---------------------|------|
