@@ -21,7 +21,7 @@ Delays are the slowest over the sensitising events, and the energy is the
 supply energy per event with the load's charge, averaged over the events.
 The fan-out skew is that of the same cell whose outputs drive the input
 pair of a fan-out cell instead of the loads (char/cells.tcl names the pair).
-The figures below are from ``make compare`` on commit 8cf8de0, with the cells of commit bc126ef beside them as before. Kit areas are at the kit's
+The figures below are from ``make compare`` on commit 2571874, with the cells of commit 7206682 beside them as before. Kit areas are at the kit's
 2.72 um row height, and the kit cells have one output, so no skew.
 
 Corner tt (1.80 V, 25 C)
@@ -50,12 +50,12 @@ The figures at tt are listed below.
      - 56.6
    * - dcvs_and2_1, before
      - 15.98
-     - 176.2
-     - 211.2
-     - 19.2
-     - 55.1
-     - 18.0
-     - 53.6
+     - 197.6
+     - 207.8
+     - 6.6
+     - 42.3
+     - 5.8
+     - 56.6
    * - sky130_fd_sc_hd__and2_1
      - 6.26
      - 139.1
@@ -65,13 +65,13 @@ The figures at tt are listed below.
      - 22.5
      - 18.4
    * - dcvs_and2_2
-     - 22.38
-     - 250.2
-     - 281.9
-     - 12.9
-     - 33.5
-     - 11.9
-     - 124.9
+     - 28.77
+     - 182.6
+     - 187.9
+     - 8.7
+     - 38.1
+     - 8.4
+     - 109.8
    * - dcvs_and2_2, before
      - 22.38
      - 250.2
@@ -89,13 +89,13 @@ The figures at tt are listed below.
      - 30.0
      - 31.6
    * - dcvs_and2_4
-     - 28.77
-     - 366.9
-     - 401.0
-     - 8.9
-     - 27.6
-     - 8.9
-     - 215.3
+     - 35.16
+     - 230.0
+     - 239.5
+     - 6.1
+     - 46.7
+     - 5.2
+     - 174.3
    * - dcvs_and2_4, before
      - 28.77
      - 366.9
@@ -121,13 +121,13 @@ The figures at tt are listed below.
      - 2.6
      - 56.7
    * - dcvs_xor2_1, before
-     - 25.57
-     - 358.3
-     - 392.4
-     - 9.7
-     - 31.5
-     - 12.6
-     - 84.0
+     - 23.98
+     - 198.9
+     - 203.0
+     - 3.1
+     - 12.8
+     - 2.6
+     - 56.7
    * - sky130_fd_sc_hd__xor2_1
      - 8.76
      - 187.6
@@ -145,13 +145,13 @@ The figures at tt are listed below.
      - 3.3
      - 97.7
    * - dcvs_xor2_2, before
-     - 31.97
-     - 445.2
-     - 494.9
-     - 12.3
-     - 32.3
-     - 15.7
-     - 136.9
+     - 30.37
+     - 244.6
+     - 247.2
+     - 3.8
+     - 12.2
+     - 3.3
+     - 97.7
    * - sky130_fd_sc_hd__xor2_2
      - 16.27
      - 182.8
@@ -161,6 +161,14 @@ The figures at tt are listed below.
      - 83.0
      - 35.8
    * - dcvs_xor2_4
+     - 30.37
+     - 242.7
+     - 237.9
+     - 3.2
+     - 13.8
+     - 2.7
+     - 127.6
+   * - dcvs_xor2_4, before
      - 36.76
      - 312.7
      - 315.1
@@ -168,14 +176,6 @@ The figures at tt are listed below.
      - 13.5
      - 2.7
      - 160.5
-   * - dcvs_xor2_4, before
-     - 38.36
-     - 566.3
-     - 641.7
-     - 14.3
-     - 35.4
-     - 17.4
-     - 216.4
    * - sky130_fd_sc_hd__xor2_4
      - 27.53
      - 183.6
@@ -193,13 +193,13 @@ The figures at tt are listed below.
      - 8.0
      - 68.2
    * - dcvs_ao21_1, before
-     - 19.18
-     - 171.6
-     - 217.2
-     - 23.6
-     - 60.4
-     - 24.8
-     - 56.5
+     - 25.57
+     - 230.9
+     - 228.5
+     - 3.3
+     - 38.3
+     - 8.0
+     - 68.2
    * - sky130_fd_sc_hd__a21o_1
      - 7.51
      - 136.4
@@ -209,6 +209,14 @@ The figures at tt are listed below.
      - 48.8
      - 20.6
    * - dcvs_ao21_2
+     - 51.15
+     - 182.1
+     - 191.6
+     - 7.0
+     - 36.5
+     - 11.0
+     - 124.3
+   * - dcvs_ao21_2, before
      - 31.97
      - 246.3
      - 276.8
@@ -216,14 +224,6 @@ The figures at tt are listed below.
      - 46.6
      - 34.0
      - 124.5
-   * - dcvs_ao21_2, before
-     - 25.57
-     - 212.6
-     - 255.6
-     - 19.4
-     - 44.0
-     - 28.6
-     - 117.2
    * - sky130_fd_sc_hd__a21o_2
      - 8.76
      - 152.4
@@ -233,6 +233,14 @@ The figures at tt are listed below.
      - 62.0
      - 34.1
    * - dcvs_ao21_4
+     - 57.54
+     - 221.1
+     - 217.1
+     - 4.4
+     - 43.1
+     - 8.6
+     - 172.3
+   * - dcvs_ao21_4, before
      - 38.36
      - 336.4
      - 365.9
@@ -240,14 +248,6 @@ The figures at tt are listed below.
      - 44.2
      - 36.1
      - 204.6
-   * - dcvs_ao21_4, before
-     - 31.97
-     - 301.1
-     - 342.8
-     - 14.2
-     - 40.4
-     - 32.2
-     - 200.4
    * - sky130_fd_sc_hd__a21o_4
      - 15.01
      - 148.1
@@ -265,14 +265,22 @@ The figures at tt are listed below.
      - 3.6
      - 80.9
    * - dcvs_s2d_1, before
-     - 17.58
-     - 257.6
-     - 264.4
-     - 4.9
-     - 18.1
-     - 23.5
-     - 93.8
+     - 22.38
+     - 231.9
+     - 237.1
+     - 2.2
+     - 19.4
+     - 3.6
+     - 80.9
    * - dcvs_s2d_2
+     - 35.16
+     - 212.2
+     - 209.7
+     - 1.3
+     - 16.5
+     - 1.2
+     - 152.6
+   * - dcvs_s2d_2, before
      - 28.77
      - 304.9
      - 315.8
@@ -280,15 +288,15 @@ The figures at tt are listed below.
      - 17.8
      - 6.4
      - 144.3
-   * - dcvs_s2d_2, before
-     - 23.98
-     - 311.6
-     - 319.2
-     - 4.2
-     - 19.7
-     - 18.2
-     - 143.9
    * - dcvs_s2d_4
+     - 41.56
+     - 254.4
+     - 247.7
+     - 2.9
+     - 19.9
+     - 2.7
+     - 217.6
+   * - dcvs_s2d_4, before
      - 35.16
      - 373.5
      - 395.6
@@ -296,14 +304,6 @@ The figures at tt are listed below.
      - 22.4
      - 8.2
      - 217.7
-   * - dcvs_s2d_4, before
-     - 30.37
-     - 379.2
-     - 398.2
-     - 6.5
-     - 24.5
-     - 16.7
-     - 217.8
 
 Corner ss (1.60 V, 100 C)
 =========================
@@ -331,12 +331,12 @@ The figures at ss are listed below.
      - 47.1
    * - dcvs_and2_1, before
      - 15.98
-     - 273.0
-     - 313.8
-     - 19.9
-     - 55.1
-     - 13.9
-     - 44.3
+     - 305.2
+     - 309.3
+     - 7.0
+     - 41.7
+     - 6.6
+     - 47.1
    * - sky130_fd_sc_hd__and2_1
      - 6.26
      - 221.4
@@ -346,13 +346,13 @@ The figures at ss are listed below.
      - 20.5
      - 14.8
    * - dcvs_and2_2
-     - 22.38
-     - 500.8
-     - 517.6
-     - 9.0
-     - 25.5
-     - 16.5
-     - 116.4
+     - 28.77
+     - 279.8
+     - 278.7
+     - 5.4
+     - 36.9
+     - 8.1
+     - 92.8
    * - dcvs_and2_2, before
      - 22.38
      - 500.8
@@ -370,13 +370,13 @@ The figures at ss are listed below.
      - 26.8
      - 25.1
    * - dcvs_and2_4
-     - 28.77
-     - 884.3
-     - 897.1
-     - 5.0
-     - 17.6
-     - 19.8
-     - 218.5
+     - 35.16
+     - 350.0
+     - 353.3
+     - 6.4
+     - 45.0
+     - 6.2
+     - 143.8
    * - dcvs_and2_4, before
      - 28.77
      - 884.3
@@ -402,13 +402,13 @@ The figures at ss are listed below.
      - 3.3
      - 45.6
    * - dcvs_xor2_1, before
-     - 25.57
-     - 1187.6
-     - 1228.1
-     - 8.8
-     - 26.9
-     - 18.0
-     - 108.0
+     - 23.98
+     - 306.9
+     - 316.2
+     - 3.6
+     - 14.6
+     - 3.3
+     - 45.6
    * - sky130_fd_sc_hd__xor2_1
      - 8.76
      - 275.5
@@ -426,13 +426,13 @@ The figures at ss are listed below.
      - 2.9
      - 78.4
    * - dcvs_xor2_2, before
-     - 31.97
-     - 1355.0
-     - 1404.4
-     - 8.1
-     - 24.2
-     - 17.7
-     - 154.3
+     - 30.37
+     - 384.3
+     - 394.0
+     - 3.1
+     - 14.5
+     - 2.9
+     - 78.4
    * - sky130_fd_sc_hd__xor2_2
      - 16.27
      - 257.8
@@ -442,6 +442,14 @@ The figures at ss are listed below.
      - 75.4
      - 28.8
    * - dcvs_xor2_4
+     - 30.37
+     - 376.1
+     - 384.4
+     - 3.3
+     - 20.9
+     - 2.7
+     - 102.3
+   * - dcvs_xor2_4, before
      - 36.76
      - 495.4
      - 509.7
@@ -449,14 +457,6 @@ The figures at ss are listed below.
      - 17.0
      - 3.1
      - 128.2
-   * - dcvs_xor2_4, before
-     - 38.36
-     - 1612.7
-     - 1695.3
-     - 9.1
-     - 25.8
-     - 17.7
-     - 223.8
    * - sky130_fd_sc_hd__xor2_4
      - 27.53
      - 261.0
@@ -474,13 +474,13 @@ The figures at ss are listed below.
      - 9.2
      - 56.3
    * - dcvs_ao21_1, before
-     - 19.18
-     - 264.1
-     - 331.1
-     - 22.8
-     - 58.3
-     - 24.2
-     - 46.6
+     - 25.57
+     - 348.5
+     - 358.5
+     - 4.0
+     - 39.4
+     - 9.2
+     - 56.3
    * - sky130_fd_sc_hd__a21o_1
      - 7.51
      - 207.4
@@ -490,6 +490,14 @@ The figures at ss are listed below.
      - 52.3
      - 16.6
    * - dcvs_ao21_2
+     - 51.15
+     - 276.9
+     - 295.4
+     - 7.6
+     - 36.0
+     - 13.6
+     - 102.3
+   * - dcvs_ao21_2, before
      - 31.97
      - 431.5
      - 485.4
@@ -497,14 +505,6 @@ The figures at ss are listed below.
      - 41.4
      - 35.1
      - 107.7
-   * - dcvs_ao21_2, before
-     - 25.57
-     - 386.4
-     - 440.7
-     - 14.5
-     - 36.6
-     - 29.7
-     - 103.3
    * - sky130_fd_sc_hd__a21o_2
      - 8.76
      - 235.3
@@ -514,6 +514,14 @@ The figures at ss are listed below.
      - 65.2
      - 27.3
    * - dcvs_ao21_4
+     - 57.54
+     - 328.9
+     - 334.4
+     - 2.9
+     - 43.4
+     - 8.3
+     - 140.5
+   * - dcvs_ao21_4, before
      - 38.36
      - 675.4
      - 723.4
@@ -521,14 +529,6 @@ The figures at ss are listed below.
      - 37.1
      - 44.2
      - 180.4
-   * - dcvs_ao21_4, before
-     - 31.97
-     - 611.3
-     - 658.5
-     - 11.2
-     - 34.4
-     - 33.8
-     - 183.5
    * - sky130_fd_sc_hd__a21o_4
      - 15.01
      - 227.1
@@ -546,14 +546,22 @@ The figures at ss are listed below.
      - 4.3
      - 76.3
    * - dcvs_s2d_1, before
-     - 17.58
-     - 458.8
-     - 470.4
-     - 3.4
-     - 11.5
-     - 7.8
-     - 99.6
+     - 22.38
+     - 388.2
+     - 395.8
+     - 2.7
+     - 16.7
+     - 4.3
+     - 76.3
    * - dcvs_s2d_2
+     - 35.16
+     - 345.5
+     - 344.6
+     - 0.6
+     - 14.6
+     - 2.8
+     - 139.0
+   * - dcvs_s2d_2, before
      - 28.77
      - 559.2
      - 566.3
@@ -561,15 +569,15 @@ The figures at ss are listed below.
      - 12.2
      - 1.4
      - 140.2
-   * - dcvs_s2d_2, before
-     - 23.98
-     - 553.5
-     - 558.6
-     - 1.6
-     - 11.9
-     - 5.3
-     - 140.2
    * - dcvs_s2d_4
+     - 41.56
+     - 406.3
+     - 401.6
+     - 1.2
+     - 17.9
+     - 2.4
+     - 191.4
+   * - dcvs_s2d_4, before
      - 35.16
      - 697.1
      - 720.2
@@ -577,11 +585,3 @@ The figures at ss are listed below.
      - 15.5
      - 3.6
      - 206.1
-   * - dcvs_s2d_4, before
-     - 30.37
-     - 689.0
-     - 708.4
-     - 3.3
-     - 15.4
-     - 4.8
-     - 206.8

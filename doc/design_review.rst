@@ -419,7 +419,11 @@ that covers it and its status in the present build.
        it, and kept where it holds again.
      - ``make audit-routed`` on the routed block of this build, and the
        datasheets that ``make compare`` writes
-     - STATUSC4
+     - Fixed. The row of the datasheets is gone, since ``make compare``
+       on commit 2571874 wrote every drive of every central type. The row
+       of the router's mcons holds again and stays with its new figure: 1
+       of the 105 mcons of the block of commit a9e0af3 sits 0.08 um off a
+       row.
    * - Case 5
      - A strip's gate nets were never checked against the drawing.
        Exchanging the gate nets of the load strip of dcvs_and2 in the

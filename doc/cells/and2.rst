@@ -72,22 +72,22 @@ file, are listed below. The two rails of each input pair are side by side.
      - 1.48
      - 1.18
    * - dcvs_and2_2
-     - 22.38
-     - 1.46
-     - 1.06
-     - 1.43
-     - 1.18
-   * - dcvs_and2_4
      - 28.77
-     - 1.46
-     - 1.06
-     - 1.43
-     - 1.18
+     - 2.89
+     - 2.01
+     - 3.02
+     - 2.11
+   * - dcvs_and2_4
+     - 35.16
+     - 2.89
+     - 2.01
+     - 3.01
+     - 2.10
 
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit 8cf8de0, with the cells of commit bc126ef beside them as before, at the standard point of the
+The figures below are from ``make compare`` on commit 2571874, with the cells of commit 7206682 beside them as before, at the standard point of the
 balance bench (0.1 ns input ramp, 5 fF per output and unit of drive), on
 the extracted netlists, and the fan-out skew with the outputs on the input
 pair of a fan-out cell. The nearest kit cell is given beside each drive at the same load.
@@ -107,50 +107,50 @@ The figures of dcvs_and2_1 are listed below.
    * - tpLH, slowest (ps)
      - 197.6
      - 305.2
-     - 176.2
-     - 273.0
+     - 197.6
+     - 305.2
      - 139.1
      - 221.4
    * - tpHL, slowest (ps)
      - 207.8
      - 309.3
-     - 211.2
-     - 313.8
+     - 207.8
+     - 309.3
      - 174.4
      - 272.1
    * - Q to Q_N skew (%)
      - 6.6
      - 7.0
-     - 19.2
-     - 19.9
+     - 6.6
+     - 7.0
      - none
      - none
    * - Q to Q_N skew (ps)
      - 12.5
      - 21.1
-     - 37.1
-     - 56.9
+     - 12.5
+     - 21.1
      - none
      - none
    * - Fan-out skew (%)
      - 42.3
      - 41.7
-     - 55.1
-     - 55.1
+     - 42.3
+     - 41.7
      - none
      - none
    * - Rise/fall mismatch (%)
      - 5.8
      - 6.6
-     - 18.0
-     - 13.9
+     - 5.8
+     - 6.6
      - 22.5
      - 20.5
    * - Energy per event (fJ)
      - 56.6
      - 47.1
-     - 53.6
-     - 44.3
+     - 56.6
+     - 47.1
      - 18.4
      - 14.8
 
@@ -167,50 +167,50 @@ The figures of dcvs_and2_2 are listed below.
      - sky130_fd_sc_hd__and2_2 tt
      - sky130_fd_sc_hd__and2_2 ss
    * - tpLH, slowest (ps)
-     - 250.2
-     - 500.8
+     - 182.6
+     - 279.8
      - 250.2
      - 500.8
      - 163.6
      - 266.5
    * - tpHL, slowest (ps)
-     - 281.9
-     - 517.6
+     - 187.9
+     - 278.7
      - 281.9
      - 517.6
      - 221.3
      - 349.1
    * - Q to Q_N skew (%)
-     - 12.9
-     - 9.0
+     - 8.7
+     - 5.4
      - 12.9
      - 9.0
      - none
      - none
    * - Q to Q_N skew (ps)
-     - 34.2
-     - 41.5
+     - 15.3
+     - 14.6
      - 34.2
      - 41.5
      - none
      - none
    * - Fan-out skew (%)
-     - 33.5
-     - 25.5
+     - 38.1
+     - 36.9
      - 33.5
      - 25.5
      - none
      - none
    * - Rise/fall mismatch (%)
-     - 11.9
-     - 16.5
+     - 8.4
+     - 8.1
      - 11.9
      - 16.5
      - 30.0
      - 26.8
    * - Energy per event (fJ)
-     - 124.9
-     - 116.4
+     - 109.8
+     - 92.8
      - 124.9
      - 116.4
      - 31.6
@@ -229,50 +229,50 @@ The figures of dcvs_and2_4 are listed below.
      - sky130_fd_sc_hd__and2_4 tt
      - sky130_fd_sc_hd__and2_4 ss
    * - tpLH, slowest (ps)
-     - 366.9
-     - 884.3
+     - 230.0
+     - 350.0
      - 366.9
      - 884.3
      - 176.1
      - 273.8
    * - tpHL, slowest (ps)
-     - 401.0
-     - 897.1
+     - 239.5
+     - 353.3
      - 401.0
      - 897.1
      - 185.6
      - 260.7
    * - Q to Q_N skew (%)
-     - 8.9
-     - 5.0
+     - 6.1
+     - 6.4
      - 8.9
      - 5.0
      - none
      - none
    * - Q to Q_N skew (ps)
-     - 34.1
-     - 37.3
+     - 13.6
+     - 21.9
      - 34.1
      - 37.3
      - none
      - none
    * - Fan-out skew (%)
-     - 27.6
-     - 17.6
+     - 46.7
+     - 45.0
      - 27.6
      - 17.6
      - none
      - none
    * - Rise/fall mismatch (%)
-     - 8.9
-     - 19.8
+     - 5.2
+     - 6.2
      - 8.9
      - 19.8
      - 5.2
      - 8.5
    * - Energy per event (fJ)
-     - 215.3
-     - 218.5
+     - 174.3
+     - 143.8
      - 215.3
      - 218.5
      - 61.5
@@ -280,3 +280,92 @@ The figures of dcvs_and2_4 are listed below.
 
 The limits are 10 % of skew and 15 % of rise/fall mismatch at both corners,
 at the standard point.
+
+Balance across the load range
+=============================
+
+Each drive's tables span 1 fF to ten times its standard load, so that a
+lightly loaded cell of any drive stays inside them. The figures below are
+read from the committed Liberty files. Skew is \|delay(Q) - delay(Q_N)\| over their mean for
+one input event, and rise/fall mismatch is \|tpLH - tpHL\| over their mean for
+one arc, each the worst over the cell's arcs. Where the Liberty file merges
+side states into one arc, each output takes its slowest side state, so a
+figure at the standard point can differ from the balance bench.
+
+The figures of dcvs_and2_1 across its load range are listed below, on the 0.06 ns slew index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 fF (low end)
+     - 5 fF (standard point)
+     - 50 fF (high end)
+   * - Q to Q_N skew at tt (%)
+     - 38.2
+     - 6.8
+     - 99.8
+   * - Q to Q_N skew at ss (%)
+     - 37.6
+     - 7.1
+     - 94.2
+   * - Rise/fall mismatch at tt (%)
+     - 35.9
+     - 6.0
+     - 99.6
+   * - Rise/fall mismatch at ss (%)
+     - 32.3
+     - 6.7
+     - 95.0
+
+The figures of dcvs_and2_2 across its load range are listed below, on the 0.06 ns slew index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 fF (low end)
+     - 10 fF (standard point)
+     - 100 fF (high end)
+   * - Q to Q_N skew at tt (%)
+     - 38.7
+     - 8.8
+     - 96.7
+   * - Q to Q_N skew at ss (%)
+     - 37.4
+     - 5.4
+     - 88.0
+   * - Rise/fall mismatch at tt (%)
+     - 37.1
+     - 8.4
+     - 96.5
+   * - Rise/fall mismatch at ss (%)
+     - 32.3
+     - 8.1
+     - 88.9
+
+The figures of dcvs_and2_4 across its load range are listed below, on the 0.06 ns slew index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 fF (low end)
+     - 20 fF (standard point)
+     - 200 fF (high end)
+   * - Q to Q_N skew at tt (%)
+     - 47.0
+     - 6.1
+     - 105.0
+   * - Q to Q_N skew at ss (%)
+     - 45.3
+     - 6.4
+     - 97.9
+   * - Rise/fall mismatch at tt (%)
+     - 44.6
+     - 5.2
+     - 104.7
+   * - Rise/fall mismatch at ss (%)
+     - 41.0
+     - 6.2
+     - 98.8
