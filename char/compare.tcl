@@ -16,6 +16,7 @@ namespace eval compare {
         and2 {kit and2 function "Q = A & B"}
         xor2 {kit xor2 function "Q = A ^ B"}
         ao21 {kit a21o function "Q = (A1 & A2) | B1"}
+        maj3 {kit maj3 function "Q = (A & B) | (A & C) | (B & C)"}
         s2d  {kit ""   function "Q = A, Q_N = !A"}
     }
     variable drives {1 2 4}

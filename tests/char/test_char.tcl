@@ -261,6 +261,87 @@ report [expr {[llength [char::unique_events dcvs_and2_1]] == 4}] "dcvs_and2_1 ha
 report [expr {[char::condition dcvs_and2_1 {A 1 B 0}] eq "A&!A_N&!B&B_N"}] "condition of a state over both rails" \
     [char::condition dcvs_and2_1 {A 1 B 0}]
 
+# Every input edge that moves an output, in every side state that
+# sensitises it, against the unique events of each sequence
+proc sensitising {name} {
+    set found {}
+    foreach state [char::states $name] {
+        set outputs [char::evaluate $name $state]
+        dict for {input level} $state {
+            set after [dict replace $state $input [expr {!$level}]]
+            if {[char::evaluate $name $after] ne $outputs} {
+                lappend found [list $input [expr {!$level}] [dict remove $state $input]]
+            }
+        }
+    }
+    return [lsort $found]
+}
+proc event_edges {name} {
+    return [lsort [lmap event [char::unique_events $name] { list [dict get $event input] [dict get $event to] [dict get $event side] }]]
+}
+foreach name [lmap {name info} $char::cells { expr {[dict get $info drive] == 1 ? $name : [continue]} }] {
+    set wanted [sensitising $name]
+    set got [event_edges $name]
+    report [expr {$got eq $wanted}] "$name sequence covers every sensitising edge and side state" \
+        "[llength $got] events, [llength $wanted] edges"
+}
+set events [char::events dcvs_maj3_1]
+report [expr {[llength $events] == 12 && [llength [lmap event $events {
+        expr {[dict get $event moves Q] != [dict get $event moves Q_N] ? 1 : [continue]} }]] == 12}] \
+    "dcvs_maj3_1 moves Q and Q_N apart at each of its 12 steps" "[llength $events] events"
+
+# Senses of the arcs from tables that are all alike: one arc a rail for a
+# unate input, one a side state with its condition otherwise
+proc arc_senses {name output} {
+    set width [llength [char::cell_loads $name]]
+    set size [expr {[llength $char::slews] * $width}]
+    set events {}
+    foreach event [char::unique_events $name] {
+        set tables [dict create energy [lrepeat $size 1.0]]
+        foreach rail [dict get [char::cell $name] outputs] {
+            dict set tables $rail.delay [lrepeat $size 0.1]
+            dict set tables $rail.transition [lrepeat $size 0.05]
+        }
+        dict set event tables $tables
+        lappend events $event
+    }
+    set senses {}
+    set group ""
+    foreach line [char::output_arcs $name [dict create events $events] $output ""] {
+        regexp {^(\w+) \(\) \{$} $line -> group
+        if {$group ne "timing"} continue
+        if {[regexp {^    related_pin : "(\w+)"} $line -> pin]} { lappend senses $pin }
+        if {[regexp {^    (?:timing_sense|when) : "([^"]+)"} $line -> value]} {
+            lset senses end "[lindex $senses end] $value"
+        }
+    }
+    return $senses
+}
+set senses [arc_senses dcvs_maj3_1 Q]
+report [expr {$senses eq {{A positive_unate} {A_N negative_unate} {B positive_unate} {B_N negative_unate} {C positive_unate} {C_N negative_unate}}}] \
+    "dcvs_maj3_1 arcs into Q are unate, one a rail and without a condition" [join $senses ", "]
+set senses [arc_senses dcvs_maj3_1 Q_N]
+report [expr {$senses eq {{A negative_unate} {A_N positive_unate} {B negative_unate} {B_N positive_unate} {C negative_unate} {C_N positive_unate}}}] \
+    "dcvs_maj3_1 arcs into Q_N are unate the other way" [join $senses ", "]
+set senses [arc_senses dcvs_xor2_1 Q]
+report [expr {[llength $senses] == 8 && [llength [lsearch -all -glob $senses "* non_unate *&*"]] == 8}] \
+    "dcvs_xor2_1 arcs into Q are non-unate, one a side state with its condition" [join $senses ", "]
+
+# the sequence of dcvs_maj3_1 without its last step, C falling with A low
+# and B high
+set info [char::cell dcvs_maj3_1]
+dict set char::cells dcvs_maj3_9 [dict replace $info steps [lrange [dict get $info steps] 0 end-2]]
+set got [event_edges dcvs_maj3_9]
+set left [lmap edge [sensitising dcvs_maj3_9] { expr {$edge in $got ? [continue] : $edge} }]
+report [expr {$left eq {{C 0 {A 0 B 1}}}}] "a dcvs_maj3 sequence cut by its last step leaves C falling uncovered" $left
+if {[catch {arc_senses dcvs_maj3_9 Q} message]} {
+    report [string match "*input C has no rising and falling event at side state A 0 B 1*" $message] \
+        "the Liberty writer refuses that sequence" $message
+} else {
+    report 0 "the Liberty writer refuses that sequence" $message
+}
+dict unset char::cells dcvs_maj3_9
+
 # ============================================================================
 # Liberty against a second deck
 # ============================================================================
