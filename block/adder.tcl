@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# adder.tcl  structural netlist of the dual-rail 4-bit ripple adder
+# adder.tcl  structural netlist of the dual-rail 4-bit adder and GT
 # ----------------------------------------------------------------------------
 # tclsh block/adder.tcl OUT_FOLDER writes OUT/adder4.v and OUT/pairs.vh, the
 # complement checks of every cell's input pairs for the testbench. It
@@ -47,10 +47,10 @@ proc adder::missing {listed} {
 
 # Internal nets keep apart from the port names in any case (ra, not a),
 # because the layout netlists of LVS are case-blind.
-# Every central cell comes in drives 1, 2 and 4: a cell of bit i takes the
-# drive of column i of its row below, so that each drive appears at least
-# once. The input converters and the propagate cells drive two gates each,
-# the sums only the block's outputs.
+# Every central cell and dcvs_maj3 come in drives 1, 2 and 4: a cell of
+# bit i takes the drive of column i of its row below, so that each drive
+# appears at least once. The input converters drive three gates each, the
+# propagate cells two, the sums only the block's outputs.
 proc adder::build {} {
     variable instances
     set instances {}
@@ -60,6 +60,7 @@ proc adder::build {} {
         xor2 {2 4 1 2}
         sum  {1 1 2 4}
         ao21 {4 2 1 2}
+        maj3 {1 2 4 1}
     }
     add dcvs_conb_1 u_tie {HI c_n[0] LO c[0]}
     for {set i 0} {$i < 4} {incr i} {
@@ -72,20 +73,52 @@ proc adder::build {} {
         set next [expr {$i + 1}]
         add dcvs_ao21_[dict get $d ao21] u_c$i [list A1 p\[$i\] A1_N p_n\[$i\] A2 c\[$i\] A2_N c_n\[$i\] B1 g\[$i\] B1_N g_n\[$i\] Q c\[$next\] Q_N c_n\[$next\]]
     }
+
+    # GT as the carry out of A + !B + 0
+    # B's rails enter exchanged, so the inversion costs no cell. The chain
+    # carry takes input A, the top of its stacks next to the internal node,
+    # because it arrives last. The chain starts from the adder's tied
+    # carry-in.
+    for {set i 0} {$i < 4} {incr i} {
+        set drive [lindex [dict get $drives maj3] $i]
+        set next [expr {$i + 1}]
+        if {$i == 0} {
+            set carry {c[0]}
+            set carry_n {c_n[0]}
+        } else {
+            set carry cmp\[$i\]
+            set carry_n cmp_n\[$i\]
+        }
+        add dcvs_maj3_$drive u_gt$i [list A $carry A_N $carry_n B rb_n\[$i\] B_N rb\[$i\] C ra\[$i\] C_N ra_n\[$i\] Q cmp\[$next\] Q_N cmp_n\[$next\]]
+    }
+}
+
+# Cells of the netlist with input pairs that char/cells.tcl does not
+# describe, so that pairs.vh cannot check them
+proc adder::unpaired {} {
+    variable instances
+    set left {}
+    foreach cell [lsort -unique [lmap instance $instances { lindex $instance 0 }]] {
+        if {$cell eq "dcvs_conb_1" || [dict exists $char::cells $cell]} continue
+        lappend left $cell
+    }
+    return $left
 }
 
 proc adder::verilog {} {
     variable instances
-    set lines [list "// adder4.v  dual-rail 4-bit ripple adder, written by block/adder.tcl" \
-        "module adder4 (A, B, S, S_N, CO, CO_N);" \
-        "    input  \[3:0\] A, B;" "    output \[3:0\] S, S_N;" "    output CO, CO_N;" \
-        "    wire \[3:0\] ra, ra_n, rb, rb_n, g, g_n, p, p_n;" "    wire \[4:0\] c, c_n;"]
+    set lines [list "// adder4.v  dual-rail 4-bit ripple adder and GT flag, written by block/adder.tcl" \
+        "module adder4 (A, B, S, S_N, CO, CO_N, GT, GT_N);" \
+        "    input  \[3:0\] A, B;" "    output \[3:0\] S, S_N;" "    output CO, CO_N, GT, GT_N;" \
+        "    wire \[3:0\] ra, ra_n, rb, rb_n, g, g_n, p, p_n;" "    wire \[4:0\] c, c_n;" \
+        "    wire \[4:1\] cmp, cmp_n;"]
     foreach instance $instances {
         lassign $instance cell name connections
         set ports [join [lmap {port net} $connections { string cat ".$port\($net\)" }] ", "]
         lappend lines "    $cell $name ($ports);"
     }
-    lappend lines "    assign CO = c\[4\];" "    assign CO_N = c_n\[4\];" "endmodule"
+    lappend lines "    assign CO = c\[4\];" "    assign CO_N = c_n\[4\];" \
+        "    assign GT = cmp\[4\];" "    assign GT_N = cmp_n\[4\];" "endmodule"
     return [join $lines "\n"]
 }
 
@@ -129,4 +162,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     puts "adder: wrote [lindex $argv 0]/adder4.v with [llength $adder::instances] cells"
+    set unpaired [adder::unpaired]
+    if {[llength $unpaired] > 0} {
+        puts "adder: no input pairs in char/cells.tcl for [join $unpaired {, }], so pairs.vh does not check them"
+    }
 }

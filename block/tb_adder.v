@@ -1,15 +1,15 @@
 // ----------------------------------------------------------------------------
-// tb_adder.v  all 256 input pairs of the dual-rail adder
+// tb_adder.v  all 256 input pairs of the dual-rail adder and GT
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module tb_adder;
     reg  [3:0] a_in, b_in;
     wire [3:0] s, s_n;
-    wire co, co_n;
+    wire co, co_n, gt, gt_n;
     integer errors, checked, i, j;
 
-    adder4 dut (.A(a_in), .B(b_in), .S(s), .S_N(s_n), .CO(co), .CO_N(co_n));
+    adder4 dut (.A(a_in), .B(b_in), .S(s), .S_N(s_n), .CO(co), .CO_N(co_n), .GT(gt), .GT_N(gt_n));
 
     initial begin
         errors = 0;
@@ -28,6 +28,14 @@ module tb_adder;
                 if ({co_n, s_n} !== ~{co, s}) begin
                     errors = errors + 1;
                     $display("complement outputs of %0d + %0d are not the inverse", a_in, b_in);
+                end
+                if (gt !== (a_in > b_in)) begin
+                    errors = errors + 1;
+                    $display("GT of %0d and %0d gave %b", a_in, b_in, gt);
+                end
+                if (gt_n !== ~gt) begin
+                    errors = errors + 1;
+                    $display("GT_N of %0d and %0d is not the inverse of GT", a_in, b_in);
                 end
 `include "pairs.vh"
             end

@@ -96,7 +96,7 @@ that covers it and its status in the present build.
        its writer refuses a netlist missing a listed row cell.
      - Sign-off routed check, and a writer test with one cell missing
      - Built. block/adder.tcl refuses a netlist that leaves out a listed
-       row cell (tests/block/test_block.sh with dcvs_maj3_1). The adder
+       row cell (tests/block/test_block.sh with dcvs_mux2_1). The adder
        holds drives 1, 2 and 4 of every central cell, keeps all 25
        written instances through the flow, passes the 256-pair simulation
        and sign-off's routed check (build of commit 609c0e2).

@@ -195,24 +195,46 @@ from the committed Liberty tables at 0.06 ns (`char/liberty_balance.tcl`).
 ## Block
 
 `make route` places and routes a dual-rail 4-bit ripple adder of the
-central cells with OpenROAD-flow-scripts and the platform in
-`block/platform/`. `block/adder.tcl` writes its netlist from drives 1, 2
-and 4 of every central cell (single-rail inputs through dcvs_s2d, the
-carry-in tied by dcvs_conb_1, dual-rail sum and carry-out), and refuses one that
-leaves out a listed row cell. The flow adds dcvs_tap_1 every 14 um and the
-fillers, keeps every written instance, and puts its met1 tracks on the
-0.37 um rows of the contact grid. Sign-off judges the routed block as
-`[routed]`. In the build of commit a9e0af3 OpenSTA's worst path through
-the written block was 1.26 ns at tt and 1.99 ns at ss, every timed arc lay
-inside its tables, and 1 of the router's 105 mcons sat 0.08 um off a grid row
+central cells, with the comparator's GT flag (A > B), using
+OpenROAD-flow-scripts and the platform in `block/platform/`.
+`block/adder.tcl` writes its netlist from drives 1, 2 and 4 of every
+central cell and of dcvs_maj3 (single-rail inputs through dcvs_s2d, the
+carry-in tied by dcvs_conb_1, dual-rail sum, carry-out and GT), and refuses
+one that leaves out a listed row cell.
+
+GT is the carry out of A + !B with a carry-in of 0. A chain of four
+dcvs_maj3 forms it, one per bit, and each stage takes B's rails exchanged
+(B from rb_n, B_N from rb), so the inversion needs no cell. The chain's
+carry enters every stage on input A, the top of the cell's stacks, and
+starts from the adder's tied carry-in. The block has the ports below.
+
+| Port             | Direction | Function                     |
+|------------------|-----------|------------------------------|
+| A[3:0], B[3:0]   | input     | single-rail operands         |
+| S[3:0], S_N[3:0] | output    | sum A + B and its complement |
+| CO, CO_N         | output    | carry out of A + B           |
+| GT, GT_N         | output    | A > B and its complement     |
+
+The flow adds dcvs_tap_1 every 14 um and the fillers, keeps every written
+instance, and puts its met1 tracks on the 0.37 um rows of the contact
+grid. Sign-off judges the routed block as `[routed]`. In the build of
+commit a9e0af3, before GT, OpenSTA's worst path through the written block
+was 1.26 ns at tt and 1.99 ns at ss, every timed arc lay inside its
+tables, and 1 of the router's 105 mcons sat 0.08 um off a grid row
 (listed in `signoff/pending`).
 
 | Target              | Does |
 |---------------------|------|
-| `make block`        | writes the netlist and simulates all 256 input pairs in Icarus with the cells' models, checking every cell's input pairs for complementary levels |
+| `make block`        | writes the netlist and simulates all 256 input pairs in Icarus with the cells' models, checking the sum, the carry-out, GT and every cell's input pairs for complementary levels |
 | `make route`        | runs the flow and checks that every listed cell is in the routed database |
 | `make audit-routed` | audits the routed GDS, the cells' contacts and the router's mcons apart |
 | `make sta`          | reports the block's worst path at tt and ss from the Liberty files, and fails when any timed arc's input slew or load lies outside its cell's tables |
+
+The simulation takes the models from `verilog/`, or from the folder that
+`DCVS_MODELS` names, which must then hold every cell's model. The
+complement checks cover the cells that `char/cells.tcl` describes. The
+writer names every other cell with inputs that it places, and the block
+suite prints them as a miss.
 
 `block/adder4.sdc` gives the ports the bench's standard point (0.06 ns
 input transition, 5 fF on every output), because OpenSTA would otherwise
