@@ -11,8 +11,8 @@ export SYNTH_NETLIST_FILES = $(DCVS_ROOT)/build/block/adder4.v
 export SDC_FILE            = $(DCVS_ROOT)/block/adder4.sdc
 
 # the core origin on a multiple of 0.48 um in x and of the row height in y
-export DIE_AREA  = 0 0 62.4 43.29
-export CORE_AREA = 4.8 3.33 57.6 39.96
+export DIE_AREA  = 0 0 67.2 49.95
+export CORE_AREA = 4.8 3.33 62.4 46.62
 
 export GPL_TIMING_DRIVEN   = 0
 export GPL_ROUTABILITY_DRIVEN = 1
