@@ -16,6 +16,7 @@ set dcvs::library {
     dcvs_ao21_4  {ao21 -drive 4 -grid {0.24 0.37} -offset 0.05}
     dcvs_s2d_2   {s2d  -drive 2 -grid {0.24 0.37} -offset 0.05}
     dcvs_s2d_4   {s2d  -drive 4 -grid {0.24 0.37} -offset 0.05}
+    dcvs_maj3_1  {maj3 -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_conb_1  {conb -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_tap_1   {tap  -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_fill_1  {fill -drive 1 -grid {0.24 0.37} -offset 0.05}

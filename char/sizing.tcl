@@ -8,6 +8,7 @@ namespace eval char {
         and2 {XT* tree_t XF* tree_f XL* load XNQ* inv_n XPQ* inv_p}
         ao21 {XT3 tree_b XT6 tree_b XT* tree_t XF* tree_f XU* pullup XL* load XNQ* inv_n XPQ* inv_p}
         xor2 {XT* tree XF* tree XB* tree XU* pullup XL* load XNQ* inv_n XPQ* inv_p}
+        maj3 {XT* tree_t XF* tree_f XU* pullup XL* load XNQ* inv_n XPQ* inv_p}
         s2d  {XIN* in_tree XIP* in_p XGN* pass_n XGP* pass_p XT* tree XF* tree XL* load XNQ* inv_n XPQ* inv_p}
     }
 }

@@ -22,6 +22,9 @@ namespace eval dcvs {
             2 {core 2 inv_n 0.97 inv_p 0.42}
             4 {core 2 inv_n 0.84 inv_p 0.50 load 1.10}
         }
+        maj3 {
+            1 {tree_t 0.84 tree_f 0.84 load 0.55 inv_n 0.97 inv_p 0.42}
+        }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}
             2 {core 2 inv_n 0.84 inv_p 0.50}
@@ -58,6 +61,11 @@ namespace eval dcvs {
             1 {inv_p 0.19 pullup 0.19}
             2 {inv_p 0.19 pullup 0.19}
             4 {inv_p 0.17 pullup 0.19}
+        }
+        maj3 {
+            1 {inv_p 0.17}
+            2 {inv_p 0.17}
+            4 {inv_p 0.17}
         }
         s2d {
             1 {}

@@ -200,6 +200,39 @@ namespace eval dcvs {
                 p_fingers {4 3}
             }
         }
+        maj3 {
+            sites 16
+            ports {A input A_N input B input B_N input C input C_N input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
+            strips {
+                {n 2  {inv_n tree_t tree_t tree_t tree_t tree_t} {Q x_n VGND C m2 B x_n A m1 B VGND C m1}}
+                {n 18 {tree_f tree_f tree_f tree_f tree_f inv_n} {m1_n C_N VGND B_N m1_n A_N x B_N m2_n C_N VGND x Q_N}}
+                {p 2  inv_p                                      {Q x_n VPWR}}
+                {p 14 load                                       {x_n x VPWR x_n x}}
+                {p 28 inv_p                                      {VPWR x Q_N}}
+            }
+            poly {
+                C   {5 pad 5 y1.93 13 y1.93 13 pad}
+                C_N {19 pad 19 y1.93 27 y1.93 27 pad}
+            }
+            li {
+                Q   {2 ncut 1 ncut 1 pcut 2 pcut}
+                Q_N {30 ncut 31 ncut 31 pcut 30 pcut}
+                B   {7 pad 7 channel 11 channel 11 pad}
+                B_N {21 pad 21 channel 25 channel 25 pad}
+                x   {15 pad 15 channel 18 channel 18 pcut}
+            }
+            m1 {
+                x_n  {8 2 8 3 3 3 3 4}
+                x_n  {3 4 3 7 17 7 17 4}
+                m1   {10 2 14 2}
+                m1_n {18 2 22 2}
+                x    {15 4 15 3 29 3 29 4}
+                x    {24 2 24 3}
+            }
+            mcon {8 2  3 4  14 7  17 4  10 2  14 2  18 2  22 2  15 4  24 2  29 4}
+            pins {Q {1 ncut 1 pcut} Q_N {31 ncut 31 pcut}}
+            fold {Q {left 1 m1} Q_N {right 31 m1}}
+        }
         s2d {
             sites 14
             ports {A input VGND ground VNB ground VPB power VPWR power Q output Q_N output}
