@@ -11,7 +11,7 @@ BUILD    ?= build
 CELLS    ?= dcvs_and2_1 dcvs_xor2_1 dcvs_ao21_1 dcvs_s2d_1 dcvs_conb_1 dcvs_tap_1 \
             dcvs_and2_2 dcvs_xor2_2 dcvs_ao21_2 dcvs_s2d_2 \
             dcvs_and2_4 dcvs_xor2_4 dcvs_ao21_4 dcvs_s2d_4 \
-            dcvs_maj3_1 \
+            dcvs_maj3_1 dcvs_maj3_2 dcvs_maj3_4 \
             dcvs_fill_1 dcvs_fill_2 dcvs_fill_4
 CORNERS  ?= tt ss
 

@@ -17,6 +17,8 @@ set dcvs::library {
     dcvs_s2d_2   {s2d  -drive 2 -grid {0.24 0.37} -offset 0.05}
     dcvs_s2d_4   {s2d  -drive 4 -grid {0.24 0.37} -offset 0.05}
     dcvs_maj3_1  {maj3 -drive 1 -grid {0.24 0.37} -offset 0.05}
+    dcvs_maj3_2  {maj3 -drive 2 -grid {0.24 0.37} -offset 0.05}
+    dcvs_maj3_4  {maj3 -drive 4 -grid {0.24 0.37} -offset 0.05}
     dcvs_conb_1  {conb -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_tap_1   {tap  -drive 1 -grid {0.24 0.37} -offset 0.05}
     dcvs_fill_1  {fill -drive 1 -grid {0.24 0.37} -offset 0.05}

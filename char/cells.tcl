@@ -44,6 +44,17 @@ namespace eval char {
             steps   {B1 1 B1 0 A2 1 B1 1 B1 0 A2 0 A1 1 B1 1 B1 0 A2 1 A2 0 A2 1 A1 0 A1 1}
             fanout  {ao21 B1}
         }
+        dcvs_maj3_1 {
+            drive   1
+            ports   {A A_N B B_N C C_N VGND VNB VPB VPWR Q Q_N}
+            inputs  {A A_N B B_N C C_N}
+            outputs {Q Q_N}
+            logic   {Q {($A && $B) || ($A && $C) || ($B && $C)} Q_N {!(($A && $B) || ($A && $C) || ($B && $C))}}
+            liberty {Q {((A&B)|(A&C)|(B&C))&!((A_N&B_N)|(A_N&C_N)|(B_N&C_N))} Q_N {((A_N&B_N)|(A_N&C_N)|(B_N&C_N))&!((A&B)|(A&C)|(B&C))}}
+            start   {A 0 B 0 C 1}
+            steps   {A 1 A 0 B 1 B 0 A 1 C 0 C 1}
+            fanout  {maj3 A}
+        }
         dcvs_s2d_1 {
             drive   1
             ports   {A VGND VNB VPB VPWR Q Q_N}

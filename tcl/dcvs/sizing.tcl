@@ -24,6 +24,8 @@ namespace eval dcvs {
         }
         maj3 {
             1 {tree_t 0.84 tree_f 0.84 load 0.55 inv_n 0.97 inv_p 0.42}
+            2 {core 2 inv_n 0.75 inv_p 0.95}
+            4 {core 2 inv_n 0.84 inv_p 0.55}
         }
         s2d {
             1 {in_tree 0.42 in_p 0.65 tree 0.60 load 1.00 inv_n 0.84 inv_p 0.55 pass_n 0.42 pass_p 0.55}

@@ -232,6 +232,66 @@ namespace eval dcvs {
             mcon {8 2  3 4  14 7  17 4  10 2  14 2  18 2  22 2  15 4  24 2  29 4}
             pins {Q {1 ncut 1 pcut} Q_N {31 ncut 31 pcut}}
             fold {Q {left 1 m1} Q_N {right 31 m1}}
+            core {
+                sites 32
+                strips {
+                    {n 2  {inv_n tree_t tree_t tree_t tree_t}     {Q x_n VGND C m2a B x_n B m2b C VGND}}
+                    {n 16 tree_t                                  {m1a C VGND B m1a A x_n A m1b B VGND C m1b}}
+                    {n 36 tree_f                                  {m1_na C_N VGND B_N m1_na A_N x A_N m1_nb B_N VGND C_N m1_nb}}
+                    {n 52 {tree_f tree_f tree_f tree_f inv_n}     {VGND C_N m2_na B_N x B_N m2_nb C_N VGND x Q_N}}
+                    {p 2  inv_p                                   {Q x_n VPWR}}
+                    {p 28 load                                    {x_n x VPWR x_n x x_n VPWR x x_n}}
+                    {p 60 inv_p                                   {VPWR x Q_N}}
+                }
+                pads {3 x_n 5 C 9 B 11 C 17 C 19 B 21 A 25 B 27 C 29 x 31 x_n 35 x
+                      37 C_N 39 B_N 41 A_N 45 B_N 47 C_N 53 C_N 55 B_N 59 C_N 61 x}
+                poly {
+                    B    {7 pad 9 pad}
+                    B    {7 ncut 7 pad}
+                    A    {21 pad 23 pad}
+                    A    {23 ncut 23 pad}
+                    C    {5 pad 5 y1.93 27 y1.93 27 pad}
+                    C    {11 pad 11 y1.93}
+                    C    {17 pad 17 y1.93}
+                    x_n  {31 pad 33 pad}
+                    x_n  {33 pad 33 pcut}
+                    A_N  {41 pad 43 pad}
+                    A_N  {43 ncut 43 pad}
+                    B_N  {55 pad 57 pad}
+                    B_N  {57 ncut 57 pad}
+                    C_N  {37 pad 37 y1.93 59 y1.93 59 pad}
+                    C_N  {47 pad 47 y1.93}
+                    C_N  {53 pad 53 y1.93}
+                }
+                li {
+                    Q    {2 ncut 1 ncut 1 pcut 2 pcut}
+                    Q_N  {62 ncut 63 ncut 63 pcut 62 pcut}
+                    B    {9 pad 9 channel 25 channel 25 pad}
+                    B    {19 pad 19 channel}
+                    B_N  {39 pad 39 channel 55 channel 55 pad}
+                    B_N  {45 pad 45 channel}
+                    x    {29 pad 29 channel 35 channel 35 pad}
+                    x    {32 pcut 32 channel}
+                }
+                m1 {
+                    x_n   {3 4 3 3 31 3 31 7}
+                    x_n   {8 2 8 3}
+                    x_n   {22 2 22 3}
+                    x_n   {28 7 36 7}
+                    m1a   {16 2 20 2}
+                    m1b   {24 2 28 2}
+                    m1_na {36 2 40 2}
+                    m1_nb {44 2 48 2}
+                    x     {35 4 35 3 61 3 61 4}
+                    x     {42 2 42 3}
+                    x     {56 2 56 3}
+                }
+                mcon {3 4  8 2  22 2  28 7  36 7  31 4  16 2  20 2  24 2  28 2
+                      36 2  40 2  44 2  48 2  61 4  42 2  56 2  35 4}
+                pins {Q {1 ncut 1 pcut} Q_N {63 ncut 63 pcut}}
+                fold {Q {left 1 m1} Q_N {right 63 m1}}
+                p_fingers {2 1 4 3}
+            }
         }
         s2d {
             sites 14
