@@ -96,6 +96,9 @@ are 2.72 um tall against 3.33 um here, so its area is its width times
 | dcvs_xor2_4 | Q = A ^ B                 | 19    | 9.12       | 30.37      | xor2_4 (27.53)        |
 | dcvs_ao21_4 | Q = (A1 & A2) \| B1       | 36    | 17.28      | 57.54      | a21o_4 (15.01)        |
 | dcvs_s2d_4  | Q = A, Q_N = !A           | 26    | 12.48      | 41.56      | none                  |
+| dcvs_maj3_1 | Q = AB + AC + BC          | 16    | 7.68       | 25.57      | maj3_1 (10.01)        |
+| dcvs_maj3_2 | Q = AB + AC + BC          | 36    | 17.28      | 57.54      | maj3_2 (11.26)        |
+| dcvs_maj3_4 | Q = AB + AC + BC          | 40    | 19.20      | 63.94      | maj3_4 (13.76)        |
 | dcvs_conb_1 | HI = 1, LO = 0            | 4     | 1.92       | 6.39       | conb_1 (3.75)         |
 | dcvs_tap_1  | well and substrate tie    | 2     | 0.96       | 3.20       | tapvpwrvgnd_1 (1.25)  |
 | dcvs_fill_1, _2, _4 | filler            | 1, 2, 4 | 0.48 to 1.92 | 1.60 to 6.39 | fill_1 to fill_4 |
