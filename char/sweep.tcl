@@ -17,7 +17,7 @@ foreach part {cells balance sizing} {
 }
 
 namespace eval sweep {
-    variable all_types {and2 xor2 ao21 s2d}
+    variable all_types {and2 xor2 ao21 s2d maj3}
     variable types $all_types
     variable corners {tt {tt 1.80 25} ss {ss 1.60 100}}
     variable jobs 8
@@ -37,18 +37,22 @@ namespace eval sweep {
                   load {0.50 0.55 0.65}}
             xor2 {pullup {0.42 0.50} load {0.75 0.84} inv_n {0.65 0.75} inv_p {0.60 0.67 0.75}}
             s2d  {pass_p {0.55 0.70 0.84} in_tree {0.42 0.60} inv_p {0.55 0.65} load {1.00 1.20}}
+            maj3 {tree_t {0.84 0.90} tree_f {0.76 0.80} load {0.70 0.75 0.80} inv_n {0.70 0.75 0.80}
+                  inv_p {0.50 0.53} inv_p:l {0.17}}
         }
         2 {
             and2 {core {1.75 2} load {1.25} inv_n {0.65 0.84} inv_p {0.84 0.95} inv_p:l {0.17 0.19}}
             ao21 {core {1.5 2} inv_n {0.84 0.97} inv_p {0.42 0.50} inv_p:l {0.17 0.19}}
             xor2 {load {0.84 0.92 1.00} inv_n {0.60 0.67 0.75 0.84} inv_p {0.42}}
             s2d  {core {1.5 2} inv_n {0.84 0.97} inv_p {0.42 0.50} inv_p:l {0.17 0.19}}
+            maj3 {core {1.5 2} inv_n {0.65 0.75 0.84 0.97} inv_p {0.84 0.95} inv_p:l {0.17 0.19}}
         }
         4 {
             and2 {core {1.75 2} load {1.10} inv_n {0.84 0.97} inv_p {0.46 0.50 0.56} inv_p:l {0.17}}
             ao21 {core {2} load {1.10 1.25} inv_n {0.84 0.97} inv_p {0.42 0.50 0.56} inv_p:l {0.17 0.19}}
             xor2 {pullup {0.63 0.84} load {0.84 0.95} inv_n {0.75 0.84} inv_p {0.65 0.75}}
             s2d  {core {1.5 2} inv_n {0.84 0.97} inv_p {0.42 0.50} inv_p:l {0.19}}
+            maj3 {core {1.5 2} inv_n {0.75 0.84 0.97} inv_p {0.50 0.55 0.65} inv_p:l {0.17 0.19}}
         }
     }
     # best schematic points of each type built and extracted
