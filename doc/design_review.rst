@@ -275,12 +275,17 @@ that covers it and its status in the present build.
        fails on a path between a high and a low node, on an undecided gate
        and on an output off the cell's function; its case of dcvs_ao21 with
        a pull-up on m gated by A2 alone fails at A1 = 1, A2 = 0, B1 = 1,
-       and the same cell with the pull-up through B1 and A2 holds. The
+       and the same cell with the pull-up through B1 and A2 holds; its case
+       of dcvs_maj3 with a pull-up on the node under A gated by B alone
+       fails at (A, B, C) = (1, 0, 1) and (0, 0, 1), one through B and C
+       in series holds, and one on the B-C stack's node gated by C alone
+       fails at (1, 1, 0). The
        characteriser refuses a cell that draws more than 100 nA at rest in
        any state (tests/char/test_char.tcl, states just inside and just
        past the bound, first and last)
      - Built. The pull-ups of dcvs_xor2 (n1 through B, n2 through B_N)
-       and of dcvs_ao21 hold in every state of every drive, and the
+       and of dcvs_ao21 hold in every state of every drive, dcvs_maj3 has
+       no pull-up, and the
        largest supply current at rest in the library is under 10 nA.
    * - 16
      - A pull-up's gate loads one rail of an input pair. The review probe's
