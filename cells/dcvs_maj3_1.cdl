@@ -15,11 +15,11 @@ XF3 m1_n C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 XF4 x B_N m2_n VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 XF5 m2_n C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 * cross-coupled loads
-XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
-XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
+XL2 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
 * output inverters
 XNQ Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQ Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.48 l=0.17
 XNQN Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.17
+XPQN Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.48 l=0.17
 .ENDS

@@ -25,10 +25,10 @@ XF8 m1_nb C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 XF9 x B_N m2_nb VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 XF10 m2_nb C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 * cross-coupled loads, two fingers each
-XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
-XL2 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
-XL3 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
-XL4 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XL1 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
+XL2 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
+XL3 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
+XL4 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
 * output inverters, 3 nfet and 1 pfet fingers each
 XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15

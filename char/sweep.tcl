@@ -37,8 +37,8 @@ namespace eval sweep {
                   load {0.50 0.55 0.65}}
             xor2 {pullup {0.42 0.50} load {0.75 0.84} inv_n {0.65 0.75} inv_p {0.60 0.67 0.75}}
             s2d  {pass_p {0.55 0.70 0.84} in_tree {0.42 0.60} inv_p {0.55 0.65} load {1.00 1.20}}
-            maj3 {tree_t {0.84 0.90} tree_f {0.76 0.80} load {0.70 0.75 0.80} inv_n {0.70 0.75 0.80}
-                  inv_p {0.50 0.53} inv_p:l {0.17}}
+            maj3 {tree_t {0.84} tree_f {0.78 0.80} load {0.72 0.75 0.78} inv_n {0.75}
+                  inv_p {0.48 0.50} inv_p:l {0.16 0.17}}
         }
         2 {
             and2 {core {1.75 2} load {1.25} inv_n {0.65 0.84} inv_p {0.84 0.95} inv_p:l {0.17 0.19}}
