@@ -30,12 +30,12 @@ XL2 x_n x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
 XL3 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
 XL4 x x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15
 * output inverters, 3 nfet and 1 pfet fingers each
-XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XNQ1 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNQ2 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNQ3 Q x_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPQ1 Q x_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.95 l=0.17
-XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XNQN1 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNQN2 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNQN3 Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPQN1 Q_N x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.95 l=0.17
 .ENDS

@@ -24,7 +24,7 @@ namespace eval dcvs {
         }
         maj3 {
             1 {tree_t 0.84 tree_f 0.80 load 0.78 inv_n 0.75 inv_p 0.48}
-            2 {core 2 inv_n 0.75 inv_p 0.95}
+            2 {core 2 inv_n 0.65 inv_p 0.95}
             4 {core 2 inv_n 0.84 inv_p 0.55}
         }
         s2d {
