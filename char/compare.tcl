@@ -77,12 +77,16 @@ proc compare::pin_caps {lib cell} {
 # ============================================================================
 
 # Netlists of the cells of another commit, built and extracted in a work
-# tree of their own, each subcircuit renamed to CELL__before
+# tree of their own, each subcircuit renamed to CELL__before. Cells that
+# the commit has no schematic of are left out, and the netlists of those
+# built come back as {cell path ...}.
 proc compare::before_netlists {commit cells} {
     set tree [file join $::root build compare before]
     catch {exec git -C $::root worktree remove --force $tree}
     file delete -force $tree
     exec git -C $::root worktree add --detach $tree $commit >& [file join $::root build compare.before.log]
+    set cells [lmap cell $cells { expr {[file exists [file join $tree cells $cell.cdl]] ? $cell : [continue]} }]
+    if {[llength $cells] == 0} { error "compare: commit $commit has none of the cells compared" }
     exec make -C $tree -j[exec nproc] CELLS=$cells cells >>& [file join $::root build compare.before.log]
     exec sh -c "cd '$tree' && signoff extract signoff/dcvs.toml $cells" >>& [file join $::root build compare.before.log]
     set netlists {}
@@ -93,7 +97,7 @@ proc compare::before_netlists {commit cells} {
         }
         set path [file join $::root build compare netlists ${cell}__before.spice]
         write_file $path $text
-        lappend netlists $path
+        lappend netlists $cell $path
     }
     return $netlists
 }
@@ -149,8 +153,8 @@ set netlists [lmap cell [concat $ours $kits] { file join $root build extracted $
 set entries [lmap cell [concat $ours $kits] { list $cell $cell $cell }]
 set before_areas [dict create]
 if {$before ne ""} {
-    lappend netlists {*}[compare::before_netlists $before $ours]
-    foreach cell $ours {
+    dict for {cell netlist} [compare::before_netlists $before $ours] {
+        lappend netlists $netlist
         lappend entries [list $cell ${cell}__before ${cell}__before __before]
         dict set before_areas $cell [compare::area [file join $root build compare before build lef $cell.lef] $cell]
     }
@@ -196,7 +200,7 @@ foreach corner {tt ss} {
             set cell [compare::cell $type $drive]
             set kit [compare::kit $type $drive]
             set rows [list $cell $cell [compare::area [file join $root lef $cell.lef] $cell]]
-            if {$before ne ""} { lappend rows "$cell, before" ${cell}__before [dict get $before_areas $cell] }
+            if {[dict exists $before_areas $cell]} { lappend rows "$cell, before" ${cell}__before [dict get $before_areas $cell] }
             if {$kit ne ""} { lappend rows $kit $kit [compare::area $compare::kit_lef $kit] }
             foreach {name label area} $rows {
                 lappend lines "   * - $name" "     - [format %.2f $area]" \
@@ -259,7 +263,7 @@ dict for {type description} $compare::types {
         set cell [compare::cell $type $drive]
         set kit [compare::kit $type $drive]
         set columns [list $cell $cell]
-        if {$before ne ""} { lappend columns "$cell before" ${cell}__before }
+        if {[dict exists $before_areas $cell]} { lappend columns "$cell before" ${cell}__before }
         if {$kit ne ""} { lappend columns $kit $kit }
         lappend lines "The figures of $cell are listed below." "" ".. list-table::" "   :header-rows: 1" "" "   * - Figure"
         foreach {name label} $columns {
