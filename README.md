@@ -221,10 +221,10 @@ starts from the adder's tied carry-in. The block has the ports below.
 The flow adds dcvs_tap_1 every 14 um and the fillers, keeps every written
 instance, and puts its met1 tracks on the 0.37 um rows of the contact
 grid. Sign-off judges the routed block as `[routed]`. In the build of
-commit a9e0af3, before GT, OpenSTA's worst path through the written block
-was 1.26 ns at tt and 1.99 ns at ss, every timed arc lay inside its
-tables, and 1 of the router's 105 mcons sat 0.08 um off a grid row
-(listed in `signoff/pending`).
+commit 74b8409, with GT, OpenSTA's worst path through the written block was
+1.27 ns at tt and 2.01 ns at ss, every timed arc lay inside its tables,
+and 1 of the router's 134 mcons sat 0.08 um off a grid row (listed in
+`signoff/pending`).
 
 | Target              | Does |
 |---------------------|------|
