@@ -613,3 +613,16 @@ that covers it and its status in the present build.
      - char/sweep_extracted_2.txt and char/sweep_extracted_4.txt of
        dcvs_ao21, and sign-off's rows of dcvs_ao21_2 and dcvs_ao21_4
      - Fixed.
+   * - Own 16
+     - The sizing sweep of dcvs_maj3 ran on a stand-in of its
+       characterisation entry whose input sequence was shorter than the
+       entry that sign-off's bench takes, and left out the arc whose
+       rise/fall mismatch is worst. The sweep read 12.1, 9.0 and 8.8 % at
+       ss for drives 1, 2 and 4, and sign-off's bench reads 18.7, 16.1 and
+       15.6 %.
+     - medium
+     - The sweep takes its sequences from char/cells.tcl, as the bench
+       does; the rows stay pending until a sweep on the full sequence
+       meets them.
+     - Sign-off's rise/fall rows of dcvs_maj3 (signoff/pending)
+     - Open.
