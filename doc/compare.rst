@@ -21,7 +21,7 @@ Delays are the slowest over the sensitising events, and the energy is the
 supply energy per event with the load's charge, averaged over the events.
 The fan-out skew is that of the same cell whose outputs drive the input
 pair of a fan-out cell instead of the loads (char/cells.tcl names the pair).
-The figures below are from ``make compare`` on commit 2571874, with the cells of commit 7206682 beside them as before. Kit areas are at the kit's
+The figures below are from ``make compare`` on commit 146562b, with the cells of commit 7206682 beside them as before. Kit areas are at the kit's
 2.72 um row height, and the kit cells have one output, so no skew.
 
 Corner tt (1.80 V, 25 C)
@@ -256,6 +256,54 @@ The figures at tt are listed below.
      - none
      - 59.5
      - 66.2
+   * - dcvs_maj3_1
+     - 25.57
+     - 228.6
+     - 248.0
+     - 8.1
+     - 35.0
+     - 12.5
+     - 72.5
+   * - sky130_fd_sc_hd__maj3_1
+     - 10.01
+     - 173.6
+     - 395.3
+     - none
+     - none
+     - 78.8
+     - 21.7
+   * - dcvs_maj3_2
+     - 57.54
+     - 227.1
+     - 235.8
+     - 8.5
+     - 31.3
+     - 13.1
+     - 142.5
+   * - sky130_fd_sc_hd__maj3_2
+     - 11.26
+     - 216.7
+     - 359.6
+     - none
+     - none
+     - 55.1
+     - 36.0
+   * - dcvs_maj3_4
+     - 63.94
+     - 270.7
+     - 278.5
+     - 7.5
+     - 36.3
+     - 12.6
+     - 209.2
+   * - sky130_fd_sc_hd__maj3_4
+     - 13.76
+     - 220.1
+     - 379.6
+     - none
+     - none
+     - 57.9
+     - 67.9
    * - dcvs_s2d_1
      - 22.38
      - 231.9
@@ -537,6 +585,54 @@ The figures at ss are listed below.
      - none
      - 62.6
      - 52.9
+   * - dcvs_maj3_1
+     - 25.57
+     - 408.2
+     - 441.3
+     - 7.8
+     - 28.8
+     - 18.7
+     - 66.3
+   * - sky130_fd_sc_hd__maj3_1
+     - 10.01
+     - 282.5
+     - 675.0
+     - none
+     - none
+     - 82.0
+     - 17.4
+   * - dcvs_maj3_2
+     - 57.54
+     - 399.8
+     - 419.9
+     - 4.9
+     - 26.2
+     - 16.1
+     - 129.7
+   * - sky130_fd_sc_hd__maj3_2
+     - 11.26
+     - 362.0
+     - 553.0
+     - none
+     - none
+     - 47.1
+     - 28.6
+   * - dcvs_maj3_4
+     - 63.94
+     - 473.6
+     - 494.6
+     - 4.3
+     - 31.1
+     - 15.7
+     - 185.1
+   * - sky130_fd_sc_hd__maj3_4
+     - 13.76
+     - 347.0
+     - 569.7
+     - none
+     - none
+     - 52.8
+     - 54.0
    * - dcvs_s2d_1
      - 22.38
      - 388.2

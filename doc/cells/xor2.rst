@@ -87,7 +87,7 @@ file, are listed below. The two rails of each input pair are side by side.
 Balance and energy
 ==================
 
-The figures below are from ``make compare`` on commit 2571874, with the cells of commit 7206682 beside them as before, at the standard point of the
+The figures below are from ``make compare`` on commit 146562b, with the cells of commit 7206682 beside them as before, at the standard point of the
 balance bench (0.1 ns input ramp, 5 fF per output and unit of drive), on
 the extracted netlists, and the fan-out skew with the outputs on the input
 pair of a fan-out cell. The nearest kit cell is given beside each drive at the same load.
