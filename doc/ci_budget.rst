@@ -16,60 +16,61 @@ Measured steps
 One CI run (``.ci/run`` on a fresh clone with an empty HOME) must end within
 60 minutes on any machine of the project's kind, two cores included, so the
 two-core column binds. The table below gives the step times that
-``.ci/run`` printed on a fresh clone of commit 7206682, the landed build of
-the balance measures, restricted to two cores with ``taskset -c 0,1`` on
-this eight-core machine. The run ended with exit 0 and SIGNOFF OPEN (only
-the spec rows in the pending list open). The eight-core column is that of
-commit 609c0e2, before the session per corner.
+``.ci/run`` printed on fresh clones restricted to two cores with ``taskset
+-c 0,1`` on this eight-core machine: of commit 7206682, the landed build of
+the balance measures (12 logic cells), and of commit c5088da, which adds
+the drive ladder and dcvs_maj3 (15 logic cells) and the chain of dcvs_maj3
+in the block. The second run shared the machine with ``make compare`` on
+the other six cores. Both ended with exit 0 and SIGNOFF OPEN, only spec
+rows open.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
    * - Step
-     - 8 cores (s), 609c0e2
-     - 2 cores (s), 7206682
-     - Plan, 2 cores (min)
-   * - Build: 17 cells gridded and free, extraction, Liberty at tt and ss,
-       Verilog, the adder block placed and routed (``make -j all``)
-     - 545
+     - 7206682 (s)
+     - c5088da (s)
+     - Plan (min)
+   * - Build: cells gridded and free, extraction, Liberty at tt and ss,
+       Verilog, the block placed and routed (``make -j all``)
      - 375
+     - 434
      - 3 + 2 + 18 + 6
    * - of which the tt characterisation session
-     - 349
      - 223
+     - 329
      -
    * - of which the ss characterisation session
-     - 534
      - 236
+     - 258
      -
    * - Own tests (``make check``)
-     - 71
      - 162
+     - 256
      - 4
    * - ``signoff run``, seven faults included
-     - 141
      - 727
+     - 723
      - 17
    * - Sign-off of the free library, drawn checks
-     - 28
      - 47
+     - 51
      -
    * - Area, grid audits and worst path of the block
-     - 6
      - 7
+     - 9
      -
    * - Whole run
-     - 791
      - 1318
+     - 1473
      - 50
 
-The whole run takes 22 min on two cores, within the 60 min of a run. The
-characterisation sessions of tt and ss run side by side, one a core, and
-take 4 min, where the three sessions a corner of commit a996ea0 took 21 min.
-Sign-off now binds at 12 min on two cores, of which its faults take 7 min
-(each fault rebuilds and judges its cells again) and its arcs and logic
-checks 5 min.
+The whole run takes 25 min on two cores with dcvs_maj3, within the 60 min
+of a run. The characterisation sessions of tt and ss run side by side, one
+a core, and the tt session of 108 events takes 5.5 min. Sign-off binds at
+12 min, of which its faults take 7 min (each fault rebuilds and judges its
+cells again) and its arcs and logic checks 5 min.
 
 Each characterisation session runs in one ngspice process with one thread
 (``set num_threads=1`` in the run folder's .spiceinit). Without it ngspice
