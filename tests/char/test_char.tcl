@@ -7,6 +7,7 @@ source [file join $root char char.tcl]
 source [file join $root char balance.tcl]
 source [file join $root char verilog.tcl]
 source [file join $root char sizing.tcl]
+source [file join $root char arc_sense.tcl]
 
 set cases [file join $root tests cases char]
 set build [file join $root build]
@@ -323,9 +324,94 @@ report [expr {$senses eq {{A positive_unate} {A_N negative_unate} {B positive_un
 set senses [arc_senses dcvs_maj3_1 Q_N]
 report [expr {$senses eq {{A negative_unate} {A_N positive_unate} {B negative_unate} {B_N positive_unate} {C negative_unate} {C_N positive_unate}}}] \
     "dcvs_maj3_1 arcs into Q_N are unate the other way" [join $senses ", "]
-set senses [arc_senses dcvs_xor2_1 Q]
-report [expr {[llength $senses] == 8 && [llength [lsearch -all -glob $senses "* non_unate *&*"]] == 8}] \
-    "dcvs_xor2_1 arcs into Q are non-unate, one a side state with its condition" [join $senses ", "]
+set senses [lsort [arc_senses dcvs_xor2_1 Q]]
+report [expr {$senses eq [lsort {
+        {A positive_unate !B&B_N} {A_N negative_unate !B&B_N} {A negative_unate B&!B_N} {A_N positive_unate B&!B_N}
+        {B positive_unate !A&A_N} {B_N negative_unate !A&A_N} {B negative_unate A&!A_N} {B_N positive_unate A&!A_N}}]}] \
+    "dcvs_xor2_1 arcs into Q are unate under each side state, with its condition" [join $senses ", "]
+set senses [lsort [arc_senses dcvs_xor2_1 Q_N]]
+report [expr {$senses eq [lsort {
+        {A negative_unate !B&B_N} {A_N positive_unate !B&B_N} {A positive_unate B&!B_N} {A_N negative_unate B&!B_N}
+        {B negative_unate !A&A_N} {B_N positive_unate !A&A_N} {B positive_unate A&!A_N} {B_N negative_unate A&!A_N}}]}] \
+    "dcvs_xor2_1 arcs into Q_N take the other sense under each side state" [join $senses ", "]
+
+# ============================================================================
+# Arc senses of the Liberty files against the cell functions
+# ============================================================================
+
+foreach lib {oscascodegrid__tt_025C_1v80 oscascodegrid__ss_100C_1v60} {
+    set path [file join $root lib $lib.lib]
+    if {[catch {arcsense::check $path} result]} {
+        report 0 "$lib.lib arc senses against the functions" $result
+        continue
+    }
+    lassign $result arcs faults
+    report [expr {[llength $faults] == 0}] "$lib.lib every timing_sense follows the function under its when" \
+        "[llength $faults] of $arcs arcs wrong[expr {[llength $faults] ? ", first: [lindex $faults 0]" : ""}]"
+}
+
+# The case file with one change, at the first match of old after the cell
+# line of cell, written to the scratch folder; an old text that is not
+# there is a fault of the test
+proc sense_variant {name cell old new} {
+    set text [read_file [file join $::cases senses.lib]]
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} { error "senses.lib has no cell $cell" }
+    set at [string first $old $text $start]
+    if {$at < 0} { error "senses.lib has no '$old' in $cell" }
+    set path [file join $::scratch $name.lib]
+    write_file $path [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    return $path
+}
+
+set result [arcsense::check [file join $cases senses.lib]]
+report [expr {$result eq {10 {}}}] "senses.lib passes the arc sense check" $result
+foreach {name cell old new wanted} {
+    swapped_conditional   xor2  {"positive_unate"}  {"negative_unate"}
+        {xor2/Q from A when !B&B_N: timing_sense negative_unate, the function gives positive_unate}
+    nonunate_conditional  xor2  {"negative_unate" ;
+                when : "B&!B_N"}  {"non_unate" ;
+                when : "B&!B_N"}
+        {xor2/Q from A when B&!B_N: timing_sense non_unate, the function gives negative_unate}
+    unate_unconditioned   xor2  {"non_unate"}  {"positive_unate"}
+        {xor2/Q from B: timing_sense positive_unate, the function gives non_unate}
+    swapped_complement    and2  {"negative_unate"}  {"positive_unate"}
+        {and2/Q from B_N: timing_sense positive_unate, the function gives negative_unate}
+    swapped_single_rail   s2d   {"negative_unate"}  {"positive_unate"}
+        {s2d/Q_N from A: timing_sense positive_unate, the function gives negative_unate}
+    own_pair              xor2  {when : "A&!A_N"}  {when : "B&!A_N"}
+        {xor2/Q_N from B_N when B&!A_N: the condition fixes the arc's own input pair}
+    no_state              xor2  {when : "A&!A_N"}  {when : "A&A_N"}
+        {xor2/Q_N from B_N when A&A_N: timing_sense negative_unate, the function gives none}
+} {
+    set path [sense_variant $name $cell $old $new]
+    if {[catch {arcsense::check $path} result]} {
+        report 0 "arc sense check finds $name" $result
+        continue
+    }
+    report [expr {[lindex $result 1] eq [list $wanted]}] "arc sense check finds $name" [join [lindex $result 1] "; "]
+}
+
+# garbled and missing inputs fail
+foreach {name cell old new} {
+    function_operator   xor2  {"(A&B_N)|(A_N&B)"}   {"A^B"}
+    function_pin        xor2  {"(A&B_N)|(A_N&B)"}   {"(A&C_N)|(A_N&B)"}
+    function_syntax     and2  {"(A&B)&!(A_N|B_N)"}  {"(A&B)&!(A_N|"}
+    function_missing    s2d   {function : "A" ;}    {}
+    when_operator       xor2  {"B&!B_N"}            {"B|!B_N"}
+    sense_missing       and2  {timing_sense : "negative_unate" ;} {}
+    sense_garbled       and2  {"negative_unate"}    {"negative"}
+    related_unknown     s2d   {related_pin : "A"}   {related_pin : "Z"}
+    unclosed            s2d   {pin ("Q") }          {pin ("Q" }
+} {
+    set path [sense_variant $name $cell $old $new]
+    report [catch {arcsense::check $path} message] "arc sense check refuses $name" $message
+}
+report [catch {arcsense::check [file join $scratch absent.lib]} message] \
+    "arc sense check refuses a missing file" $message
+set path [file join $scratch no_arc.lib]
+write_file $path "library (\"empty\") \{ cell (\"s2d\") \{ pin (\"A\") \{ direction : \"input\" ; \} \} \}"
+report [catch {arcsense::check $path} message] "arc sense check refuses a file with no arc" $message
 
 # the sequence of dcvs_maj3_1 without its last step, C falling with A low
 # and B high
