@@ -77,15 +77,17 @@ proc char::output_arcs {name results output indent} {
             # one sense: a single arc with the slowest side state
             set groups [list [list "" [lindex [dict keys $arcs] 0] [lindex [dict values $arcs] 0]]]
         } else {
+            # The sense follows the side state, so each state gets an arc
+            # of its own under that condition, unate in its own sense.
             set groups {}
             dict for {positive list} $arcs {
                 foreach item $list {
-                    lappend groups [list [lindex $item 0] $positive [list $item] non_unate]
+                    lappend groups [list [lindex $item 0] $positive [list $item]]
                 }
             }
         }
         foreach group $groups {
-            lassign $group side positive items sense
+            lassign $group side positive items
             set rise_delay {}
             set fall_delay {}
             set rise_slope {}
@@ -105,11 +107,7 @@ proc char::output_arcs {name results output indent} {
             }
             foreach rail [list $input $complement] flip {0 1} {
                 if {$rail eq ""} continue
-                if {$sense eq "non_unate"} {
-                    set timing_sense non_unate
-                } else {
-                    set timing_sense [expr {$positive != $flip ? "positive_unate" : "negative_unate"}]
-                }
+                set timing_sense [expr {$positive != $flip ? "positive_unate" : "negative_unate"}]
                 lappend lines "${indent}timing () \{" \
                     "${indent}    related_pin : \"$rail\" ;" \
                     "${indent}    timing_sense : \"$timing_sense\" ;" \
