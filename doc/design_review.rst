@@ -626,3 +626,11 @@ that covers it and its status in the present build.
        meets them.
      - Sign-off's rise/fall rows of dcvs_maj3 (signoff/pending)
      - Open.
+   * - Own 17
+     - Every conditional arc of dcvs_xor2 was marked non_unate, though its
+       side state fixes the sense.
+     - low
+     - Each conditional arc takes the sense of its side state.
+     - tests/char/test_char.tcl, every arc of both Liberty files against
+       its cell function
+     - Fixed.

@@ -177,7 +177,10 @@ An input event moves both rails of the pair, so
 the arcs from A and from A_N have the same tables with opposite senses, and
 each event's internal energy is shared between Q and Q_N. A power tool that
 sees both rails of a pair switch counts the event's energy once for each
-rail. The Verilog models take their specify delays from the centre of the tt
+rail. Where the sense of an input depends on the other inputs, as in
+dcvs_xor2, the input has one arc for each state of the other pairs, with
+that state as its `when` and `sdf_cond`, and each arc takes the sense
+that the state gives. The Verilog models take their specify delays from the centre of the tt
 tables.
 
 The balance bench `benches/balance.sp`, written by `char/write_bench.tcl`,
