@@ -634,3 +634,11 @@ that covers it and its status in the present build.
      - tests/char/test_char.tcl, every arc of both Liberty files against
        its cell function
      - Fixed.
+   * - Own 18
+     - The README did not say that each table point drives both rails with
+       simultaneous ideal ramps, so timing a cell driven by DCVSL cells
+       looked exact where it can be optimistic.
+     - low
+     - The README's timing views state that condition.
+     - None, a change to documents
+     - Fixed.

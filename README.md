@@ -173,15 +173,18 @@ drive). The loads of each drive are listed below.
 | 2     | 1, 4, 10, 30, 100   | 10                  |
 | 4     | 1, 5, 20, 60, 200   | 20                  |
 
-An input event moves both rails of the pair, so
-the arcs from A and from A_N have the same tables with opposite senses, and
-each event's internal energy is shared between Q and Q_N. A power tool that
-sees both rails of a pair switch counts the event's energy once for each
-rail. Where the sense of an input depends on the other inputs, as in
-dcvs_xor2, the input has one arc for each state of the other pairs, with
-that state as its `when` and `sdf_cond`, and each arc takes the sense
-that the state gives. The Verilog models take their specify delays from the centre of the tt
-tables.
+An input event moves both rails of the pair, so the arcs from A and from A_N
+have the same tables with opposite senses, and each event's internal energy
+is shared between Q and Q_N. Each table point drives both rails of the pair
+with ideal ramps of the same transition that start at the same instant. A
+DCVSL driver's rising rail is slower than its falling rail, so a cell driven
+by DCVSL cells can be slower than its tables give, and timing from them is
+then optimistic. A power tool that sees both rails of a pair switch counts
+the event's energy once for each rail. Where the sense of an input depends
+on the other inputs, as in dcvs_xor2, the input has one arc for each state
+of the other pairs, with that state as its `when` and `sdf_cond`, and each
+arc takes the sense that the state gives. The Verilog models take their
+specify delays from the centre of the tt tables.
 
 The balance bench `benches/balance.sp`, written by `char/write_bench.tcl`,
 gives sign-off the skew and rise/fall mismatch of every cell at the standard
