@@ -160,3 +160,23 @@ proc arcsense::check {path} {
     if {$arcs == 0} { error "$path holds no timing arc" }
     return [list $arcs $faults]
 }
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 0} {
+        puts stderr "usage: tclsh char/arc_sense.tcl LIB ..."
+        exit 2
+    }
+    set status 0
+    foreach path $argv {
+        if {[catch {arcsense::check $path} result]} {
+            puts "$path: $result"
+            set status 1
+            continue
+        }
+        lassign $result arcs faults
+        foreach fault $faults { puts "$path: $fault" }
+        puts "$path: [llength $faults] of $arcs arcs differ from their function"
+        if {[llength $faults]} { set status 1 }
+    }
+    exit $status
+}

@@ -630,9 +630,9 @@ that covers it and its status in the present build.
      - Every conditional arc of dcvs_xor2 was marked non_unate, though its
        side state fixes the sense.
      - low
-     - Each conditional arc takes the sense of its side state.
-     - tests/char/test_char.tcl, every arc of both Liberty files against
-       its cell function
+     - Each conditional arc takes its side state's sense.
+     - char/arc_sense.tcl on both Liberty files, in tests/char/test_char.tcl
+       and fault xor2_conditional_non_unate
      - Fixed.
    * - Own 18
      - The README did not say that each table point drives both rails with

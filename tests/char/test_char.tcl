@@ -413,6 +413,18 @@ set path [file join $scratch no_arc.lib]
 write_file $path "library (\"empty\") \{ cell (\"s2d\") \{ pin (\"A\") \{ direction : \"input\" ; \} \} \}"
 report [catch {arcsense::check $path} message] "arc sense check refuses a file with no arc" $message
 
+# the command line: exit 0 on a clean file, 1 on a fault or a missing file
+set command [list tclsh [file join $root char arc_sense.tcl]]
+set clean [expr {![catch {exec {*}$command [file join $cases senses.lib]} output]}]
+report $clean "arc_sense.tcl exits 0 on senses.lib" $output
+foreach {what path says} [list \
+        "a swapped sense" [file join $scratch swapped_complement.lib] "and2/Q from B_N: timing_sense positive_unate" \
+        "a missing file" [file join $scratch absent.lib] "cannot read Liberty file"] {
+    set failed [catch {exec {*}$command $path} output options]
+    set code [expr {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : "none"}]
+    report [expr {$code == 1 && [string match "*$says*" $output]}] "arc_sense.tcl exits 1 on $what" "exit $code: $output"
+}
+
 # the sequence of dcvs_maj3_1 without its last step, C falling with A low
 # and B high
 set info [char::cell dcvs_maj3_1]
