@@ -10,7 +10,7 @@ namespace eval arcsense {}
 # array level; any other operator is refused rather than read loosely
 proc arcsense::expression {text pins what} {
     set out ""
-    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $text] {
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $text] {
         switch -regexp -- $token {
             {^[01]$}     { append out $token }
             {^&$}        { append out " && " }

@@ -397,6 +397,7 @@ foreach {name cell old new} {
     function_operator   xor2  {"(A&B_N)|(A_N&B)"}   {"A^B"}
     function_pin        xor2  {"(A&B_N)|(A_N&B)"}   {"(A&C_N)|(A_N&B)"}
     function_syntax     and2  {"(A&B)&!(A_N|B_N)"}  {"(A&B)&!(A_N|"}
+    function_number     xor2  {"(A&B_N)|(A_N&B)"}   {"10"}
     function_missing    s2d   {function : "A" ;}    {}
     when_operator       xor2  {"B&!B_N"}            {"B|!B_N"}
     sense_missing       and2  {timing_sense : "negative_unate" ;} {}
