@@ -59,6 +59,14 @@ proc arcsense::pairs {pins} {
     return $pairs
 }
 
+# A pair at one level: its true rail at value, its complement opposite
+proc arcsense::set_pair {levelsName pairs true value} {
+    upvar 1 $levelsName levels
+    dict set levels $true $value
+    set complement [dict get $pairs $true]
+    if {$complement ne ""} { dict set levels $complement [expr {!$value}] }
+}
+
 # Sense of an expression when rail rises, its pair moving together, over
 # every dual-rail state of the other pairs that meets the literals:
 # positive_unate, negative_unate, non_unate, or none when it never moves
@@ -69,10 +77,7 @@ proc arcsense::sense {expression pairs related rail literals} {
     for {set mask 0} {$mask < (1 << [llength $others])} {incr mask} {
         set levels [dict create]
         foreach true $others bit [lsearch -all $others *] {
-            set value [expr {($mask >> $bit) & 1}]
-            dict set levels $true $value
-            set complement [dict get $pairs $true]
-            if {$complement ne ""} { dict set levels $complement [expr {!$value}] }
+            set_pair levels $pairs $true [expr {($mask >> $bit) & 1}]
         }
         set match 1
         dict for {pin value} $literals {
@@ -81,10 +86,7 @@ proc arcsense::sense {expression pairs related rail literals} {
         if {!$match} continue
         set outputs {}
         foreach value {0 1} {
-            set level [expr {$rail eq $related ? $value : !$value}]
-            dict set levels $related $level
-            set complement [dict get $pairs $related]
-            if {$complement ne ""} { dict set levels $complement [expr {!$level}] }
+            set_pair levels $pairs $related [expr {$rail eq $related ? $value : !$value}]
             lappend outputs [evaluate $expression $levels]
         }
         lassign $outputs before after
